@@ -1,0 +1,62 @@
+# ==============================================================================
+# Makefile
+# Builds, checks and signs off the sampler cell library
+# ==============================================================================
+
+PYTHON ?= python3
+JOBS   ?= 4
+CELLS  := sds_tap sds_data_delay sds_clock_delay
+ARRAY  := sds_abut
+
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists layout array kit lef views signoff extract first-elements test pytest clean
+
+all: signoff
+
+# ------------------------------------------------------------------------------
+# Views
+# ------------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) -m splitdelay.spec spec/sampler.toml
+	$(PYTHON) -m splitdelay.netlist $(CELLS)
+
+layout: netlists
+	$(PYTHON) -m splitdelay.layout $(CELLS)
+
+array: layout
+	$(PYTHON) -m splitdelay.layout.array
+
+lef: layout
+	$(PYTHON) -m splitdelay.lef $(CELLS)
+
+# Copies the rebuilt LEF over the committed views, after a layout change
+views: lef
+	cp build/lef/*.lef lef/
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+kit: array
+	$(PYTHON) -m splitdelay.kit -j $(JOBS) \
+	    $(foreach cell,$(CELLS),$(cell)=build/gds/$(cell).gds:build/xschem/$(cell).spice) \
+	    $(ARRAY)=build/kit/array/$(ARRAY).gds:build/kit/array/$(ARRAY).spice
+
+signoff: kit lef
+	signoff run signoff/splitdelay.toml -j $(JOBS)
+
+extract: layout
+	signoff extract signoff/splitdelay.toml $(CELLS)
+
+first-elements: extract
+	$(PYTHON) -m splitdelay.bench.elements --report reports/first_elements.md
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest all
+
+clean:
+	rm -rf build

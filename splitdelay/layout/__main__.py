@@ -1,0 +1,56 @@
+# ==============================================================================
+# __main__.py
+# Writes the GDS of each slice
+# ==============================================================================
+
+import argparse
+import importlib
+import os
+import sys
+
+import klayout.db as db
+
+from splitdelay import spec as spec_module
+from splitdelay.layout import tech
+
+CELLS = ["sds_tap", "sds_data_delay", "sds_clock_delay"]
+
+
+def write(cell_name, spec, netlists, out):
+    generator = importlib.import_module(f"splitdelay.layout.{cell_name}")
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    layout.technology_name = "sg13g2"
+    devices = None
+    netlist = os.path.join(netlists, f"{cell_name}.spice")
+    if os.path.exists(netlist):
+        from splitdelay.netlist import devices as read_devices
+        devices = read_devices(netlist)
+    result = generator.build(layout, spec, devices)
+    for index in list(layout.each_top_cell()):
+        if index != result.cell.cell_index():
+            layout.delete_cell(index)
+    os.makedirs(out, exist_ok=True)
+    path = os.path.join(out, f"{cell_name}.gds")
+    layout.write(path)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m splitdelay.layout")
+    parser.add_argument("cells", nargs="*", default=CELLS)
+    parser.add_argument("--spec", default="spec/sampler.toml")
+    parser.add_argument("--netlists", default="build/xschem")
+    parser.add_argument("--out", default="build/gds")
+    args = parser.parse_args(argv)
+    spec = spec_module.load(args.spec)
+    for cell_name in args.cells:
+        if cell_name not in CELLS:
+            print(f"layout: unknown cell {cell_name}", file=sys.stderr)
+            return 1
+        print(write(cell_name, spec, args.netlists, args.out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

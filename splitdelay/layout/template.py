@@ -1,0 +1,242 @@
+# ==============================================================================
+# template.py
+# Slice template: site, rails, wells, implants and ties
+# ==============================================================================
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from splitdelay.layout import tech
+from splitdelay.layout.tech import um
+
+# ------------------------------------------------------------------------------
+# Drawing rules (um)
+# ------------------------------------------------------------------------------
+
+CONT          = 0.16
+CONT_SPACE    = 0.20   # rows of more than four contacts
+ACTIV_CONT    = 0.07
+POLY_CONT     = 0.07
+VIA           = 0.19
+VIA_END       = 0.05   # endcap enclosure, both metals
+VIA_SIDE      = 0.01
+METAL1_WIDTH  = 0.16
+METAL_WIDTH   = 0.20   # Metal2 to Metal5
+PAD           = VIA + 2 * VIA_END
+THICKGATEOX_OVERHANG = 0.31
+STRAP_INSET   = 0.30   # tie straps, half the wide-metal space from the edge
+
+
+@dataclass
+class Mos:
+    """Geometry of one placed transistor, in um."""
+    name: str
+    kind: str
+    x: float
+    y: float
+    w: float
+    ng: int
+    diffusion: list      # x centres of the contact columns, left to right
+    gates: list          # (x_left, x_right) of each finger
+    bottom: float        # channel bottom edge
+    top: float           # channel top edge
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+    def column(self, index):
+        return self.diffusion[index]
+
+    def gate_centre(self, index=0):
+        left, right = self.gates[index]
+        return (left + right) / 2
+
+
+class Slice:
+    """One row cell on the library site, drawn from the spec's template."""
+
+    def __init__(self, layout, name, template, sites):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.name = name
+        self.t = template
+        self.sites = sites
+        self.width = round(sites * template["site_width"], 4)
+        self.height = template["height"]
+        self._layers = {}
+
+    # --------------------------------------------------------------------------
+    # Primitives
+    # --------------------------------------------------------------------------
+
+    def layer(self, spec):
+        if spec not in self._layers:
+            self._layers[spec] = self.layout.layer(*spec)
+        return self._layers[spec]
+
+    def rect(self, spec, x1, y1, x2, y2):
+        box = db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2)))
+        self.cell.shapes(self.layer(spec)).insert(box)
+        return box
+
+    def centred(self, spec, x, y, width, height):
+        return self.rect(spec, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def label(self, spec, text, x, y):
+        self.cell.shapes(self.layer(spec)).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+    def pin(self, metal, net, x1, y1, x2, y2):
+        drawing, pin, text = tech.METALS[metal]
+        self.rect(drawing, x1, y1, x2, y2)
+        self.rect(pin, x1, y1, x2, y2)
+        self.label(text, net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    # --------------------------------------------------------------------------
+    # Frame: boundary, wells, implants, oxide, rails and ties
+    # --------------------------------------------------------------------------
+
+    def frame(self):
+        t, w, h = self.t, self.width, self.height
+        half = t["rail_width"] / 2
+
+        self.rect(tech.PR_BOUNDARY, 0, 0, w, h)
+        self.rect(tech.NWELL, 0, t["nwell_bottom"], w, h + t["nwell_overhang"])
+        self.rect(tech.PSD, 0, t["psd_pmos"][0], w, t["psd_pmos"][1])
+        self.rect(tech.PSD, 0, t["psd_tie"][0], w, t["psd_tie"][1])
+        self.rect(tech.THICKGATEOX, 0, -THICKGATEOX_OVERHANG, w, h + THICKGATEOX_OVERHANG)
+
+        self.pin("Metal1", "VSS", 0, -half, w, half)
+        self.pin("Metal1", "VDD", 0, h - half, w, h + half)
+
+        self.tie(t["substrate_tie"], rail_y=0.0)
+        self.tie(t["well_tie"], rail_y=h)
+
+    def tie(self, span, rail_y):
+        inset = self.t["tie_inset"]
+        bottom, top = span
+        x1, x2 = inset, self.width - inset
+        self.rect(tech.ACTIV, x1, bottom, x2, top)
+
+        # contact row, centred on the diffusion
+        y = (bottom + top) / 2
+        pitch = CONT + CONT_SPACE
+        count = int((x2 - x1 - 2 * ACTIV_CONT + CONT_SPACE) // pitch)
+        start = (x1 + x2) / 2 - (count * pitch - CONT_SPACE) / 2 + CONT / 2
+        for index in range(count):
+            self.centred(tech.CONT, start + index * pitch, y, CONT, CONT)
+
+        # strap from the contacts to the rail, kept off the side edges
+        half = self.t["rail_width"] / 2
+        low = min(y - CONT / 2, rail_y - half)
+        high = max(y + CONT / 2, rail_y + half)
+        self.rect(tech.METAL1, STRAP_INSET, low, self.width - STRAP_INSET, high)
+
+    # --------------------------------------------------------------------------
+    # Devices
+    # --------------------------------------------------------------------------
+
+    def mos(self, name, kind, w, l, ng, x, y):
+        """Place an nmosHV or pmosHV PCell, flattened, with its channel's
+        lower left corner at (x, y)."""
+        tech.load_pcells()
+        pcell = "nmosHV" if kind == "nmos" else "pmosHV"
+        params = {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": int(ng)}
+        variant = self.layout.create_cell(pcell, "SG13_dev", params)
+        if variant is None:
+            raise RuntimeError(f"{pcell} PCell could not be made")
+        offset = db.Trans(um(x), um(y))
+        diffusion, gates = [], []
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            key = (info.layer, info.datatype)
+            for shape in variant.shapes(index).each():
+                if shape.is_text() or key in tech.PCELL_DROPPED:
+                    continue
+                if key == tech.HEATTRANS and not shape.is_box():
+                    continue
+                self.cell.shapes(self.layer(key)).insert(shape.polygon.transformed(offset))
+                box = shape.bbox()
+                if key == tech.CONT and box.bottom == variant.bbox_per_layer(index).bottom:
+                    diffusion.append(x + box.center().x * tech.DBU)
+                if key == tech.GATPOLY:
+                    gates.append((x + box.left * tech.DBU, x + box.right * tech.DBU))
+        self.layout.delete_cell(variant.cell_index())
+        diffusion = sorted(set(round(value, 4) for value in diffusion))
+        gates.sort()
+        if len(diffusion) != ng + 1 or len(gates) != ng:
+            raise RuntimeError(f"{name}: unexpected {pcell} geometry")
+        return Mos(name, kind, x, y, w, ng, diffusion, gates, y, y + w / ng)
+
+    # --------------------------------------------------------------------------
+    # Contacts and vias
+    # --------------------------------------------------------------------------
+
+    def poly_contact(self, x, y, metal_width=0.26, metal_height=0.35):
+        pad = CONT + 2 * POLY_CONT
+        self.centred(tech.GATPOLY, x, y, pad, pad)
+        self.centred(tech.CONT, x, y, CONT, CONT)
+        self.centred(tech.METAL1, x, y, metal_width, metal_height)
+
+    def via1(self, x, y, vertical=True):
+        self._via(tech.VIA1, tech.METAL1, tech.METAL2, x, y, vertical)
+
+    def via2(self, x, y, vertical=True):
+        self._via(tech.VIA2, tech.METAL2, tech.METAL3, x, y, vertical)
+
+    def via3(self, x, y, vertical=True):
+        self._via(tech.VIA3, tech.METAL3, tech.METAL4, x, y, vertical)
+
+    def _via(self, cut, lower, upper, x, y, vertical):
+        self.centred(cut, x, y, VIA, VIA)
+        along, across = VIA + 2 * VIA_END, VIA + 2 * VIA_SIDE
+        for metal in (lower, upper):
+            if vertical:
+                self.centred(metal, x, y, max(across, METAL_WIDTH), along)
+            else:
+                self.centred(metal, x, y, along, max(across, METAL_WIDTH))
+
+    def stack(self, x, y, top="Metal3"):
+        """Via stack from Metal1 up to the named metal, with square pads."""
+        self.centred(tech.METAL1, x, y, 0.30, 0.30)
+        self.centred(tech.VIA1, x, y, VIA, VIA)
+        self.centred(tech.METAL2, x, y, 0.38, 0.38)
+        if top == "Metal2":
+            return
+        self.centred(tech.VIA2, x, y, VIA, VIA)
+        self.centred(tech.METAL3, x, y, PAD, PAD)
+
+    # --------------------------------------------------------------------------
+    # Output
+    # --------------------------------------------------------------------------
+
+    def finish(self):
+        for index in self.layout.layer_indexes():
+            region = db.Region(self.cell.shapes(index))
+            if region.is_empty():
+                continue
+            info = self.layout.get_info(index)
+            if (info.layer, info.datatype) in (tech.PR_BOUNDARY,):
+                continue
+            texts = [shape.text for shape in self.cell.shapes(index).each() if shape.is_text()]
+            self.cell.shapes(index).clear()
+            self.cell.shapes(index).insert(region.merged())
+            for text in texts:
+                self.cell.shapes(index).insert(text)
+
+
+# ------------------------------------------------------------------------------
+# Schematic sizes
+# ------------------------------------------------------------------------------
+
+def sizes(devices, name, default):
+    """Size of a schematic device as (w, l, ng), or the default before the
+    schematic is exported."""
+    if devices is None:
+        return default
+    for key in (name, "M" + name):
+        if key in devices:
+            device = devices[key]
+            return device["w"], device["l"], device["ng"]
+    raise KeyError(f"device {name} is not in the schematic")

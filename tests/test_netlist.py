@@ -1,0 +1,156 @@
+# ==============================================================================
+# test_netlist.py
+# Tests for the exported netlist parser
+# ==============================================================================
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from splitdelay.netlist import NetlistError, devices, export, ports
+from splitdelay.spec import load
+
+ROOT  = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "netlist"
+
+# the tap's gate capacitor is the one device off the 0.45 um length
+LENGTHS = {"MDC": 0.60}
+
+PORTS = {
+    "sds_tap":         ["VDD", "VSS"],
+    "sds_data_delay":  ["A", "A_N", "Y", "Y_N", "VDD", "VSS"],
+    "sds_clock_delay": ["A", "VCTRL", "Y", "VDD", "VSS"],
+}
+
+CONNECTIONS = {
+    "sds_data_delay": {
+        "MN_A":   ("Y_N", "A",     "VSS", "VSS"),
+        "MP_A":   ("Y_N", "A",     "VDD", "VDD"),
+        "MN_AN":  ("Y",   "A_N",   "VSS", "VSS"),
+        "MP_AN":  ("Y",   "A_N",   "VDD", "VDD"),
+        "MNK_Y":  ("Y",   "Y_N",   "VSS", "VSS"),
+        "MPK_Y":  ("Y",   "Y_N",   "VDD", "VDD"),
+        "MNK_YN": ("Y_N", "Y",     "VSS", "VSS"),
+        "MPK_YN": ("Y_N", "Y",     "VDD", "VDD"),
+    },
+    "sds_tap": {
+        "MDC":    ("VSS", "VDD",   "VSS", "VSS"),
+    },
+    "sds_clock_delay": {
+        "MP1":    ("X",   "A",     "VDD", "VDD"),
+        "MN1":    ("X",   "A",     "S1",  "VSS"),
+        "MS1A":   ("S1",  "VCTRL", "VSS", "VSS"),
+        "MS1B":   ("S1",  "VCTRL", "VSS", "VSS"),
+        "MP2":    ("Y",   "X",     "VDD", "VDD"),
+        "MN2":    ("Y",   "X",     "S2",  "VSS"),
+        "MS2A":   ("S2",  "VCTRL", "VSS", "VSS"),
+        "MS2B":   ("S2",  "VCTRL", "VSS", "VSS"),
+        "MDN":    ("VSS", "X",     "VSS", "VSS"),
+        "MDP":    ("VDD", "X",     "VDD", "VDD"),
+    },
+}
+
+
+# ------------------------------------------------------------------------------
+# Good netlists
+# ------------------------------------------------------------------------------
+
+def test_ports_follow_subckt_order_across_continuation():
+    assert ports(CASES / "good.spice") == ["A", "VCTRL", "Y", "VDD", "VSS"]
+
+
+def test_devices_are_named_without_element_letter():
+    assert list(devices(CASES / "good.spice")) == ["MP1", "MN1", "MS1", "MDP"]
+
+
+def test_device_terminals_and_sizes():
+    found = devices(CASES / "good.spice")
+    assert found["MP1"] == {
+        "model": "sg13_hv_pmos", "d": "X", "g": "A", "s": "VDD", "b": "VDD",
+        "w": 2.34, "l": 0.45, "ng": 1, "m": 1,
+    }
+    assert found["MN1"]["s"] == "S1"
+    assert found["MN1"]["l"] == 0.45
+    assert found["MS1"]["w"] == 3.4
+    assert found["MS1"]["ng"] == 2
+
+
+def test_missing_counts_default_to_one():
+    found = devices(CASES / "good.spice")
+    assert found["MDP"]["ng"] == 2
+    assert found["MDP"]["m"] == 1
+
+
+def test_tap_has_ports_and_no_devices():
+    assert ports(CASES / "tap.spice") == ["VDD", "VSS"]
+    assert devices(CASES / "tap.spice") == {}
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_device_with_missing_terminal_raises():
+    with pytest.raises(NetlistError, match="MMN_A"):
+        devices(CASES / "garbled.spice")
+
+
+@pytest.mark.parametrize("line", [
+    "MMN1 X A S1 VSS sg13_hv_nmos w=wide l=0.45u",
+    "MMN1 X A S1 VSS sg13_hv_nmos l=0.45u",
+    "MMN1 X A S1 VSS sg13_hv_nmos w=1u l=0.45u ng=1.5",
+    "R1 X VSS 1k",
+])
+def test_garbled_lines_raise(tmp_path, line):
+    path = tmp_path / "bad.spice"
+    path.write_text(f".subckt bad X A S1 VSS\n{line}\n.ends\n")
+    with pytest.raises(NetlistError):
+        devices(path)
+
+
+def test_leading_continuation_raises(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text("+ w=1u\n")
+    with pytest.raises(NetlistError, match="continuation"):
+        devices(path)
+
+
+def test_missing_file_raises():
+    with pytest.raises(NetlistError, match="no netlist"):
+        devices(CASES / "absent.spice")
+    with pytest.raises(NetlistError, match="no netlist"):
+        ports(CASES / "absent.spice")
+
+
+def test_file_without_subckt_raises(tmp_path):
+    path = tmp_path / "flat.spice"
+    path.write_text("MMN1 X A VSS VSS sg13_hv_nmos w=1u l=0.45u\n")
+    with pytest.raises(NetlistError, match="no .subckt"):
+        ports(path)
+
+
+# ------------------------------------------------------------------------------
+# Schematics through xschem
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(not shutil.which("xschem") or not os.environ.get("PDK_ROOT"),
+                    reason="needs xschem and PDK_ROOT")
+@pytest.mark.parametrize("cell", sorted(PORTS))
+def test_exported_cell_matches_plan(tmp_path, cell):
+    path = export(cell, tmp_path)
+    assert ports(path) == PORTS[cell]
+
+    found = devices(path)
+    wired = {name: (d["d"], d["g"], d["s"], d["b"]) for name, d in found.items()}
+    assert wired == CONNECTIONS.get(cell, {})
+    template = load(ROOT / "spec" / "sampler.toml").template
+    channel = {"sg13_hv_nmos": template["nmos_gate"], "sg13_hv_pmos": template["pmos_gate"]}
+    for name, device in found.items():
+        finger = device["w"] / device["ng"]
+        low, high = channel[device["model"]]
+        assert device["l"] == LENGTHS.get(name, 0.45)
+        assert finger >= 0.3
+        assert round(finger * 100, 6) == round(finger * 100)
+        assert finger <= high - low + 1e-9

@@ -1,0 +1,55 @@
+# splitdelay-sampler
+
+Full-custom cells for a matched-delay (Vernier) sampler in the 3.3 V domain of IHP SG13G2, drawn with the kit's thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos). A data chain of elements with delay Dd and a clock chain of elements with delay Dc run side by side, and a latch at each pair of taps samples the data, so the sample spacing is Δt = Dc − Dd rather than a gate delay. The design plan, with its numbers, is kept outside this repository and is cited as the sampler architecture.
+
+## 1 Cells
+
+The library is built from row cells on its own site, sds_site (0.48 um × 8.40 um). Each slice ties its own well and substrate, so it is legal alone and beside any other slice.
+
+| Cell | Function | Ports | Width |
+|---|---|---|---|
+| sds_tap         | well and substrate ties, supply decoupling | VDD VSS | 4 sites |
+| sds_data_delay  | differential data element, Y = A | A A_N Y Y_N VDD VSS | 28 sites |
+| sds_clock_delay | current-starved clock element, Y = A | A VCTRL Y VDD VSS | 28 sites |
+
+The sampling and deskew latches, the end cap, the receiver, the clock buffer, the output flip-flop and the 8-stage macro are not built yet. signoff/pending lists each of them.
+
+## 2 Tools
+
+The build needs the tools below on PATH, and the kit in $PDK_ROOT/ihp-sg13g2.
+
+| Tool | Use |
+|---|---|
+| xschem      | schematics, exported in batch with the kit's xschemrc |
+| KLayout     | layout generation (Python module klayout) and the kit's DRC and LVS decks |
+| ngspice     | benches |
+| signoff     | the project's sign-off command |
+
+`signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which is printed with every run.
+
+## 3 Use
+
+    make          # exports, draws, runs the kit's DRC and LVS, writes LEF, runs signoff
+    make test     # pytest, then everything above
+
+Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's decks on every cell and on an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md).
+
+## 4 Repository
+
+| Path | Contents |
+|---|---|
+| spec/sampler.toml      | timing targets and the slice template, read by the loader and the layout generators |
+| xschem/                | schematics and symbols, the source of truth |
+| splitdelay/spec.py     | loads and checks spec/sampler.toml |
+| splitdelay/netlist.py  | batch export of the schematics |
+| splitdelay/layout/     | template, one generator per cell, abutment array |
+| splitdelay/lef.py      | LEF from the layout |
+| splitdelay/kit.py      | runs the kit's KLayout DRC and LVS |
+| splitdelay/bench/      | element benches |
+| lef/, verilog/         | committed views |
+| signoff/               | configuration, locked limits and the pending list |
+| tests/                 | pytest; tests/cases/ for inputs written here, tests/faults/ for planted faults |
+| doc/                   | design review |
+| reports/               | measured figures, each naming the command that made it |
+
+GDS, netlists, extraction output and waveforms stay in build/ and are never committed.
