@@ -61,24 +61,24 @@ MACRO sds_clock_delay
       RECT 7.550 0.350 7.710 3.380 ;
       RECT 8.060 0.350 8.220 3.380 ;
       RECT 12.400 0.350 12.560 3.380 ;
-      RECT 2.700 1.300 2.860 2.550 ;
+      RECT 2.700 1.300 2.860 2.525 ;
       RECT 5.380 1.300 5.540 3.380 ;
-      RECT 8.890 1.300 9.050 2.550 ;
+      RECT 8.890 1.300 9.050 2.525 ;
       RECT 11.570 1.300 11.730 3.380 ;
       RECT 3.210 1.880 3.370 3.380 ;
       RECT 4.040 1.880 4.200 4.420 ;
-      RECT 4.870 1.880 5.030 2.550 ;
+      RECT 4.870 1.880 5.030 2.525 ;
       RECT 9.400 1.880 9.560 3.380 ;
       RECT 10.230 1.880 10.390 3.210 ;
-      RECT 11.060 1.880 11.220 2.550 ;
-      RECT 2.700 2.550 3.210 2.710 ;
-      RECT 4.870 2.550 5.380 2.710 ;
-      RECT 8.890 2.550 9.400 2.710 ;
-      RECT 11.060 2.550 11.570 2.710 ;
-      RECT 2.700 2.710 2.860 3.380 ;
-      RECT 4.870 2.710 5.030 3.380 ;
-      RECT 8.890 2.710 9.050 3.380 ;
-      RECT 11.060 2.710 11.220 3.380 ;
+      RECT 11.060 1.880 11.220 2.525 ;
+      RECT 2.700 2.525 3.210 2.735 ;
+      RECT 4.870 2.525 5.380 2.735 ;
+      RECT 8.890 2.525 9.400 2.735 ;
+      RECT 11.060 2.525 11.570 2.735 ;
+      RECT 2.700 2.735 2.860 3.380 ;
+      RECT 4.870 2.735 5.030 3.380 ;
+      RECT 8.890 2.735 9.050 3.380 ;
+      RECT 11.060 2.735 11.220 3.380 ;
       RECT 1.290 3.210 1.590 3.510 ;
       RECT 10.160 3.210 10.460 3.510 ;
       RECT 1.360 3.510 1.520 4.420 ;
@@ -102,6 +102,8 @@ MACRO sds_clock_delay
       RECT 11.060 5.020 11.220 7.860 ;
       RECT 0.300 7.860 13.140 8.100 ;
     LAYER Metal2 ;
+      RECT 2.890 2.525 5.350 2.735 ;
+      RECT 9.080 2.525 11.540 2.735 ;
       RECT 1.250 3.170 1.630 3.550 ;
       RECT 10.120 3.170 10.500 3.550 ;
       RECT 2.220 3.605 2.510 4.345 ;

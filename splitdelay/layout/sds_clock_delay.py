@@ -4,7 +4,9 @@
 # ==============================================================================
 
 from splitdelay.layout import tech
-from splitdelay.layout.template import Slice, sizes
+from splitdelay.layout import devices as dev
+from splitdelay.layout.devices import sizes
+from splitdelay.layout.template import Slice
 
 NMOS_TOP     = 3.38
 PMOS_BOTTOM  = 5.02
@@ -25,7 +27,7 @@ def gates(cell, n, p):
         cell.rect(tech.GATPOLY, left, BAR[0], right, p.bottom)
     fingers = n.gates + p.gates
     cell.rect(tech.GATPOLY, min(g[0] for g in fingers), BAR[0], max(g[1] for g in fingers), BAR[1])
-    cell.poly_contact(n.gate_centre(), GATE_CONTACT)
+    dev.poly_contact(cell, n.gate_centre(), GATE_CONTACT)
 
 
 def strip(cell, x, y1, y2):
@@ -37,7 +39,7 @@ def bias(cell, device):
     x, track = device.gate_centre(), cell.t["vctrl"]["track"]
     left, right = device.gates[0]
     cell.rect(tech.GATPOLY, left, device.top, right, BIAS_CONTACT)
-    cell.poly_contact(x, BIAS_CONTACT, 0.30, 0.30)
+    dev.poly_contact(cell, x, BIAS_CONTACT, 0.30, 0.30)
     cell.centred(tech.VIA1, x, BIAS_CONTACT, 0.19, 0.19)
     cell.rect(tech.METAL2, x - 0.145, BIAS_CONTACT - 0.145, x + 0.145, track + 0.145)
     for via in (tech.VIA2, tech.VIA3, tech.VIA4):
@@ -61,17 +63,22 @@ def starved(cell, devices, stage, x):
     # starving devices on their own diffusion: shared with the narrower
     # switching device, their taller diffusion would sit at the end of its gates
     ws, ls, _ = starving[0]
-    a = cell.mos(f"MS{stage}A", "nmos", ws, ls, 1, x, NMOS_TOP - ws)
+    a = dev.mos(cell, f"MS{stage}A", "nmos", ws, ls, 1, x, NMOS_TOP - ws)
     x_n = a.column(1) + DIFFUSION_END + ACTIV_SPACE
-    n = cell.mos(f"MN{stage}", "nmos", wn, ln, ngn, x_n, NMOS_TOP - wn / ngn)
-    p = cell.mos(f"MP{stage}", "pmos", wp, lp, ngp, x_n, PMOS_BOTTOM)
+    n = dev.mos(cell, f"MN{stage}", "nmos", wn, ln, ngn, x_n, NMOS_TOP - wn / ngn)
+    p = dev.mos(cell, f"MP{stage}", "pmos", wp, lp, ngp, x_n, PMOS_BOTTOM)
     ws, ls, _ = starving[1]
-    b = cell.mos(f"MS{stage}B", "nmos", ws, ls, 1, n.column(-1) + DIFFUSION_END + ACTIV_SPACE, NMOS_TOP - ws)
+    b = dev.mos(cell, f"MS{stage}B", "nmos", ws, ls, 1, n.column(-1) + DIFFUSION_END + ACTIV_SPACE, NMOS_TOP - ws)
 
-    # S1 links across the gaps
+    # S1 links across the gaps, joined over the drain on Metal2
     link = n.top - n.finger / 2
-    cell.rect(tech.METAL1, a.column(1), link - STRIP / 2, n.column(0), link + STRIP / 2)
-    cell.rect(tech.METAL1, n.column(-1), link - STRIP / 2, b.column(0), link + STRIP / 2)
+    cell.rect(tech.METAL1, a.column(1), link - 0.105, n.column(0), link + 0.105)
+    cell.rect(tech.METAL1, n.column(-1), link - 0.105, b.column(0), link + 0.105)
+    left = (a.column(1) + n.column(0)) / 2
+    right = (n.column(-1) + b.column(0)) / 2
+    dev.via1(cell, left, link, vertical=False)
+    dev.via1(cell, right, link, vertical=False)
+    cell.rect(tech.METAL2, left, link - 0.105, right, link + 0.105)
 
     gates(cell, n, p)
     strip(cell, a.column(0), 0.0, a.top)
@@ -97,8 +104,8 @@ def build(layout, spec, devices=None):
     wn, ln, ngn = sizes(devices, "MDN", (0.6, 0.45, 1))
     wp, lp, ngp = sizes(devices, "MDP", (1.2, 0.45, 1))
     x_dummy = b1.column(1) + DIFFUSION_END + ACTIV_SPACE
-    dn = cell.mos("MDN", "nmos", wn, ln, ngn, x_dummy, NMOS_TOP - wn / ngn)
-    dp = cell.mos("MDP", "pmos", wp, lp, ngp, x_dummy, PMOS_BOTTOM)
+    dn = dev.mos(cell, "MDN", "nmos", wn, ln, ngn, x_dummy, NMOS_TOP - wn / ngn)
+    dp = dev.mos(cell, "MDP", "pmos", wp, lp, ngp, x_dummy, PMOS_BOTTOM)
     gates(cell, dn, dp)
     for x in dn.diffusion:
         strip(cell, x, 0.0, dn.top)
@@ -109,7 +116,7 @@ def build(layout, spec, devices=None):
 
     # input A: pin on the clock track, Metal1 to the gate
     x_a = column["clock_input_x"]
-    cell.stack(x_a, y_clock)
+    dev.stack(cell, x_a, y_clock)
     cell.pin("Metal3", "A", x_a - 0.48, y_clock - 0.10, x_a + 0.48, y_clock + 0.10)
     strip(cell, x_a, y_clock, GATE_CONTACT + STRIP / 2)
     cell.rect(tech.METAL1, x_a - STRIP / 2, GATE_CONTACT - STRIP / 2, n1.gate_centre(), GATE_CONTACT + STRIP / 2)
@@ -120,7 +127,7 @@ def build(layout, spec, devices=None):
     # output Y on the clock track
     x_y = column["clock_output_x"]
     drain = n2.column(1)
-    cell.stack(drain, y_clock)
+    dev.stack(cell, drain, y_clock)
     cell.pin("Metal3", "Y", min(drain - 0.145, x_y - 0.48), y_clock - 0.10,
              max(drain + 0.145, x_y + 0.48), y_clock + 0.10)
 

@@ -4,7 +4,9 @@
 # ==============================================================================
 
 from splitdelay.layout import tech
-from splitdelay.layout.template import Slice, sizes
+from splitdelay.layout import devices as dev
+from splitdelay.layout.devices import sizes
+from splitdelay.layout.template import Slice
 
 NMOS_TOP     = 3.38
 PMOS_BOTTOM  = 5.02
@@ -16,14 +18,14 @@ STRIP        = 0.16
 def inverter(cell, devices, nmos, pmos, x):
     wn, ln, ngn = sizes(devices, nmos, (1.0, 0.45, 1))
     wp, lp, ngp = sizes(devices, pmos, (3.0, 0.45, 2))
-    n = cell.mos(nmos, "nmos", wn, ln, ngn, x, NMOS_TOP - wn / ngn)
-    p = cell.mos(pmos, "pmos", wp, lp, ngp, x, PMOS_BOTTOM)
+    n = dev.mos(cell, nmos, "nmos", wn, ln, ngn, x, NMOS_TOP - wn / ngn)
+    p = dev.mos(cell, pmos, "pmos", wp, lp, ngp, x, PMOS_BOTTOM)
 
     # gates joined through the middle, fingers by a bar under the PMOS
     left, right = n.gates[0]
     cell.rect(tech.GATPOLY, left, NMOS_TOP, right, PMOS_BOTTOM)
     cell.rect(tech.GATPOLY, p.gates[0][0], FINGER_BAR[0], p.gates[-1][1], FINGER_BAR[1])
-    cell.poly_contact(n.gate_centre(), GATE_CONTACT)
+    dev.poly_contact(cell, n.gate_centre(), GATE_CONTACT)
 
     rails(cell, n, p)
     drain = n.column(1)
@@ -34,8 +36,8 @@ def inverter(cell, devices, nmos, pmos, x):
 def keeper(cell, devices, nmos, pmos, x):
     wn, ln, ngn = sizes(devices, nmos, (0.5, 0.45, 1))
     wp, lp, ngp = sizes(devices, pmos, (1.5, 0.45, 1))
-    n = cell.mos(nmos, "nmos", wn, ln, ngn, x, cell.t["nmos_gate"][0])
-    p = cell.mos(pmos, "pmos", wp, lp, ngp, x, PMOS_BOTTOM)
+    n = dev.mos(cell, nmos, "nmos", wn, ln, ngn, x, cell.t["nmos_gate"][0])
+    p = dev.mos(cell, pmos, "pmos", wp, lp, ngp, x, PMOS_BOTTOM)
     left, right = n.gates[0]
     cell.rect(tech.GATPOLY, left, n.top, right, PMOS_BOTTOM)
     rails(cell, n, p)
@@ -70,36 +72,36 @@ def build(layout, spec, devices=None):
 
     # input A: pin on the data track, Metal1 to the gate
     x_a, y_d = column["input_x"], tracks["data"]
-    cell.stack(x_a, y_d)
+    dev.stack(cell, x_a, y_d)
     cell.pin("Metal3", "A", x_a - 0.48, y_d - 0.10, x_a + 0.48, y_d + 0.10)
     cell.rect(tech.METAL1, x_a - STRIP / 2, y_d, x_a + STRIP / 2, GATE_CONTACT + STRIP / 2)
     cell.rect(tech.METAL1, x_a - STRIP / 2, GATE_CONTACT - STRIP / 2, n_a.gate_centre(), GATE_CONTACT + STRIP / 2)
 
     # input A_N: pin on the complement track, Metal2 over the A inverter
     x_an, y_dn = column["input_n_x"], tracks["data_n"]
-    cell.via2(x_an, y_dn)
+    dev.via2(cell, x_an, y_dn)
     cell.pin("Metal3", "A_N", x_an - 0.48, y_dn - 0.10, x_an + 0.48, y_dn + 0.10)
     over = 5.60
     gate_an = n_an.gate_centre()
     cell.rect(tech.METAL2, x_an - 0.10, y_dn, x_an + 0.10, over + 0.10)
     cell.rect(tech.METAL2, x_an - 0.10, over - 0.10, gate_an + 0.10, over + 0.10)
     cell.rect(tech.METAL2, gate_an - 0.10, GATE_CONTACT, gate_an + 0.10, over + 0.10)
-    cell.via1(gate_an, GATE_CONTACT)
+    dev.via1(cell, gate_an, GATE_CONTACT)
 
     # output Y_N on the complement track
     x_yn = column["output_n_x"]
     for x in (n_a.column(1), n_kyn.column(1)):
-        cell.stack(x, y_dn)
-    cell.stack(n_ky.gate_centre(), y_dn)
-    cell.poly_contact(n_ky.gate_centre(), y_dn, 0.30, 0.30)
+        dev.stack(cell, x, y_dn)
+    dev.stack(cell, n_ky.gate_centre(), y_dn)
+    dev.poly_contact(cell, n_ky.gate_centre(), y_dn, 0.30, 0.30)
     cell.pin("Metal3", "Y_N", n_a.column(1) - 0.145, y_dn - 0.10, x_yn + 0.24, y_dn + 0.10)
 
     # output Y on the data track
     x_y = column["output_x"]
     for x in (n_an.column(1), n_ky.column(1)):
-        cell.stack(x, y_d)
-    cell.stack(n_kyn.gate_centre(), y_d)
-    cell.poly_contact(n_kyn.gate_centre(), y_d, 0.30, 0.30)
+        dev.stack(cell, x, y_d)
+    dev.stack(cell, n_kyn.gate_centre(), y_d)
+    dev.poly_contact(cell, n_kyn.gate_centre(), y_d, 0.30, 0.30)
     cell.pin("Metal3", "Y", n_an.column(1) - 0.145, y_d - 0.10, x_y + 0.24, y_d + 0.10)
 
     cell.finish()
