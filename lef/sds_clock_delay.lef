@@ -61,16 +61,16 @@ MACRO sds_clock_delay
       RECT 7.550 0.350 7.710 3.380 ;
       RECT 8.060 0.350 8.220 3.380 ;
       RECT 12.400 0.350 12.560 3.380 ;
-      RECT 2.700 1.300 2.860 2.525 ;
-      RECT 5.380 1.300 5.540 3.380 ;
-      RECT 8.890 1.300 9.050 2.525 ;
-      RECT 11.570 1.300 11.730 3.380 ;
       RECT 3.210 1.880 3.370 3.380 ;
       RECT 4.040 1.880 4.200 4.420 ;
       RECT 4.870 1.880 5.030 2.525 ;
       RECT 9.400 1.880 9.560 3.380 ;
       RECT 10.230 1.880 10.390 3.210 ;
       RECT 11.060 1.880 11.220 2.525 ;
+      RECT 2.700 2.030 2.860 2.525 ;
+      RECT 5.380 2.030 5.540 3.380 ;
+      RECT 8.890 2.030 9.050 2.525 ;
+      RECT 11.570 2.030 11.730 3.380 ;
       RECT 2.700 2.525 3.210 2.735 ;
       RECT 4.870 2.525 5.380 2.735 ;
       RECT 8.890 2.525 9.400 2.735 ;

@@ -69,19 +69,19 @@ MACRO sds_data_delay
       RECT 10.070 0.350 10.230 1.800 ;
       RECT 9.300 1.300 9.460 2.790 ;
       RECT 10.900 1.300 11.060 3.630 ;
-      RECT 4.100 2.530 4.260 3.630 ;
-      RECT 6.800 2.530 6.960 2.790 ;
+      RECT 4.100 2.620 4.260 3.630 ;
+      RECT 6.800 2.620 6.960 2.790 ;
       RECT 1.290 2.790 1.590 3.090 ;
       RECT 6.730 2.790 7.030 3.090 ;
       RECT 9.230 2.790 9.530 3.090 ;
       RECT 10.415 2.790 10.715 3.090 ;
       RECT 1.360 3.090 1.520 4.420 ;
-      RECT 6.800 3.090 6.960 6.220 ;
+      RECT 6.800 3.090 6.960 6.090 ;
       RECT 9.300 3.090 9.460 6.520 ;
       RECT 4.030 3.630 4.330 3.930 ;
       RECT 8.815 3.630 9.115 3.930 ;
       RECT 10.830 3.630 11.130 3.930 ;
-      RECT 4.100 3.930 4.260 6.220 ;
+      RECT 4.100 3.930 4.260 6.090 ;
       RECT 10.900 3.930 11.060 6.520 ;
       RECT 3.635 4.325 3.895 4.675 ;
       RECT 6.335 4.325 6.595 4.675 ;

@@ -40,7 +40,7 @@ C {lab_pin.sym} 20 30 2 0 {name=l7 sig_type=std_logic lab=S1}
 C {lab_pin.sym} 20 0 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 150 0 0 {name=MS1A
 l=0.45u
-w=2.08u
+w=1.35u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -52,7 +52,7 @@ C {lab_pin.sym} -130 180 2 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -130 150 2 0 {name=l12 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 150 0 0 {name=MS1B
 l=0.45u
-w=2.08u
+w=1.35u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -88,7 +88,7 @@ C {lab_pin.sym} 420 30 2 0 {name=l23 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 420 0 2 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 250 150 0 0 {name=MS2A
 l=0.45u
-w=2.08u
+w=1.35u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -100,7 +100,7 @@ C {lab_pin.sym} 270 180 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 270 150 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 550 150 0 0 {name=MS2B
 l=0.45u
-w=2.08u
+w=1.35u
 ng=1
 m=1
 model=sg13_hv_nmos

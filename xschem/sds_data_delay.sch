@@ -17,7 +17,7 @@ C {iopin.sym} -300 60 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -300 100 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=MP_A
 l=0.45u
-w=2.4u
+w=2.14u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -29,7 +29,7 @@ C {lab_pin.sym} 20 -130 2 0 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -100 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=MN_A
 l=0.45u
-w=0.85u
+w=0.76u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 130 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP_AN
 l=0.45u
-w=2.4u
+w=2.14u
 ng=2
 m=1
 model=sg13_hv_pmos
@@ -53,7 +53,7 @@ C {lab_pin.sym} 320 -130 2 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 -100 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN_AN
 l=0.45u
-w=0.85u
+w=0.76u
 ng=1
 m=1
 model=sg13_hv_nmos

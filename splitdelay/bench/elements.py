@@ -1,0 +1,778 @@
+# ==============================================================================
+# elements.py
+# Extracted delay benches of the data and clock elements
+# ==============================================================================
+
+from __future__ import annotations
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from splitdelay.netlist import NetlistError, devices, ports
+from splitdelay.spec import load as load_spec
+
+ROOT = Path(__file__).resolve().parents[2]
+PDK  = "ihp-sg13g2"
+
+# ------------------------------------------------------------------------------
+# Corners, stimulus and sweep
+# ------------------------------------------------------------------------------
+
+CORNERS = {
+    #       section   supply  temp
+    "tt": ("mos_tt",  3.3,    27),
+    "ss": ("mos_ss",  3.0,    125),
+}
+
+VCTRL        = (1.2, 1.65, 1.8, 1.95, 2.5)
+VCTRL_LOW    = 1.2
+VCTRL_HIGH   = 2.5
+VCTRL_CENTRE = 1.8
+VCTRL_DELTA  = 0.15
+TRIM_WINDOW  = (1.65, 1.95)
+
+STEP_PS      = 2.0
+PERIOD_PS    = 10000.0
+START_PS     = 200.0
+EDGE_PS      = 50.0
+CHAIN        = 5
+MEASURED     = 3
+DT_PS        = 20.0
+JOBS         = 4
+
+PORTS = {
+    "sds_data_delay":  ["A", "A_N", "Y", "Y_N", "VDD", "VSS"],
+    "sds_clock_delay": ["A", "VCTRL", "Y", "VDD", "VSS"],
+}
+
+# Latch pins as gate loads, l = 0.45 um
+LOADS = """\
+.subckt latch_data_pin IN VDD VSS
+XMN VSS IN VSS VSS sg13_hv_nmos w=1.0u l=0.45u ng=1 m=1
+XMP VDD IN VDD VDD sg13_hv_pmos w=2.0u l=0.45u ng=1 m=1
+.ends latch_data_pin
+
+.subckt latch_clock_pin IN VDD VSS
+XMN VSS IN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 m=1
+XMP VDD IN VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
+.ends latch_clock_pin
+"""
+
+KIT_MOS = re.compile(r"^M(\S+)((?:\s+\S+){4}\s+sg13_hv_[np]mos\b)", re.IGNORECASE | re.MULTILINE)
+ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Targets
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Target:
+    name:  str
+    about: str
+    limit: str
+    low:   float | None = None
+    high:  float | None = None
+    below: float | None = None
+
+    def met(self, value):
+        if not math.isfinite(value):
+            raise BenchError(f"{self.name}: {value} is not a finite figure")
+        if self.low is not None and value < self.low:
+            return False
+        if self.high is not None and value > self.high:
+            return False
+        if self.below is not None and value >= self.below:
+            return False
+        return True
+
+
+DD_TYPICAL = Target("dd_typical",    "Dd mean at tt",                        "152 to 168 ps",  low=152.0, high=168.0)
+DD_RF      = Target("dd_rf",         "Dd, magnitude of rise − fall",         "under 1 ps",     below=1.0)
+DC_RATIO   = Target("dc_tune_ratio", "Dc(1.2 V) / Dc(2.5 V)",                "at least 1.8",   low=1.8)
+DC_DUTY    = Target("dc_duty",       "Dc, largest magnitude of rise − fall", "at most 30 ps",  high=30.0)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Delay:
+    rise: float
+    fall: float
+
+    @property
+    def mean(self):
+        return (self.rise + self.fall) / 2
+
+    @property
+    def skew(self):
+        return self.rise - self.fall
+
+
+def delay_pair(values, prefix, where):
+    edges = {}
+    for edge in ("rise", "fall"):
+        name = f"{prefix}_{edge}"
+        if name not in values:
+            raise BenchError(f"{where}: no result for measure {name}")
+        picoseconds = values[name] * 1e12
+        if not math.isfinite(picoseconds) or picoseconds <= 0:
+            raise BenchError(f"{where}: measure {name} gave {picoseconds:.6g} ps, not a positive delay")
+        edges[edge] = picoseconds
+    return Delay(edges["rise"], edges["fall"])
+
+
+def at_vctrl(points, vctrl):
+    for key, delay in points.items():
+        if abs(key - vctrl) < 1e-9:
+            return delay
+    raise BenchError(f"no clock delay measured at VCTRL = {vctrl:g} V")
+
+
+def largest_skew(points):
+    if not points:
+        raise BenchError("no clock delays to compare")
+    vctrl = max(points, key=lambda key: abs(points[key].skew))
+    return vctrl, points[vctrl].skew
+
+
+def tune_ratio(points, low=VCTRL_LOW, high=VCTRL_HIGH):
+    slow, fast = at_vctrl(points, low).mean, at_vctrl(points, high).mean
+    if not fast > 0 or not slow > 0:
+        raise BenchError(f"tuning ratio from non-positive delays {slow:g} and {fast:g} ps")
+    return slow / fast
+
+
+def slope(points, centre=VCTRL_CENTRE, delta=VCTRL_DELTA):
+    below = at_vctrl(points, centre - delta).mean
+    above = at_vctrl(points, centre + delta).mean
+    return (above - below) / 2
+
+
+def trim_point(points, target_ps):
+    """VCTRL at which the mean Dc equals target_ps, by linear interpolation, or None."""
+    if len(points) < 2:
+        raise BenchError("a trim point needs at least two clock delays")
+    ordered = sorted((vctrl, delay.mean - target_ps) for vctrl, delay in points.items())
+    crossings = set()
+    for (v0, e0), (v1, e1) in zip(ordered, ordered[1:]):
+        if e0 == 0:
+            crossings.add(v0)
+        elif e1 == 0:
+            crossings.add(v1)
+        elif (e0 < 0) != (e1 < 0):
+            crossings.add(v0 + (v1 - v0) * e0 / (e0 - e1))
+    if len(crossings) > 1:
+        raise BenchError(f"Dc crosses {target_ps:.1f} ps more than once: "
+                         + ", ".join(f"{vctrl:.3f} V" for vctrl in sorted(crossings)))
+    return crossings.pop() if crossings else None
+
+
+def flattening(points):
+    ordered = sorted((vctrl, delay.mean) for vctrl, delay in points.items())
+    slopes = [(d1 - d0) / (v1 - v0) for (v0, d0), (v1, d1) in zip(ordered, ordered[1:])]
+    return (len(slopes) >= 2 and all(value < 0 for value in slopes)
+            and all(a < b for a, b in zip(slopes, slopes[1:])))
+
+
+def in_trim_window(vctrl):
+    low, high = TRIM_WINDOW
+    return vctrl is not None and low <= vctrl <= high
+
+
+def bracket(points, vctrl):
+    ordered = sorted(points)
+    for low, high in zip(ordered, ordered[1:]):
+        if low <= vctrl <= high:
+            return low, high
+    raise BenchError(f"VCTRL {vctrl:g} V is outside the measured points")
+
+
+# ------------------------------------------------------------------------------
+# Parsing
+# ------------------------------------------------------------------------------
+
+def parse_measures(text, names, where):
+    if ABORTED.search(text):
+        raise BenchError(f"{where}: the simulation was aborted, see ngspice.log")
+    values = {}
+    for name in names:
+        key = re.escape(name)
+        if re.search(rf"\bmeasure\s+{key}\b", text, re.IGNORECASE):
+            raise BenchError(f"{where}: measure {name} failed")
+        found = re.findall(rf"^\s*{key}\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
+        if not found:
+            raise BenchError(f"{where}: no result for measure {name}")
+        if len(set(found)) > 1:
+            raise BenchError(f"{where}: measure {name} printed different values {found}")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise BenchError(f"{where}: measure {name} gave {found[0]!r}, not a number") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{where}: measure {name} gave {found[0]!r}")
+        values[name] = value
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def delay_measure(name, trig, targ, level, edge, after_ps):
+    return (f".meas tran {name} trig v({trig}) val={level:.6g} {edge}=1 td={after_ps:g}p "
+            f"targ v({targ}) val={level:.6g} {edge}=1 td={after_ps:g}p")
+
+
+def edge_measures(prefix, node_in, node_out, supply, after_ps):
+    return [delay_measure(f"{prefix}_{edge}", node_in, node_out, supply / 2, edge, after_ps)
+            for edge in ("rise", "fall")]
+
+
+def pulse(name, node, low, high, period_ps=PERIOD_PS):
+    width = period_ps / 2 - EDGE_PS
+    return (f"{name} {node} vss pulse({low:g} {high:g} {START_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p "
+            f"{width:g}p {period_ps:g}p)")
+
+
+def tran(step_ps, stop_ps):
+    return f".tran {step_ps:g}p {stop_ps:g}p 0 {step_ps:g}p"
+
+
+def control():
+    return [".control", "set num_threads=1", "set rndseed=1", ".endc"]
+
+
+def header(title, corner):
+    section, supply, temp = CORNERS[corner]
+    return [
+        f"* {title}",
+        f".lib cornerMOShv.lib {section}",
+        f".temp {temp}",
+        ".include cells.spice",
+        ".include loads.spice",
+        "",
+        f"VDD vdd 0 {supply:g}",
+        "VSS vss 0 0",
+    ]
+
+
+def data_deck(corner, step_ps=STEP_PS):
+    supply = CORNERS[corner][1]
+    lines = header(f"data chain, {corner}, step {step_ps:g} ps", corner)
+    lines += [
+        pulse("VA", "in", 0, supply),
+        pulse("VAN", "in_n", supply, 0),
+        "",
+        "X0 in in_n d0 d0_n vdd vss sds_data_delay",
+    ]
+    lines += [f"X{index} d{index - 1} d{index - 1}_n d{index} d{index}_n vdd vss sds_data_delay"
+              for index in range(1, CHAIN + 2)]
+    lines.append("")
+    for index in range(1, CHAIN + 1):
+        lines += [f"XL{index} d{index} vdd vss latch_data_pin",
+                  f"XL{index}N d{index}_n vdd vss latch_data_pin"]
+    lines += ["", tran(step_ps, 2 * PERIOD_PS)]
+    lines += edge_measures("dd", f"d{MEASURED - 1}", f"d{MEASURED}", supply, PERIOD_PS)
+    lines += ["", *control(), ".end", ""]
+    return "\n".join(lines)
+
+
+def clock_deck(corner, vctrl, step_ps=STEP_PS):
+    supply = CORNERS[corner][1]
+    lines = header(f"clock chain, {corner}, VCTRL {vctrl:g} V, step {step_ps:g} ps", corner)
+    lines += [
+        f"VC vctrl vss {vctrl:g}",
+        pulse("VA", "c0", 0, supply),
+        "",
+    ]
+    lines += [f"X{index} c{index - 1} vctrl c{index} vdd vss sds_clock_delay"
+              for index in range(1, CHAIN + 2)]
+    lines.append("")
+    for index in range(1, CHAIN + 1):
+        lines += [f"XS{index} c{index} vdd vss latch_clock_pin",
+                  f"XK{index} c{index} vdd vss latch_clock_pin"]
+    lines += ["", tran(step_ps, 2 * PERIOD_PS)]
+    lines += edge_measures("dc", f"c{MEASURED - 1}", f"c{MEASURED}", supply, PERIOD_PS)
+    lines += ["", *control(), ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Netlists and runs
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Netlist:
+    path:      Path
+    text:      str
+    rewritten: int
+
+
+def subcircuit_calls(text):
+    """M lines of sg13_hv_nmos and sg13_hv_pmos as X lines, and how many were rewritten."""
+    return KIT_MOS.subn(r"X\1\2", text)
+
+
+def cell_netlist(folder, cell):
+    path = Path(folder) / f"{cell}.spice"
+    try:
+        found = ports(path)
+    except NetlistError as error:
+        raise BenchError(f"{cell}: {error}") from None
+    if found != PORTS[cell]:
+        raise BenchError(f"{path}: ports {' '.join(found)}, expected {' '.join(PORTS[cell])}")
+    text, rewritten = subcircuit_calls(path.read_text())
+    return Netlist(path, text, rewritten)
+
+
+def kit_spiceinit():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    path = Path(pdk_root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise BenchError(f"no .spiceinit at {path}")
+    return path.read_text()
+
+
+def simulate(folder, deck, files, names):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(kit_spiceinit())
+    for name, text in files.items():
+        (folder / name).write_text(text)
+    (folder / "deck.spice").write_text(deck)
+
+    env = dict(os.environ, PDK=PDK)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise BenchError("ngspice is not on PATH") from None
+    (folder / "ngspice.log").write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"{folder}: ngspice exited {result.returncode}, see ngspice.log")
+    return parse_measures(result.stdout, names, folder)
+
+
+@dataclass(frozen=True)
+class Job:
+    corner: str
+    bench:  str
+    vctrl:  float | None
+    step:   float
+
+    @property
+    def folder(self):
+        if self.bench == "clock":
+            return Path(self.corner) / f"clock_{self.vctrl:.2f}"
+        if self.step != STEP_PS:
+            return Path(self.corner) / f"data_step_{self.step:g}ps"
+        return Path(self.corner) / "data"
+
+    @property
+    def prefix(self):
+        return "dd" if self.bench == "data" else "dc"
+
+
+def jobs(corners, step_ps=STEP_PS):
+    found = []
+    for corner in corners:
+        found.append(Job(corner, "data", None, step_ps))
+        found += [Job(corner, "clock", vctrl, step_ps) for vctrl in VCTRL]
+    if "tt" in corners:
+        found.append(Job("tt", "data", None, step_ps / 2))
+    return found
+
+
+def run_job(job, out, netlists):
+    if job.bench == "data":
+        deck = data_deck(job.corner, job.step)
+    else:
+        deck = clock_deck(job.corner, job.vctrl, job.step)
+    folder = out / job.folder
+    files = {"cells.spice": netlists[job.bench].text, "loads.spice": LOADS}
+    values = simulate(folder, deck, files, [f"{job.prefix}_rise", f"{job.prefix}_fall"])
+    return delay_pair(values, job.prefix, folder)
+
+
+def run_all(todo, out, netlists):
+    with ThreadPoolExecutor(max_workers=min(JOBS, len(todo))) as pool:
+        futures = [pool.submit(run_job, job, out, netlists) for job in todo]
+    results, errors = {}, []
+    for job, future in zip(todo, futures):
+        try:
+            results[job] = future.result()
+        except BenchError as error:
+            errors.append(str(error))
+    return results, errors
+
+
+# ------------------------------------------------------------------------------
+# Results
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Results:
+    data:   dict          # corner -> Delay
+    clock:  dict          # corner -> {vctrl: Delay}
+    step:   float
+    finer:  Delay | None  # tt data at half the step
+
+    @classmethod
+    def collect(cls, results, step_ps=STEP_PS):
+        data, clock, finer = {}, {}, None
+        for job, delay in results.items():
+            if job.bench == "clock":
+                clock.setdefault(job.corner, {})[job.vctrl] = delay
+            elif job.step == step_ps:
+                data[job.corner] = delay
+            else:
+                finer = delay
+        return cls(data, clock, step_ps, finer)
+
+    def trim(self):
+        target = self.data["tt"].mean + DT_PS
+        return target, trim_point(self.clock["tt"], target)
+
+
+def table_lines(results):
+    lines = ["corner  bench  vctrl_v  rise_ps  fall_ps  mean_ps  rise-fall_ps"]
+    for corner, delay in results.data.items():
+        lines.append(f"{corner:6s}  data       -  {delay.rise:7.1f}  {delay.fall:7.1f}  "
+                     f"{delay.mean:7.1f}  {delay.skew:12.2f}")
+    for corner, points in results.clock.items():
+        for vctrl, delay in sorted(points.items()):
+            lines.append(f"{corner:6s}  clock  {vctrl:7.2f}  {delay.rise:7.1f}  {delay.fall:7.1f}  "
+                         f"{delay.mean:7.1f}  {delay.skew:12.2f}")
+    if results.finer is not None:
+        delay = results.finer
+        lines.append(f"tt      data       -  {delay.rise:7.1f}  {delay.fall:7.1f}  "
+                     f"{delay.mean:7.1f}  {delay.skew:12.2f}  (step {results.step / 2:g} ps)")
+    for corner, points in results.clock.items():
+        vctrl, skew = largest_skew(points)
+        lines.append(f"{corner}: Dc ratio {tune_ratio(points):.3f}, largest |rise-fall| "
+                     f"{abs(skew):.2f} ps at {vctrl:g} V, slope at {VCTRL_CENTRE:g} V "
+                     f"{slope(points):.1f} ps per {VCTRL_DELTA:g} V")
+    if "tt" in results.data and "tt" in results.clock:
+        target, vctrl = results.trim()
+        where = f"{vctrl:.3f} V" if vctrl is not None else "outside the measured VCTRL"
+        lines.append(f"tt: Dc = {target:.1f} ps at {where}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def markdown_table(head, rows, right=None):
+    right = set(range(1, len(head))) if right is None else set(right)
+    cells = [head] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(head))]
+
+    def line(row):
+        return "| " + " | ".join(cell.rjust(width) if column in right else cell.ljust(width)
+                                 for column, (cell, width) in enumerate(zip(row, widths))) + " |"
+
+    rule = "|" + "|".join(("-" * (width + 1) + ":") if column in right else ("-" * (width + 2))
+                          for column, width in enumerate(widths)) + "|"
+    return [line(cells[0]), rule] + [line(row) for row in cells[1:]]
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
+
+
+def shown(path):
+    path = Path(path).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def signed(value, digits):
+    return f"{round(value, digits) + 0.0:+.{digits}f}"
+
+
+def verdict(target, value):
+    return "met" if target.met(value) else "not met"
+
+
+def report(results, command, netlists, out, made_by_make):
+    tt_data, ss_data = results.data["tt"], results.data["ss"]
+    target, trim = results.trim()
+    data_path, clock_path = netlists["data"].path, netlists["clock"].path
+    rewritten = sum(netlist.rewritten for netlist in netlists.values())
+    if rewritten:
+        devices = (f"{rewritten} M lines of sg13_hv_nmos and sg13_hv_pmos were rewritten as X lines, "
+                   "since the kit defines both devices as subcircuits.")
+    else:
+        devices = ("Their devices are already calls of the kit's sg13_hv_nmos and sg13_hv_pmos "
+                   "subcircuits with pre_layout=0, so they are included unchanged.")
+    lines = [
+        f"<!-- Written by splitdelay.bench.elements, from `{command}`. Regenerate it, do not edit it. -->",
+        "",
+        "# Extracted delay elements",
+        "",
+        f"These are the first figures of the data element sds_data_delay and the clock element "
+        f"sds_clock_delay taken on their extracted netlists, {shown(data_path)} "
+        f"(sha256 {digest(data_path)}) and {shown(clock_path)} (sha256 {digest(clock_path)}). "
+        f"The netlists are flat, keep the schematic's port order and carry the wiring capacitance. "
+        f"{devices} Each bench is a chain of five elements with a sixth as the load of the fifth "
+        f"tap, and the third element is timed from its A to its Y at half the supply.",
+        "",
+    ]
+    if made_by_make:
+        lines += [
+            "Every figure here comes from `make first-elements`, which runs "
+            "`signoff extract signoff/splitdelay.toml sds_tap sds_data_delay sds_clock_delay` "
+            f"and then `{command}`.",
+            "",
+        ]
+    else:
+        lines += [f"Every figure here comes from `{command}`.", ""]
+    lines += [
+        f"The decks, netlists and ngspice logs of each run are kept in {shown(out)}/CORNER/RUN/.",
+        "",
+        "## 1 Conditions",
+        "",
+        "The two corners below were run, each with the kit's cornerMOShv.lib section.",
+        "",
+    ]
+    lines += markdown_table(
+        ["Corner", "Models", "Supply (V)", "Temperature (C)"],
+        [[corner, section, f"{supply:.1f}", f"{temp}"] for corner, (section, supply, temp) in CORNERS.items()],
+        right=(2, 3))
+    lines += [
+        "",
+        "The data chain is driven from ideal differential sources with 50 ps edges through one more "
+        "data element, so the first element of the chain sees real edges. Each data tap carries a "
+        "sampling-latch data pin on Y and on Y_N. The clock chain is driven from an ideal source with "
+        "50 ps edges, VCTRL comes from a DC source, and each clock tap carries a sampling-latch clock "
+        "pin and a deskew-latch clock pin. The pins are modelled as the gates below, l = 0.45 um, with "
+        "source, drain and bulk on their rails.",
+        "",
+    ]
+    lines += markdown_table(
+        ["Load", "nmos W (um)", "pmos W (um)"],
+        [["latch data pin", "1.0", "2.0"], ["latch clock pin", "0.3", "0.6"]])
+    lines += [
+        "",
+        f"Both edges are taken in the second period of a {PERIOD_PS / 1000:g} ns input, after the "
+        f"chain has settled. The transient has a maximum step of {results.step:g} ps, and every "
+        "ngspice run uses one thread.",
+        "",
+        "## 2 Data element",
+        "",
+        "Dd rise runs from A rising through half the supply to Y rising through half the supply, and "
+        "Dd fall from A falling to Y falling.",
+        "",
+    ]
+    lines += markdown_table(
+        ["Corner", "Rise (ps)", "Fall (ps)", "Mean (ps)", "Rise − fall (ps)"],
+        [[corner, f"{delay.rise:.1f}", f"{delay.fall:.1f}", f"{delay.mean:.1f}", f"{delay.skew:+.2f}"]
+         for corner, delay in results.data.items()])
+    lines += [
+        "",
+        "## 3 Clock element",
+        "",
+        "Dc is measured in the same way at each VCTRL point.",
+        "",
+    ]
+    rows = []
+    for corner, points in results.clock.items():
+        for vctrl, delay in sorted(points.items()):
+            rows.append([corner, f"{vctrl:.2f}", f"{delay.rise:.1f}", f"{delay.fall:.1f}",
+                         f"{delay.mean:.1f}", f"{delay.skew:+.2f}"])
+    lines += markdown_table(
+        ["Corner", "VCTRL (V)", "Rise (ps)", "Fall (ps)", "Mean (ps)", "Rise − fall (ps)"], rows)
+    lines += [
+        "",
+        f"The summary below takes the tuning ratio from the means at {VCTRL_LOW:g} V and "
+        f"{VCTRL_HIGH:g} V, and the slope from the means at {VCTRL_CENTRE - VCTRL_DELTA:g} V and "
+        f"{VCTRL_CENTRE + VCTRL_DELTA:g} V, given per {VCTRL_DELTA:g} V.",
+        "",
+    ]
+    rows = []
+    for corner, points in results.clock.items():
+        vctrl, skew = largest_skew(points)
+        rows.append([corner, f"{tune_ratio(points):.3f}", f"{skew:+.2f}", f"{vctrl:.2f}",
+                     f"{slope(points):+.1f}"])
+    lines += markdown_table(
+        ["Corner", "Dc(1.2 V) / Dc(2.5 V)", "Largest rise − fall (ps)", "At VCTRL (V)",
+         f"Slope at {VCTRL_CENTRE:g} V (ps per {VCTRL_DELTA:g} V)"], rows)
+
+    finer = results.finer
+    lines += [
+        "",
+        "## 4 Time step",
+        "",
+        f"The tt data bench was run again with the maximum step halved to {results.step / 2:g} ps.",
+        "",
+    ]
+    lines += markdown_table(
+        ["Maximum step (ps)", "Rise (ps)", "Fall (ps)", "Mean (ps)", "Rise − fall (ps)"],
+        [[f"{step:g}", f"{delay.rise:.2f}", f"{delay.fall:.2f}", f"{delay.mean:.2f}", f"{delay.skew:+.2f}"]
+         for step, delay in ((results.step, tt_data), (results.step / 2, finer))],
+        right=(0, 1, 2, 3, 4))
+    lines += [
+        "",
+        f"Halving the step moves the mean by {signed(finer.mean - tt_data.mean, 3)} ps and "
+        f"rise − fall by {signed(finer.skew - tt_data.skew, 3)} ps.",
+        "",
+        "## 5 Trim point",
+        "",
+    ]
+    window = TRIM_WINDOW
+    if trim is None:
+        means = [delay.mean for delay in results.clock["tt"].values()]
+        side = "slower" if target < min(means) else "faster"
+        lines.append(
+            f"At tt the trim asks for Dc = Dd + {DT_PS:g} ps = {target:.1f} ps. Dc is {side} than that "
+            f"at every measured VCTRL ({min(means):.1f} to {max(means):.1f} ps), so there is no trim "
+            f"point between {min(VCTRL):g} V and {max(VCTRL):g} V.")
+    else:
+        low, high = bracket(results.clock["tt"], trim)
+        inside = in_trim_window(trim)
+        lines.append(
+            f"At tt the trim asks for Dc = Dd + {DT_PS:g} ps = {target:.1f} ps. Interpolating linearly "
+            f"between the measured points at {low:g} V and {high:g} V puts it at VCTRL = {trim:.3f} V, "
+            + ("inside" if inside else "outside")
+            + f" the window of {window[0]:g} to {window[1]:g} V.")
+        if flattening(results.clock["tt"]):
+            lines += [
+                "",
+                "The measured Dc falls less steeply at each higher VCTRL. If it keeps that shape "
+                "between the points, the straight line lies above the curve, and the true trim point "
+                "is at a lower VCTRL than the interpolated one."]
+
+    checks = [(DD_TYPICAL, "tt", tt_data.mean, f"{tt_data.mean:.1f} ps")]
+    for corner, delay in (("tt", tt_data), ("ss", ss_data)):
+        checks.append((DD_RF, corner, abs(delay.skew), f"{abs(delay.skew):.2f} ps"))
+    for corner, points in results.clock.items():
+        ratio = tune_ratio(points)
+        checks.append((DC_RATIO, corner, ratio, f"{ratio:.3f}"))
+    for corner, points in results.clock.items():
+        skew = abs(largest_skew(points)[1])
+        checks.append((DC_DUTY, corner, skew, f"{skew:.2f} ps"))
+    lines += [
+        "",
+        "## 6 Targets",
+        "",
+        "The locked targets of the elements are compared below with the figures above.",
+        "",
+    ]
+    lines += markdown_table(
+        ["Target", "Figure", "Limit", "Corner", "Measured", "Result"],
+        [[check.name, check.about, check.limit, corner, text, verdict(check, value)]
+         for check, corner, value, text in checks],
+        right=(4,))
+    missed = [f"{check.name} at {corner} ({text} against {check.limit})"
+              for check, corner, value, text in checks if not check.met(value)]
+    lines.append("")
+    if missed:
+        lines.append("Not met: " + "; ".join(missed) + ".")
+    else:
+        lines.append("Every target in the table is met.")
+    lines.append("")
+    lines += sizes_section()
+    return "\n".join(lines)
+
+
+def sizes_section(schematics=ROOT / "build" / "xschem"):
+    """Device sizes of the measured schematics and the slice they are drawn in."""
+    template = load_spec(ROOT / "spec" / "sampler.toml").template
+    pitch = template["stage_sites"] * template["site_width"]
+    lines = [
+        "## 7 Sizes",
+        "",
+        "The figures above are for the device sizes below, read from the exported schematics "
+        "(L = 0.45 um throughout, W summed over the fingers).",
+        "",
+    ]
+    rows = []
+    for cell in ("sds_data_delay", "sds_clock_delay"):
+        for name, device in devices(schematics / f"{cell}.spice").items():
+            rows.append([cell, name, device["model"], f"{device['w']:.2f}", str(device["ng"])])
+    lines += markdown_table(["Cell", "Device", "Model", "W (um)", "Fingers"], rows, right=(3, 4))
+    lines += [
+        "",
+        f"Both cells are drawn one stage pitch wide ({pitch:.2f} um, {template['stage_sites']} sites) "
+        f"and one slice high ({template['height']:.2f} um), as spec/sampler.toml sets. The layout "
+        "generators draw these sizes inside that frame, so the template was not changed.",
+        "",
+    ]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="python3 -m splitdelay.bench.elements",
+                                     description="Delay of the extracted data and clock elements.")
+    parser.add_argument("--corner", nargs="+", choices=sorted(CORNERS), default=list(CORNERS))
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "bench" / "elements")
+    parser.add_argument("--report", type=Path, help="write the report here, needs both corners")
+    parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
+    args = parser.parse_args(argv)
+    corners = list(dict.fromkeys(args.corner))
+    if args.report and set(corners) != set(CORNERS):
+        parser.error("--report needs both corners")
+
+    try:
+        netlists = {"data":  cell_netlist(args.netlists, "sds_data_delay"),
+                    "clock": cell_netlist(args.netlists, "sds_clock_delay")}
+        kit_spiceinit()
+    except BenchError as error:
+        print(f"elements: {error}", file=sys.stderr)
+        return 1
+
+    out = args.out.resolve()
+    todo = jobs(corners)
+    found, errors = run_all(todo, out, netlists)
+    for error in errors:
+        print(f"elements: {error}", file=sys.stderr)
+    if errors:
+        return 1
+
+    results = Results.collect(found)
+    try:
+        print("\n".join(table_lines(results)))
+        if args.report:
+            command = shlex.join(["python3", "-m", "splitdelay.bench.elements", *argv])
+            made_by_make = argv == ["--report", "reports/first_elements.md"]
+            text = report(results, command, netlists, out, made_by_make)
+            args.report.parent.mkdir(parents=True, exist_ok=True)
+            args.report.write_text(text)
+            print(args.report)
+    except BenchError as error:
+        print(f"elements: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,71 +1,65 @@
 # Pre-layout sizing
 
-These benches set the device sizes kept in xschem/sds_data_delay.sch and xschem/sds_clock_delay.sch. Run them from the repository root with `python3 sim/prelayout/run.py` (add `--corner tt` for one corner). The script exports simulation netlists of both cells from the schematics, runs each bench in its own folder under build/prelayout/CORNER/, and prints the table below. Each ngspice run uses one thread.
+These benches time the data and clock elements on netlists exported from xschem/sds_data_delay.sch and xschem/sds_clock_delay.sch, before layout. Run them from the repository root with `python3 sim/prelayout/run.py` (add `--corner tt` for one corner). The script exports simulation netlists of both cells, runs each bench in its own folder under build/prelayout/CORNER/, up to four at a time with one thread each, and prints the table in section 3. The extracted netlists are timed by `make first-elements` instead, and reports/first_elements.md holds those figures.
 
-## Benches
+## 1 Benches
 
-data_chain.spice drives five data elements from a differential pulse, with a sixth element as the load of the fifth tap, and measures the third element from its A to its Y at the 50% points. clock_chain.spice does the same for five clock elements at a fixed VCTRL, swept over 1.2, 1.5, 1.8, 2.1 and 2.5 V. Every tap carries its latch pins as well: one sampling latch input on each data rail, and one sampling and one deskew latch clock on each clock tap. A latch pin is modelled in loads.spice as the gates of an nmos of 1.0 um and a pmos of 2.0 um with source, drain and bulk tied to their rails, which is also how the dummy on X is built, so the two inverters of a clock element see the same load.
+data_chain.spice drives a differential pulse through one data element into a chain of five, with a sixth element as the load of the fifth tap, and times the third element of the chain from its A to its Y at half the supply. clock_chain.spice drives five clock elements and a sixth as load straight from a pulse, and sweeps VCTRL over 1.2, 1.65, 1.8, 1.95 and 2.5 V. Both edges are taken in the second 10 ns period with a maximum step of 2 ps.
 
-| Corner | Models | Supply | Temperature |
-|---|---|---|---|
-| tt | mos_tt | 3.3 V | 27 C |
-| ss | mos_ss | 3.0 V | 125 C |
+Every tap carries its latch pins, modelled in loads.spice as gate loads with source, drain and bulk on their rails, at l = 0.45 um. A data tap has one latch data pin on Y and one on Y_N, and a clock tap has a sampling-latch and a deskew-latch clock pin. The clock element's own dummy (MDN and MDP) equals two clock pins, so its two inverters see the same load.
 
-## Sizes
+| Load | nmos W (um) | pmos W (um) |
+|---|---:|---:|
+| latch_data_pin  | 1.0 | 2.0 |
+| latch_clock_pin | 0.3 | 0.6 |
 
-All devices have L = 0.45 um. Widths are totals over the fingers.
+The corners are the ones below.
+
+| Corner | Models | Supply (V) | Temperature (C) |
+|---|---|---:|---:|
+| tt | mos_tt | 3.3 |  27 |
+| ss | mos_ss | 3.0 | 125 |
+
+## 2 Sizes
+
+The schematics hold the sizes below. All devices have L = 0.45 um, and widths are totals over the fingers. They were set on the extracted netlists, where the data element must give Dd = 160 ps at tt and the clock element Dd + 20 ps near VCTRL = 1.8 V (the first element measurements report), so the pre-layout figures of section 3 are a record and not the sizing target.
 
 | Cell | Device | W (um) | ng |
-|---|---|---|---|
-| sds_data_delay  | MP_A, MP_AN       | 2.40 | 2 |
-| sds_data_delay  | MN_A, MN_AN       | 0.85 | 1 |
-| sds_data_delay  | MPK_Y, MPK_YN     | 1.50 | 1 |
-| sds_data_delay  | MNK_Y, MNK_YN     | 0.50 | 1 |
-| sds_clock_delay | MP1, MP2          | 2.34 | 1 |
-| sds_clock_delay | MN1, MN2          | 1.90 | 1 |
-| sds_clock_delay | MS1, MS2          | 3.40 | 2 |
-| sds_clock_delay | MDP               | 4.00 | 2 |
-| sds_clock_delay | MDN               | 2.00 | 2 |
+|---|---|---:|---:|
+| sds_data_delay  | MP_A, MP_AN            | 2.14 | 2 |
+| sds_data_delay  | MN_A, MN_AN            | 0.76 | 1 |
+| sds_data_delay  | MPK_Y, MPK_YN          | 1.50 | 1 |
+| sds_data_delay  | MNK_Y, MNK_YN          | 0.50 | 1 |
+| sds_clock_delay | MP1, MP2               | 4.68 | 2 |
+| sds_clock_delay | MN1, MN2               | 3.00 | 2 |
+| sds_clock_delay | MS1A, MS1B, MS2A, MS2B | 1.35 | 1 |
+| sds_clock_delay | MDP                    | 1.20 | 1 |
+| sds_clock_delay | MDN                    | 0.60 | 1 |
 
-The data element uses 10 fingers and the clock element 12, the most a slice allows.
+## 3 Results
 
-## Results
+`python3 sim/prelayout/run.py` gave the delays below. Rise runs from A rising to Y rising, fall from A falling to Y falling.
 
 | Corner | Element | VCTRL (V) | Rise (ps) | Fall (ps) | Mean (ps) | Rise − fall (ps) |
-|---|---|---|---|---|---|---|
-| tt | data  | –   | 144.5 | 144.8 | 144.6 | −0.33 |
-| tt | clock | 1.2 | 435.0 | 436.7 | 435.8 | −1.68 |
-| tt | clock | 1.5 | 294.8 | 295.3 | 295.1 | −0.52 |
-| tt | clock | 1.8 | 255.4 | 255.4 | 255.4 | −0.01 |
-| tt | clock | 2.1 | 242.4 | 242.2 | 242.3 |  0.17 |
-| tt | clock | 2.5 | 235.0 | 234.8 | 234.9 |  0.25 |
-| ss | data  | –   | 209.8 | 209.6 | 209.7 |  0.18 |
-| ss | clock | 1.2 | 634.4 | 636.8 | 635.6 | −2.39 |
-| ss | clock | 1.5 | 433.9 | 434.5 | 434.2 | −0.53 |
-| ss | clock | 1.8 | 381.5 | 381.4 | 381.5 |  0.17 |
-| ss | clock | 2.1 | 363.2 | 362.8 | 363.0 |  0.39 |
-| ss | clock | 2.5 | 352.0 | 351.6 | 351.8 |  0.48 |
+|---|---|---:|---:|---:|---:|---:|
+| tt | data  |    – | 157.5 | 157.6 | 157.5 | −0.09 |
+| tt | clock | 1.20 | 439.8 | 440.9 | 440.4 | −1.11 |
+| tt | clock | 1.65 | 229.9 | 230.2 | 230.0 | −0.38 |
+| tt | clock | 1.80 | 204.4 | 204.7 | 204.5 | −0.27 |
+| tt | clock | 1.95 | 187.3 | 187.5 | 187.4 | −0.19 |
+| tt | clock | 2.50 | 158.8 | 158.8 | 158.8 | −0.02 |
+| ss | data  |    – | 228.3 | 228.3 | 228.3 | −0.01 |
+| ss | clock | 1.20 | 625.6 | 627.2 | 626.4 | −1.59 |
+| ss | clock | 1.65 | 323.9 | 324.3 | 324.1 | −0.44 |
+| ss | clock | 1.80 | 290.0 | 290.3 | 290.2 | −0.27 |
+| ss | clock | 1.95 | 268.2 | 268.4 | 268.3 | −0.15 |
+| ss | clock | 2.50 | 232.9 | 232.9 | 232.9 |  0.06 |
 
-Dc(1.2 V) / Dc(2.5 V) is 1.86 at tt and 1.81 at ss.
+The same run prints the clock figures below. The slope is taken from the 1.65 V and 1.95 V points, and the trim point is where the mean Dc equals the corner's Dd + 20 ps, interpolated linearly between measured points.
 
-The data element meets its pre-layout aim of about 145 ps with a rise−fall difference well under 1 ps. The clock element meets the tuning ratio and the rise−fall limit, but not its delay: Dc at 1.8 V is 255 ps against an aim of 165 ps, and even at 2.5 V it is 235 ps, so the chain cannot be trimmed to Dc = Dd + 20 ps.
+| Corner | Dc(1.2 V) / Dc(2.5 V) | Largest rise − fall (ps) | Slope at 1.8 V (ps per 0.15 V) | Trim point (V) |
+|---|---:|---:|---:|---:|
+| tt | 2.773 | −1.11 | −21.3 | 2.140 |
+| ss | 2.690 | −1.59 | −27.9 | 2.260 |
 
-## Clock element delay
-
-The fixed loads set the floor. Each inverter of the clock element drives two latch pins' worth of gate (6 um) besides the next inverter, and the pull-down runs through two series devices. With the starting sizes (MP 2.2 um, MN 1.0 um) Dc stays at 262 ps at tt even with MS1 and MS2 at 3.8 um and VCTRL at the full 3.3 V. Widening MP and MN to the finger limits gives the best result inside the 12-finger budget, and MS1 and MS2 were then cut back to 3.4 um to hold the ratio above 1.8 at ss. The sweeps at tt and 1.8 V are summarised here.
-
-| MP (um, ng) | MN (um) | MS (um, ng) | Dc at 1.8 V (ps) | Ratio |
-|---|---|---|---|---|
-| 2.2, 1  | 1.0 | 1.0, 1 | 433 | 2.81 |
-| 2.2, 1  | 1.0 | 1.9, 1 | 316 | 2.00 |
-| 2.2, 1  | 1.0 | 3.8, 2 | 274 | 1.39 |
-| 4.68, 2 | 1.9 | 1.9, 1 | 311 | 2.82 |
-| 2.34, 1 | 1.9 | 3.8, 2 | 248 | 1.74 |
-| 2.34, 1 | 1.9 | 3.4, 2 | 255 | 1.86 |
-| 4.68, 2 | 1.9 | 3.8, 2 | 224 | 2.00 |
-
-The last row needs 14 fingers and still misses the aim by about 60 ps. Reaching 165 ps needs a change of plan rather than of sizes, such as lighter latch clock pins, buffered latch clocks, or a retargeted Dd.
-
-## Data rail loading
-
-The benches put a latch input on both Y and Y_N. If the sampling latch loads only Y, the same data element gives 123.6 ps rise and 125.6 ps fall at tt (181.0 and 181.3 ps at ss), so it would need resizing once the latch is drawn.
+At 1.8 V the pre-layout clock element is about 22 ps slower than the extracted one, while the data element is within 4 ps of it. Before layout the kit's models add an estimate of the diffusion parasitics (pre_layout=1). Judging by these delays, that estimate is larger than what extraction finds for the wide clock devices, so the pre-layout trim point lies near 2.1 V where the extracted one lies at 1.82 V.
