@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from splitdelay.bench import elements
+from splitdelay.netlist import NetlistError
 from splitdelay.bench.elements import (
     DC_DUTY, DC_RATIO, DD_RF, DD_TYPICAL, BenchError, Delay, Netlist, Results, cell_netlist,
     clock_deck, data_deck, delay_pair, edge_measures, flattening, in_trim_window, largest_skew,
@@ -358,3 +359,26 @@ def test_measure_out_of_the_run_raises(tmp_path):
                       *edge_measures("rc", "in", "out", 1.0, 6000.0), ".end", ""])
     with pytest.raises(BenchError, match="measure rc_rise failed"):
         simulate(tmp_path / "late", deck, {}, ["rc_rise", "rc_fall"])
+
+
+# ------------------------------------------------------------------------------
+# Sizes section
+# ------------------------------------------------------------------------------
+
+def test_sizes_section_lists_every_schematic_device(tmp_path):
+    netlists = Path(__file__).resolve().parent / "cases" / "netlist"
+    shutil.copy(netlists / "garbled.spice", tmp_path / "unused.spice")
+    shutil.copy(netlists / "good.spice", tmp_path / "sds_clock_delay.spice")
+    (tmp_path / "sds_data_delay.spice").write_text(
+        ".subckt sds_data_delay A A_N Y Y_N VDD VSS\n"
+        "MMN_A Y_N A VSS VSS sg13_hv_nmos w=0.76u l=0.45u ng=1 m=1\n"
+        ".ends\n")
+    text = "\n".join(elements.sizes_section(tmp_path))
+    assert "| sds_data_delay  | MN_A   | sg13_hv_nmos |   0.76 |" in text
+    for name in ("MP1", "MN1", "MS1", "MDP"):
+        assert f"| {name}" in text
+
+
+def test_sizes_section_without_schematics_fails(tmp_path):
+    with pytest.raises(NetlistError):
+        elements.sizes_section(tmp_path)

@@ -518,7 +518,7 @@ def verdict(target, value):
     return "met" if target.met(value) else "not met"
 
 
-def report(results, command, netlists, out, made_by_make):
+def report(results, command, netlists, out, made_by_make, schematics=None):
     tt_data, ss_data = results.data["tt"], results.data["ss"]
     target, trim = results.trim()
     data_path, clock_path = netlists["data"].path, netlists["clock"].path
@@ -695,11 +695,12 @@ def report(results, command, netlists, out, made_by_make):
     else:
         lines.append("Every target in the table is met.")
     lines.append("")
-    lines += sizes_section()
+    if schematics is not None:
+        lines += sizes_section(schematics)
     return "\n".join(lines)
 
 
-def sizes_section(schematics=ROOT / "build" / "xschem"):
+def sizes_section(schematics):
     """Device sizes of the measured schematics and the slice they are drawn in."""
     template = load_spec(ROOT / "spec" / "sampler.toml").template
     pitch = template["stage_sites"] * template["site_width"]
@@ -764,7 +765,7 @@ def main(argv=None):
         if args.report:
             command = shlex.join(["python3", "-m", "splitdelay.bench.elements", *argv])
             made_by_make = argv == ["--report", "reports/first_elements.md"]
-            text = report(results, command, netlists, out, made_by_make)
+            text = report(results, command, netlists, out, made_by_make, ROOT / "build" / "xschem")
             args.report.parent.mkdir(parents=True, exist_ok=True)
             args.report.write_text(text)
             print(args.report)
