@@ -12,6 +12,8 @@ The library is built from row cells on its own site, sds_site (0.48 um × 8.40 u
 | sds_data_delay  | differential data element, Y = A | A A_N Y Y_N VDD VSS | 28 sites |
 | sds_clock_delay | current-starved clock element, Y = A | A VCTRL Y VDD VSS | 28 sites |
 
+sds_tap holds an NMOS gate capacitor between the rails. Besides decoupling the supply, it gives the kit's KLayout LVS deck a device to compare, because the deck drops a circuit that has none and then reports a mismatch.
+
 The sampling and deskew latches, the end cap, the receiver, the clock buffer, the output flip-flop and the 8-stage macro are not built yet. signoff/pending lists each of them.
 
 ## 2 Tools
