@@ -9,7 +9,8 @@ import klayout.db as db
 
 from splitdelay.layout import tech
 from splitdelay.layout.tech import um
-from splitdelay.layout.template import CONT, METAL_WIDTH, PAD, POLY_CONT, VIA, VIA_END, VIA_SIDE
+from splitdelay.layout.template import (CONT, METAL1_WIDTH, METAL_WIDTH, PAD, POLY_CONT, VIA,
+                                        VIA_END, VIA_SIDE)
 
 
 @dataclass
@@ -73,6 +74,11 @@ def mos(cell, name, kind, w, l, ng, x, y):
     if len(diffusion) != ng + 1 or len(gates) != ng:
         raise RuntimeError(f"{name}: unexpected {pcell} geometry")
     return Mos(name, kind, x, y, w, ng, diffusion, gates, y, y + w / ng)
+
+
+def strip(cell, x, y1, y2):
+    """Vertical Metal1 strip of minimum width, as over a contact column."""
+    cell.rect(tech.METAL1, x - METAL1_WIDTH / 2, y1, x + METAL1_WIDTH / 2, y2)
 
 
 # ------------------------------------------------------------------------------

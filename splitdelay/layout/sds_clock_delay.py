@@ -6,14 +6,12 @@
 from splitdelay.layout import tech
 from splitdelay.layout import devices as dev
 from splitdelay.layout.devices import sizes
+from splitdelay.layout.template import METAL1_WIDTH as STRIP
 from splitdelay.layout.template import Slice
 
-NMOS_TOP     = 3.38
-PMOS_BOTTOM  = 5.02
 GATE_CONTACT = 4.50   # signal gates, on the Metal1 run of A and X
 BIAS_CONTACT = 3.75   # starving gates
 BAR          = (4.35, 4.65)
-STRIP        = 0.16
 PAD          = 0.38   # Metal2 to Metal4 pads that meet no run, for the area rule
 DIFFUSION_END = 0.15  # contact column centre to the diffusion edge
 ACTIV_SPACE  = 0.21
@@ -28,10 +26,6 @@ def gates(cell, n, p):
     fingers = n.gates + p.gates
     cell.rect(tech.GATPOLY, min(g[0] for g in fingers), BAR[0], max(g[1] for g in fingers), BAR[1])
     dev.poly_contact(cell, n.gate_centre(), GATE_CONTACT)
-
-
-def strip(cell, x, y1, y2):
-    cell.rect(tech.METAL1, x - STRIP / 2, y1, x + STRIP / 2, y2)
 
 
 def bias(cell, device):
@@ -63,12 +57,12 @@ def starved(cell, devices, stage, x):
     # starving devices on their own diffusion: shared with the narrower
     # switching device, their taller diffusion would sit at the end of its gates
     ws, ls, _ = starving[0]
-    a = dev.mos(cell, f"MS{stage}A", "nmos", ws, ls, 1, x, NMOS_TOP - ws)
+    a = dev.mos(cell, f"MS{stage}A", "nmos", ws, ls, 1, x, cell.nmos_top - ws)
     x_n = a.column(1) + DIFFUSION_END + ACTIV_SPACE
-    n = dev.mos(cell, f"MN{stage}", "nmos", wn, ln, ngn, x_n, NMOS_TOP - wn / ngn)
-    p = dev.mos(cell, f"MP{stage}", "pmos", wp, lp, ngp, x_n, PMOS_BOTTOM)
+    n = dev.mos(cell, f"MN{stage}", "nmos", wn, ln, ngn, x_n, cell.nmos_top - wn / ngn)
+    p = dev.mos(cell, f"MP{stage}", "pmos", wp, lp, ngp, x_n, cell.pmos_bottom)
     ws, ls, _ = starving[1]
-    b = dev.mos(cell, f"MS{stage}B", "nmos", ws, ls, 1, n.column(-1) + DIFFUSION_END + ACTIV_SPACE, NMOS_TOP - ws)
+    b = dev.mos(cell, f"MS{stage}B", "nmos", ws, ls, 1, n.column(-1) + DIFFUSION_END + ACTIV_SPACE, cell.nmos_top - ws)
 
     # S1 links across the gaps, joined over the drain on Metal2
     link = n.top - n.finger / 2
@@ -81,12 +75,12 @@ def starved(cell, devices, stage, x):
     cell.rect(tech.METAL2, left, link - 0.105, right, link + 0.105)
 
     gates(cell, n, p)
-    strip(cell, a.column(0), 0.0, a.top)
-    strip(cell, b.column(1), 0.0, b.top)
+    dev.strip(cell, a.column(0), 0.0, a.top)
+    dev.strip(cell, b.column(1), 0.0, b.top)
     for index in range(0, len(p.diffusion), 2):
-        strip(cell, p.column(index), p.bottom, cell.height)
+        dev.strip(cell, p.column(index), p.bottom, cell.height)
     for index in range(1, len(n.diffusion), 2):
-        strip(cell, n.column(index), n.bottom, p.top)
+        dev.strip(cell, n.column(index), n.bottom, p.top)
     bias(cell, a)
     bias(cell, b)
     return a, n, p, b
@@ -104,13 +98,13 @@ def build(layout, spec, devices=None):
     wn, ln, ngn = sizes(devices, "MDN", (0.6, 0.45, 1))
     wp, lp, ngp = sizes(devices, "MDP", (1.2, 0.45, 1))
     x_dummy = b1.column(1) + DIFFUSION_END + ACTIV_SPACE
-    dn = dev.mos(cell, "MDN", "nmos", wn, ln, ngn, x_dummy, NMOS_TOP - wn / ngn)
-    dp = dev.mos(cell, "MDP", "pmos", wp, lp, ngp, x_dummy, PMOS_BOTTOM)
+    dn = dev.mos(cell, "MDN", "nmos", wn, ln, ngn, x_dummy, cell.nmos_top - wn / ngn)
+    dp = dev.mos(cell, "MDP", "pmos", wp, lp, ngp, x_dummy, cell.pmos_bottom)
     gates(cell, dn, dp)
     for x in dn.diffusion:
-        strip(cell, x, 0.0, dn.top)
+        dev.strip(cell, x, 0.0, dn.top)
     for x in dp.diffusion:
-        strip(cell, x, dp.bottom, cell.height)
+        dev.strip(cell, x, dp.bottom, cell.height)
 
     a2, n2, p2, b2 = starved(cell, devices, 2, dn.diffusion[-1] + DIFFUSION_END + ACTIV_SPACE)
 
@@ -118,7 +112,7 @@ def build(layout, spec, devices=None):
     x_a = column["clock_input_x"]
     dev.stack(cell, x_a, y_clock)
     cell.pin("Metal3", "A", x_a - 0.48, y_clock - 0.10, x_a + 0.48, y_clock + 0.10)
-    strip(cell, x_a, y_clock, GATE_CONTACT + STRIP / 2)
+    dev.strip(cell, x_a, y_clock, GATE_CONTACT + STRIP / 2)
     cell.rect(tech.METAL1, x_a - STRIP / 2, GATE_CONTACT - STRIP / 2, n1.gate_centre(), GATE_CONTACT + STRIP / 2)
 
     # inner node X to the dummy and the second stage

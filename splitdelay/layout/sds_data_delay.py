@@ -6,30 +6,27 @@
 from splitdelay.layout import tech
 from splitdelay.layout import devices as dev
 from splitdelay.layout.devices import sizes
+from splitdelay.layout.template import METAL1_WIDTH as STRIP
 from splitdelay.layout.template import Slice
 
-NMOS_TOP     = 3.38
-PMOS_BOTTOM  = 5.02
 GATE_CONTACT = 4.50   # main inverters, merged with the finger bar
 FINGER_BAR   = (4.62, 4.84)
-STRIP        = 0.16
 
 
 def inverter(cell, devices, nmos, pmos, x):
     wn, ln, ngn = sizes(devices, nmos, (1.0, 0.45, 1))
     wp, lp, ngp = sizes(devices, pmos, (3.0, 0.45, 2))
-    n = dev.mos(cell, nmos, "nmos", wn, ln, ngn, x, NMOS_TOP - wn / ngn)
-    p = dev.mos(cell, pmos, "pmos", wp, lp, ngp, x, PMOS_BOTTOM)
+    n = dev.mos(cell, nmos, "nmos", wn, ln, ngn, x, cell.nmos_top - wn / ngn)
+    p = dev.mos(cell, pmos, "pmos", wp, lp, ngp, x, cell.pmos_bottom)
 
     # gates joined through the middle, fingers by a bar under the PMOS
     left, right = n.gates[0]
-    cell.rect(tech.GATPOLY, left, NMOS_TOP, right, PMOS_BOTTOM)
+    cell.rect(tech.GATPOLY, left, cell.nmos_top, right, cell.pmos_bottom)
     cell.rect(tech.GATPOLY, p.gates[0][0], FINGER_BAR[0], p.gates[-1][1], FINGER_BAR[1])
     dev.poly_contact(cell, n.gate_centre(), GATE_CONTACT)
 
     rails(cell, n, p)
-    drain = n.column(1)
-    cell.rect(tech.METAL1, drain - STRIP / 2, n.bottom, drain + STRIP / 2, p.top)
+    dev.strip(cell, n.column(1), n.bottom, p.top)
     return n, p
 
 
@@ -37,23 +34,20 @@ def keeper(cell, devices, nmos, pmos, x):
     wn, ln, ngn = sizes(devices, nmos, (0.5, 0.45, 1))
     wp, lp, ngp = sizes(devices, pmos, (1.5, 0.45, 1))
     n = dev.mos(cell, nmos, "nmos", wn, ln, ngn, x, cell.t["nmos_gate"][0])
-    p = dev.mos(cell, pmos, "pmos", wp, lp, ngp, x, PMOS_BOTTOM)
+    p = dev.mos(cell, pmos, "pmos", wp, lp, ngp, x, cell.pmos_bottom)
     left, right = n.gates[0]
-    cell.rect(tech.GATPOLY, left, n.top, right, PMOS_BOTTOM)
+    cell.rect(tech.GATPOLY, left, n.top, right, cell.pmos_bottom)
     rails(cell, n, p)
-    drain = n.column(1)
-    cell.rect(tech.METAL1, drain - STRIP / 2, n.bottom, drain + STRIP / 2, p.top)
+    dev.strip(cell, n.column(1), n.bottom, p.top)
     return n, p
 
 
 def rails(cell, n, p):
     """Sources to the rails: even columns are sources."""
     for index in range(0, len(n.diffusion), 2):
-        x = n.column(index)
-        cell.rect(tech.METAL1, x - STRIP / 2, 0.0, x + STRIP / 2, n.top)
+        dev.strip(cell, n.column(index), 0.0, n.top)
     for index in range(0, len(p.diffusion), 2):
-        x = p.column(index)
-        cell.rect(tech.METAL1, x - STRIP / 2, p.bottom, x + STRIP / 2, cell.height)
+        dev.strip(cell, p.column(index), p.bottom, cell.height)
 
 
 def build(layout, spec, devices=None):
@@ -74,7 +68,7 @@ def build(layout, spec, devices=None):
     x_a, y_d = column["input_x"], tracks["data"]
     dev.stack(cell, x_a, y_d)
     cell.pin("Metal3", "A", x_a - 0.48, y_d - 0.10, x_a + 0.48, y_d + 0.10)
-    cell.rect(tech.METAL1, x_a - STRIP / 2, y_d, x_a + STRIP / 2, GATE_CONTACT + STRIP / 2)
+    dev.strip(cell, x_a, y_d, GATE_CONTACT + STRIP / 2)
     cell.rect(tech.METAL1, x_a - STRIP / 2, GATE_CONTACT - STRIP / 2, n_a.gate_centre(), GATE_CONTACT + STRIP / 2)
 
     # input A_N: pin on the complement track, Metal2 over the A inverter

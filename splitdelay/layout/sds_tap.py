@@ -8,9 +8,6 @@ from splitdelay.layout import devices as dev
 from splitdelay.layout.devices import sizes
 from splitdelay.layout.template import Slice
 
-NMOS_TOP = 3.38
-STRIP    = 0.16
-
 
 def build(layout, spec, devices=None):
     t = spec.template
@@ -21,13 +18,13 @@ def build(layout, spec, devices=None):
     w, l, ng = sizes(devices, "MDC", (1.90, 0.60, 1))
     length = 0.68 + (ng - 1) * (0.50 + l) + ng * l
     x = round((cell.width - length) / 2 / 0.005) * 0.005
-    cap = dev.mos(cell, "MDC", "nmos", w, l, ng, x, NMOS_TOP - w / ng)
+    cap = dev.mos(cell, "MDC", "nmos", w, l, ng, x, cell.nmos_top - w / ng)
     for column in cap.diffusion:
-        cell.rect(tech.METAL1, column - STRIP / 2, 0.0, column + STRIP / 2, cap.top)
+        dev.strip(cell, column, 0.0, cap.top)
     gate = cap.gate_centre()
     cell.rect(tech.GATPOLY, cap.gates[0][0], cap.top, cap.gates[-1][1], 4.05)
     dev.poly_contact(cell, gate, 3.90, 0.26, 0.35)
-    cell.rect(tech.METAL1, gate - STRIP / 2, 3.90, gate + STRIP / 2, cell.height)
+    dev.strip(cell, gate, 3.90, cell.height)
 
     cell.finish()
     return cell

@@ -37,6 +37,8 @@ class Slice:
         self.sites = sites
         self.width = round(sites * template["site_width"], 4)
         self.height = template["height"]
+        self.nmos_top = template["nmos_gate"][1]
+        self.pmos_bottom = template["pmos_gate"][0]
         self._layers = {}
 
     # --------------------------------------------------------------------------
