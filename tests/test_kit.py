@@ -1,13 +1,12 @@
 # ==============================================================================
 # test_kit.py
-# Tests for the kit deck runner's verdicts
+# Tests for the kit LVS runner's verdicts
 # ==============================================================================
 
 import pytest
 
 from splitdelay import kit
 
-DRC_LOG = "19-Dec-2026 | INFO | --- KLayout DRC Check Passed: No DRC violations detected ---"
 LVS_LOG = "| Outcome | Comparison mode: PASS (netlists match). |"
 
 
@@ -15,28 +14,23 @@ LVS_LOG = "| Outcome | Comparison mode: PASS (netlists match). |"
 # Verdicts
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind, text", [("drc", DRC_LOG), ("lvs", LVS_LOG)])
-def test_clean_run_passes(kind, text):
-    assert kit.judge(kind, 0, text)[0]
+def test_clean_run_passes():
+    assert kit.judge(0, LVS_LOG) == (True, "netlists match")
 
 
-@pytest.mark.parametrize("kind, text", [("drc", DRC_LOG), ("lvs", LVS_LOG)])
-def test_nonzero_exit_fails_even_with_the_pass_line(kind, text):
-    passed, detail = kit.judge(kind, 1, text)
+def test_nonzero_exit_fails_even_with_the_pass_line():
+    passed, detail = kit.judge(1, LVS_LOG)
     assert not passed
     assert "exit 1" in detail
 
 
-@pytest.mark.parametrize("kind, text", [
-    ("drc", "Violated rules are : {'M1.b'}"),
-    ("lvs", "| Outcome | Comparison mode: FAIL (netlists do not match). |"),
-    ("drc", ""),
-    ("lvs", ""),
-    ("drc", LVS_LOG),
-    ("lvs", DRC_LOG),
+@pytest.mark.parametrize("text", [
+    "| Outcome | Comparison mode: FAIL (netlists do not match). |",
+    "",
+    "19-Dec-2026 | INFO | --- KLayout DRC Check Passed: No DRC violations detected ---",
 ])
-def test_missing_pass_line_fails(kind, text):
-    assert not kit.judge(kind, 0, text)[0]
+def test_missing_pass_line_fails(text):
+    assert not kit.judge(0, text)[0]
 
 
 # ------------------------------------------------------------------------------
@@ -44,19 +38,21 @@ def test_missing_pass_line_fails(kind, text):
 # ------------------------------------------------------------------------------
 
 def test_missing_layout_fails_without_running(tmp_path, monkeypatch):
-    monkeypatch.setattr(kit, "decks", lambda: (tmp_path / "drc.py", tmp_path / "lvs.py"))
-    cell, kind, passed, detail = kit.run("drc", "cell", str(tmp_path / "absent.gds"),
-                                         str(tmp_path / "absent.spice"), str(tmp_path / "out"))
+    monkeypatch.setattr(kit, "deck", lambda: pytest.fail("the deck was started"))
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt cell A\n.ends\n")
+    cell, passed, detail = kit.run("cell", str(tmp_path / "absent.gds"), str(netlist),
+                                   str(tmp_path / "out"))
     assert not passed
-    assert "missing" in detail
+    assert "absent.gds" in detail
 
 
-def test_missing_netlist_fails_lvs(tmp_path, monkeypatch):
+def test_missing_netlist_fails_without_running(tmp_path, monkeypatch):
+    monkeypatch.setattr(kit, "deck", lambda: pytest.fail("the deck was started"))
     gds = tmp_path / "cell.gds"
     gds.write_bytes(b"")
-    monkeypatch.setattr(kit, "decks", lambda: (tmp_path / "drc.py", tmp_path / "lvs.py"))
-    cell, kind, passed, detail = kit.run("lvs", "cell", str(gds), str(tmp_path / "absent.spice"),
-                                         str(tmp_path / "out"))
+    cell, passed, detail = kit.run("cell", str(gds), str(tmp_path / "absent.spice"),
+                                   str(tmp_path / "out"))
     assert not passed
     assert "absent.spice" in detail
 
@@ -69,4 +65,10 @@ def test_garbled_argument_is_refused(capsys):
 def test_missing_kit_is_an_error(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(RuntimeError, match="PDK_ROOT"):
-        kit.decks()
+        kit.deck()
+
+
+def test_kit_without_the_deck_is_an_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="no kit deck"):
+        kit.deck()
