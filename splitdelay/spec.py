@@ -283,7 +283,10 @@ def load(path=DEFAULT_PATH):
     except tomllib.TOMLDecodeError as error:
         raise SpecError(f"{path}: not valid TOML ({error})") from None
 
-    return Spec(path, _timing(document), _template(document))
+    try:
+        return Spec(path, _timing(document), _template(document))
+    except SpecError as error:
+        raise SpecError(f"{path}: {error}") from None
 
 
 # ------------------------------------------------------------------------------

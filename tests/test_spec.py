@@ -251,7 +251,7 @@ def test_timing_fields(tmp_path, values, message):
 @pytest.mark.parametrize("field", TIMING_FIELDS)
 def test_missing_timing_field(tmp_path, field):
     path = variant(tmp_path, **{field: None})
-    assert refused(path) == f"timing.{field}: missing"
+    assert refused(path) == f"{path}: timing.{field}: missing"
 
 
 # ------------------------------------------------------------------------------
@@ -271,6 +271,12 @@ def test_missing_timing_field(tmp_path, field):
     pytest.param(dict(track_pitch=0.0),
                  "template.track_pitch: 0 um is not positive",
                  id="pitch-zero"),
+    pytest.param(dict(site_width=0.0),
+                 "template.site_width: 0 um is not positive",
+                 id="site-width-zero"),
+    pytest.param(dict(stage_sites=0),
+                 "template.stage_sites: 0 is not positive",
+                 id="stage-sites-zero"),
     pytest.param(dict(output_x=13.43), None,
                  id="column-inside-right"),
     pytest.param(dict(output_x=13.44),
@@ -308,6 +314,12 @@ def test_missing_timing_field(tmp_path, field):
                  "template.vctrl.shield_offset: shield at y = 0 um lies "
                  "outside the slice",
                  id="shield-at-bottom"),
+    pytest.param(dict(track=7.55), None,
+                 id="upper-shield-inside-top"),
+    pytest.param(dict(track=7.56),
+                 "template.vctrl.shield_offset: shield at y = 8.4 um lies "
+                 "outside the slice (0 to 8.4 um)",
+                 id="upper-shield-at-top"),
     pytest.param(dict(site_name=1),
                  "template.site_name: expected a string, got integer 1",
                  id="site-name-integer"),
@@ -326,7 +338,7 @@ def test_template(tmp_path, values, message):
 @pytest.mark.parametrize("field", TEMPLATE_FIELDS)
 def test_missing_template_field(tmp_path, field):
     path = variant(tmp_path, **{field.rpartition(".")[2]: None})
-    assert refused(path) == f"template.{field}: missing"
+    assert refused(path) == f"{path}: template.{field}: missing"
 
 
 # ------------------------------------------------------------------------------
@@ -341,12 +353,16 @@ def test_missing_template_field(tmp_path, field):
 def test_missing_table(tmp_path, old, new, field):
     path = tmp_path / "sampler.toml"
     path.write_text(SPEC.read_text().replace(old, new))
-    assert refused(path) == f"{field}: missing"
+    assert refused(path) == f"{path}: {field}: missing"
 
 
 def test_missing_file(tmp_path):
     path = tmp_path / "absent.toml"
     assert refused(path) == f"{path}: no such file"
+
+
+def test_folder_is_refused_by_the_loader(tmp_path):
+    assert refused(tmp_path) == f"{tmp_path}: cannot read (Is a directory)"
 
 
 def test_garbled_file():
@@ -388,5 +404,12 @@ def test_cli_refuses_bad_spec(tmp_path):
     result = run_cli(str(variant(tmp_path, dc_ps=190.0, dd_ps=170.0)))
     assert result.returncode == 1
     assert result.stdout == ""
-    assert result.stderr == ("spec error: timing.dc_ps: 190 ps is not an "
-                             "integral multiple of timing.dt_ps (20 ps)\n")
+    assert result.stderr == (f"spec error: {tmp_path / 'sampler.toml'}: timing.dc_ps: 190 ps "
+                             "is not an integral multiple of timing.dt_ps (20 ps)\n")
+
+
+def test_cli_names_the_file_of_a_missing_key(tmp_path):
+    path = variant(tmp_path, dt_ps=None)
+    result = run_cli(str(path))
+    assert result.returncode == 1
+    assert result.stderr == f"spec error: {path}: timing.dt_ps: missing\n"
