@@ -5,9 +5,11 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tempfile
+from collections import namedtuple
 from pathlib import Path
 
 # ------------------------------------------------------------------------------
@@ -35,6 +37,9 @@ class NetlistError(Exception):
     pass
 
 
+Finding = namedtuple("Finding", "kind text fragment")
+
+
 # ------------------------------------------------------------------------------
 # Export
 # ------------------------------------------------------------------------------
@@ -49,10 +54,23 @@ def xschemrc():
     return rc
 
 
-def export(cell, out_dir=ROOT / "build" / "xschem", lvs=True):
-    schematic = (ROOT / "xschem" / f"{cell}.sch").resolve()
+def source(cell, schematic):
+    if schematic is None:
+        if cell is None:
+            raise NetlistError("export needs a cell name or a schematic")
+        schematic = ROOT / "xschem" / f"{cell}.sch"
+    schematic = Path(schematic).resolve()
+    if cell is None:
+        cell = schematic.stem
+    if schematic.stem != cell:
+        raise NetlistError(f"{schematic} netlists as .subckt {schematic.stem}, not {cell}")
     if not schematic.is_file():
         raise NetlistError(f"no schematic {schematic}")
+    return schematic, cell
+
+
+def export(cell=None, out_dir=ROOT / "build" / "xschem", lvs=True, schematic=None):
+    schematic, cell = source(cell, schematic)
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / f"{cell}.spice"
@@ -60,36 +78,152 @@ def export(cell, out_dir=ROOT / "build" / "xschem", lvs=True):
 
     # Give each run its own HOME: xschem crashes without one, and parallel
     # exports sharing one would trip over each other's state
-    build = ROOT / "build"
-    build.mkdir(exist_ok=True)
-    with tempfile.TemporaryDirectory(prefix="xschem_home_", dir=build.resolve()) as home:
+    with tempfile.TemporaryDirectory(prefix="xschem_home_", dir=out_dir) as home:
         (Path(home) / ".xschem").mkdir()
         env = dict(os.environ, HOME=home, PDK=PDK)
         script = f"set top_is_subckt 1; set lvs_netlist {int(lvs)}; set undo_type memory"
+
+        # Send the messages to a log file, because xschem points its stdout
+        # and stderr at /dev/null when they are not a terminal
+        log = Path(home) / "xschem.log"
         command = [
             "xschem", "--rcfile", str(xschemrc()), "--tcl", script,
-            "-n", "-s", "-q", "-x", "-o", str(out_dir), "-N", target.name, str(schematic),
+            "-n", "-s", "-q", "-x", "-l", str(log),
+            "-o", str(out_dir), "-N", target.name, str(schematic),
         ]
         try:
-            result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+            result = subprocess.run(command, cwd=ROOT, env=env, stdin=subprocess.DEVNULL,
+                                    capture_output=True, text=True, errors="replace")
         except FileNotFoundError:
             raise NetlistError("xschem is not on PATH") from None
+        output = log.read_text(errors="replace") if log.is_file() else ""
 
-    if result.returncode != 0:
-        detail = (result.stderr or result.stdout).strip().splitlines()[-3:]
-        raise NetlistError(f"xschem exited {result.returncode} on {cell}: {' | '.join(detail)}")
-    check(target, cell, "M" if lvs else "X")
+    output += result.stdout + result.stderr
+    findings = scan(output)
+    if findings or result.returncode != 0:
+        raise NetlistError(complaint(schematic, result.returncode, findings, output))
+    check(target, cell, "M" if lvs else "X", schematic)
     return target
 
 
-def check(path, cell, prefix):
+def check(path, cell, prefix, schematic):
     if not path.is_file():
-        raise NetlistError(f"xschem wrote no {path}")
-    lines = logical_lines(path.read_text())
+        raise NetlistError(f"{schematic}: xschem wrote no {path}")
+    text = path.read_text()
+
+    # missing.sym stands in for every symbol xschem cannot find
+    placeholders = [line.strip() for line in text.splitlines() if "IS MISSING" in line]
+    if placeholders:
+        raise NetlistError(f"{schematic}: {path} holds a missing symbol: {placeholders[0]}")
+
+    lines = logical_lines(text)
     if not any(line.split()[:2] == [".subckt", cell] for line in lines):
-        raise NetlistError(f"{path} has no '.subckt {cell}' line")
+        raise NetlistError(f"{schematic}: {path} has no '.subckt {cell}' line")
     if not any(line[0].upper() == prefix for line in lines):
-        raise NetlistError(f"{path} has no {prefix} line")
+        raise NetlistError(f"{schematic}: {path} has no {prefix} line")
+
+
+# ------------------------------------------------------------------------------
+# xschem messages
+# ------------------------------------------------------------------------------
+
+STARTUP = re.compile(r"Using run time directory XSCHEM_SHAREDIR = \S")
+
+QUIET = (
+    STARTUP,
+    re.compile(r"Sourcing \S.* init file$"),
+    re.compile(r"MODELS_(NGSPICE|XYCE): \S"),
+    re.compile(r"-{5,}\S"),
+)
+
+REPORTS = (
+    ("missing symbol",  re.compile(r"l_s_d\(\): Symbol not found: (?P<fragment>.+)")),
+    ("unreadable line", re.compile(r"SKIPPING \|(?P<fragment>.*)\|")),
+    ("unreadable line", re.compile(r"WARNING: missing fields for ")),
+    ("Tcl error",       re.compile(r"tcleval\(\): .* failed")),
+    ("netlist check",   re.compile(r"(Error|Warning): ")),
+)
+
+
+def scan(output):
+    """Findings in xschem's messages, empty only for a clean run."""
+    lines = output.splitlines()
+    if not any(line.strip() for line in lines):
+        return [Finding("no output", "xschem printed nothing, so the run cannot be judged", None)]
+
+    findings = []
+    if not any(STARTUP.match(line) for line in lines):
+        findings.append(Finding("no start-up banner",
+                                "xschem's start-up banner is absent, so the log is incomplete", None))
+
+    skipped = None
+    continues = False
+    for line in lines:
+        # Unknown records come back verbatim between these two markers
+        if skipped is not None:
+            if line == "END SKIP RECORD":
+                findings.append(skip_record(skipped))
+                skipped = None
+            else:
+                skipped.append(line)
+            continue
+        if line == "SKIP RECORD":
+            skipped = []
+            continues = False
+            continue
+
+        # Tcl errors carry their reason on an indented second line
+        if line[:1].isspace() and line.strip() and continues:
+            findings[-1] = findings[-1]._replace(text=f"{findings[-1].text} {line.strip()}")
+            continue
+
+        continues = False
+        if not line.strip() or any(pattern.match(line) for pattern in QUIET):
+            continue
+        for kind, pattern in REPORTS:
+            match = pattern.match(line)
+            if match:
+                fragment = match.groupdict().get("fragment")
+                findings.append(Finding(kind, line, fragment.strip() if fragment else None))
+                continues = True
+                break
+        else:
+            findings.append(Finding("unrecognised", line, None))
+
+    if skipped is not None:
+        findings.append(skip_record(skipped + ["(no END SKIP RECORD)"]))
+    return findings
+
+
+def skip_record(lines):
+    content = [line for line in lines if line.strip()]
+    return Finding("unreadable line", "SKIP RECORD " + " / ".join(content),
+                   content[0].strip() if content else None)
+
+
+def complaint(schematic, code, findings, output):
+    text = schematic.read_text(errors="replace").splitlines()
+    if not findings:
+        tail = [line for line in output.splitlines() if line.strip()][-3:]
+        return f"{schematic}: xschem exited {code} and named no problem: {' | '.join(tail) or 'no output'}"
+
+    lines = [f"{schematic}: xschem exited {code} and reported"]
+    for finding in findings:
+        where = locate(text, finding)
+        lines.append(f"  {finding.kind}: {finding.text}" + (f" (near line {where})" if where else ""))
+    return "\n".join(lines)
+
+
+def locate(text, finding):
+    if not finding.fragment:
+        return None
+    fragment = finding.fragment
+    if finding.kind == "missing symbol":
+        fragment = "{" + fragment + "}"
+    for number, line in enumerate(text, 1):
+        if fragment in line:
+            return number
+    return None
 
 
 # ------------------------------------------------------------------------------

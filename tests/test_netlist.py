@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_netlist.py
-# Tests for the exported netlist parser
+# Tests for schematic export and the netlist parser
 # ==============================================================================
 
 import os
@@ -9,11 +9,14 @@ from pathlib import Path
 
 import pytest
 
-from splitdelay.netlist import NetlistError, devices, export, ports
+from splitdelay.netlist import NetlistError, check, devices, export, ports, scan
 from splitdelay.spec import load
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "netlist"
+
+XSCHEM = pytest.mark.skipif(not shutil.which("xschem") or not os.environ.get("PDK_ROOT"),
+                            reason="needs xschem and PDK_ROOT")
 
 # the tap's gate capacitor is the one device off the 0.45 um length
 LENGTHS = {"MDC": 0.60}
@@ -131,12 +134,82 @@ def test_file_without_subckt_raises(tmp_path):
         ports(path)
 
 
+def test_missing_symbol_placeholder_raises():
+    schematic = CASES / "missing_symbol.sch"
+    with pytest.raises(NetlistError, match="IS MISSING") as error:
+        check(CASES / "missing_symbol.spice", "missing_symbol", "M", schematic)
+    assert str(schematic) in str(error.value)
+
+
+def test_cell_and_schematic_must_agree(tmp_path):
+    with pytest.raises(NetlistError, match=r"\.subckt good_tap, not sds_tap"):
+        export("sds_tap", tmp_path, schematic=CASES / "good_tap.sch")
+
+
+# ------------------------------------------------------------------------------
+# xschem messages
+# ------------------------------------------------------------------------------
+
+def findings(name):
+    return scan((CASES / name).read_text())
+
+
+def test_clean_log_has_no_findings():
+    assert findings("good_tap.log") == []
+
+
+def test_missing_symbol_is_quoted():
+    found = findings("missing_symbol.log")
+    assert [(item.kind, item.text, item.fragment) for item in found] == [(
+        "missing symbol",
+        "l_s_d(): Symbol not found: sg13g2_pr/nokit_nmos.sym",
+        "sg13g2_pr/nokit_nmos.sym",
+    )]
+
+
+@pytest.mark.parametrize("name, quote", [
+    ("garbled.log",        "SKIPPING |zero 0 0 {name=l1"),
+    ("unclosed_brace.log", "SKIPPING | 20 -30 2 0 {name=l2"),
+    ("stray_line.log",     "SKIP RECORD @#$%^ garbled %%% line"),
+])
+def test_unreadable_lines_are_quoted(name, quote):
+    found = findings(name)
+    assert any(item.kind == "unreadable line" and item.text.startswith(quote) for item in found)
+
+
+def test_connectivity_messages_are_findings():
+    texts = [item.text for item in findings("garbled.log") if item.kind == "netlist check"]
+    assert texts == ["Warning: open net: VDD", "Error: undriven node: #net1"]
+
+
+def test_tcl_error_keeps_its_reason():
+    found = findings("tcl_error.log")
+    assert [item.kind for item in found] == ["Tcl error"]
+    assert found[0].text.endswith('failed : invalid command name "nokit_command"')
+
+
+# A log that cannot be judged must give a finding, never an empty list
+@pytest.mark.parametrize("name, kind", [
+    ("empty.log",      "no output"),
+    ("cut_short.log",  "no start-up banner"),
+    ("debug_head.log", "unrecognised"),
+])
+def test_undecided_logs_are_findings(name, kind):
+    assert kind in [item.kind for item in findings(name)]
+
+
+def test_unterminated_skip_record_is_a_finding():
+    text = (CASES / "stray_line.log").read_text().split("END SKIP RECORD")[0]
+    found = scan(text)
+    assert found[0].kind == "unreadable line"
+    assert "@#$%^ garbled %%% line" in found[0].text
+
+
 # ------------------------------------------------------------------------------
 # Schematics through xschem
 # ------------------------------------------------------------------------------
 
-@pytest.mark.skipif(not shutil.which("xschem") or not os.environ.get("PDK_ROOT"),
-                    reason="needs xschem and PDK_ROOT")
+@XSCHEM
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_exported_cell_matches_plan(tmp_path, cell):
     path = export(cell, tmp_path)
@@ -154,3 +227,40 @@ def test_exported_cell_matches_plan(tmp_path, cell):
         assert finger >= 0.3
         assert round(finger * 100, 6) == round(finger * 100)
         assert finger <= high - low + 1e-9
+
+
+@XSCHEM
+def test_schematic_outside_xschem_exports(tmp_path):
+    path = export(schematic=CASES / "good_tap.sch", out_dir=tmp_path)
+    assert path == tmp_path / "good_tap.spice"
+    assert ports(path) == ["VDD", "VSS"]
+    assert CONNECTIONS["sds_tap"] == {
+        name: (d["d"], d["g"], d["s"], d["b"]) for name, d in devices(path).items()
+    }
+
+
+@XSCHEM
+def test_missing_symbol_names_schematic_and_symbol(tmp_path):
+    schematic = CASES / "missing_symbol.sch"
+    with pytest.raises(NetlistError) as error:
+        export(schematic=schematic, out_dir=tmp_path)
+    message = str(error.value)
+    assert str(schematic) in message
+    assert "l_s_d(): Symbol not found: sg13g2_pr/nokit_nmos.sym (near line 14)" in message
+
+
+# xschem quotes the line after an open brace, so that case points at line 23
+@XSCHEM
+@pytest.mark.parametrize("name, quote, line", [
+    ("garbled",        "SKIPPING |zero 0 0 {name=l1",        22),
+    ("unclosed_brace", "SKIPPING | 20 -30 2 0 {name=l2",     23),
+    ("stray_line",     "SKIP RECORD @#$%^ garbled %%% line", 22),
+])
+def test_garbled_schematic_names_schematic(tmp_path, name, quote, line):
+    schematic = CASES / f"{name}.sch"
+    with pytest.raises(NetlistError) as error:
+        export(schematic=schematic, out_dir=tmp_path)
+    message = str(error.value)
+    assert str(schematic) in message
+    assert quote in message
+    assert f"(near line {line})" in message
