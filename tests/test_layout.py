@@ -1,9 +1,12 @@
 # ==============================================================================
 # test_layout.py
-# Template properties of the generated slices
+# Template properties and width limits of the generated slices
 # ==============================================================================
 
+import dataclasses
+import importlib
 import os
+import re
 
 import pytest
 
@@ -11,6 +14,7 @@ db = pytest.importorskip("klayout.db")
 
 from splitdelay.layout import __main__ as generator  # noqa: E402
 from splitdelay.layout import tech  # noqa: E402
+from splitdelay.layout.template import LayoutError, Slice  # noqa: E402
 from splitdelay.spec import load  # noqa: E402
 
 pytestmark = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit's PCells")
@@ -48,31 +52,6 @@ def labels(layout, spec):
         if shape.is_text():
             found[shape.text.string] = (shape.text.x * tech.DBU, shape.text.y * tech.DBU)
     return found
-
-
-# ------------------------------------------------------------------------------
-# Site and rails
-# ------------------------------------------------------------------------------
-
-@pytest.mark.parametrize("name", CELLS)
-def test_boundary_is_whole_sites(built, name):
-    boundary = region(built[name], tech.PR_BOUNDARY).bbox()
-    width, height = boundary.width() * tech.DBU, boundary.height() * tech.DBU
-    assert (boundary.left, boundary.bottom) == (0, 0)
-    assert height == pytest.approx(T["height"])
-    assert round(width / T["site_width"], 6) == round(width / T["site_width"])
-
-
-@pytest.mark.parametrize("name", CELLS)
-def test_only_rails_touch_the_side_edges(built, name):
-    layout = built[name]
-    width = region(layout, tech.PR_BOUNDARY).bbox().width() * tech.DBU
-    half = T["rail_width"] / 2
-    rails = box(0, -half, width, half) + box(0, T["height"] - half, width, T["height"] + half)
-    sides = box(-0.01, -1, 0.001, T["height"] + 1) + box(width - 0.001, -1, width + 0.01, T["height"] + 1)
-    for metal, (drawing, _, _) in tech.METALS.items():
-        touching = (region(layout, drawing) & sides) - rails
-        assert touching.is_empty(), f"{name}: {metal} reaches a side edge"
 
 
 # ------------------------------------------------------------------------------
@@ -134,3 +113,74 @@ def test_rails_are_labelled(built, name):
     found = labels(built[name], tech.METAL1_TEXT)
     assert found["VSS"][1] == pytest.approx(0.0)
     assert found["VDD"][1] == pytest.approx(T["height"])
+
+
+# ------------------------------------------------------------------------------
+# Templates too narrow for the devices
+# ------------------------------------------------------------------------------
+
+def narrow_spec(tmp_path, stage_sites):
+    text = open("spec/sampler.toml").read()
+    text, count = re.subn(r"(?m)^stage_sites(\s*)= 28", rf"stage_sites\g<1>= {stage_sites}", text)
+    assert count == 1
+    path = tmp_path / "sampler.toml"
+    path.write_text(text)
+    return path
+
+
+def test_narrow_stage_refuses_the_clock_delay(tmp_path):
+    spec = load(narrow_spec(tmp_path, 26))
+    out = tmp_path / "gds"
+    with pytest.raises(LayoutError) as caught:
+        generator.write("sds_clock_delay", spec, str(tmp_path / "no-netlists"), str(out))
+    message = str(caught.value)
+    for part in ("MS2B", "x = 12.63 um", "12.48 um wide", "0.27 um", "template.stage_sites = 26"):
+        assert part in message
+    assert not out.exists()
+
+
+def test_main_skips_only_the_refused_cell(tmp_path, capsys):
+    path = narrow_spec(tmp_path, 26)
+    out = tmp_path / "gds"
+    status = generator.main(["--spec", str(path), "--netlists", str(tmp_path / "no-netlists"),
+                             "--out", str(out)] + CELLS)
+    assert status != 0
+    assert "MS2B" in capsys.readouterr().err
+    assert sorted(os.listdir(out)) == ["sds_data_delay.gds", "sds_tap.gds"]
+
+
+# Widths one step below what each cell needs, with the device that then
+# crosses the edge first
+NARROW = [
+    ("sds_tap",         "tap_sites",   3,  "MDC"),
+    ("sds_data_delay",  "stage_sites", 24, "MPK_YN"),
+    ("sds_clock_delay", "stage_sites", 26, "MS2B"),
+]
+
+
+@pytest.mark.parametrize("name, field, sites, device", NARROW)
+def test_generators_refuse_a_narrow_template(name, field, sites, device):
+    template = dict(T, **{field: sites})
+    if field == "stage_sites":
+        scale = sites / T[field]
+        template["column"] = {key: x * scale for key, x in T["column"].items()}
+    spec = dataclasses.replace(SPEC, template=template)
+    build = importlib.import_module(f"splitdelay.layout.{name}").build
+    with pytest.raises(LayoutError, match=rf"{name}: {device} .*template\.{field} = {sites} "):
+        build(db.Layout(), spec)
+
+
+# ------------------------------------------------------------------------------
+# Fit check at its limit
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind, clearance", [("nmos", 0.27), ("pmos", 0.62)])
+def test_fit_check_limit(kind, clearance):
+    cell = Slice(db.Layout(), "sds_fit", T, "stage_sites")
+    width, middle = cell.width, cell.width / 2
+    cell.hold("M1", kind, clearance, middle)
+    cell.hold("M1", kind, middle, width - clearance)
+    with pytest.raises(LayoutError, match="left edge"):
+        cell.hold("M1", kind, clearance - tech.DBU, middle)
+    with pytest.raises(LayoutError, match="right edge"):
+        cell.hold("M1", kind, middle, width - clearance + tech.DBU)

@@ -12,6 +12,7 @@ import klayout.db as db
 
 from splitdelay import spec as spec_module
 from splitdelay.layout import tech
+from splitdelay.layout.template import LayoutError
 
 CELLS = ["sds_tap", "sds_data_delay", "sds_clock_delay"]
 
@@ -44,12 +45,17 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args(argv)
     spec = spec_module.load(args.spec)
+    status = 0
     for cell_name in args.cells:
         if cell_name not in CELLS:
             print(f"layout: unknown cell {cell_name}", file=sys.stderr)
             return 1
-        print(write(cell_name, spec, args.netlists, args.out))
-    return 0
+        try:
+            print(write(cell_name, spec, args.netlists, args.out))
+        except LayoutError as error:
+            print(f"layout error: {error}", file=sys.stderr)
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

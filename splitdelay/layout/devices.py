@@ -52,6 +52,13 @@ def mos(cell, name, kind, w, l, ng, x, y):
     variant = cell.layout.create_cell(pcell, "SG13_dev", params)
     if variant is None:
         raise RuntimeError(f"{pcell} PCell could not be made")
+
+    # diffusion inside the side edges
+    active = variant.bbox_per_layer(cell.layer(tech.ACTIV))
+    if active.empty():
+        raise RuntimeError(f"{name}: {pcell} PCell has no Activ")
+    cell.hold(name, kind, x + active.left * tech.DBU, x + active.right * tech.DBU)
+
     offset = db.Trans(um(x), um(y))
     diffusion, gates = [], []
     for index in cell.layout.layer_indexes():

@@ -88,7 +88,7 @@ def starved(cell, devices, stage, x):
 
 def build(layout, spec, devices=None):
     t = spec.template
-    cell = Slice(layout, "sds_clock_delay", t, t["stage_sites"])
+    cell = Slice(layout, "sds_clock_delay", t, "stage_sites")
     cell.frame()
     column, y_clock = t["column"], t["tracks"]["clock"]
 

@@ -52,7 +52,7 @@ def rails(cell, n, p):
 
 def build(layout, spec, devices=None):
     t = spec.template
-    cell = Slice(layout, "sds_data_delay", t, t["stage_sites"])
+    cell = Slice(layout, "sds_data_delay", t, "stage_sites")
     cell.frame()
     column, tracks = t["column"], t["tracks"]
 

@@ -11,7 +11,7 @@ from splitdelay.layout.template import Slice
 
 def build(layout, spec, devices=None):
     t = spec.template
-    cell = Slice(layout, "sds_tap", t, t["tap_sites"])
+    cell = Slice(layout, "sds_tap", t, "tap_sites")
     cell.frame()
 
     # NMOS gate capacitor between the rails

@@ -25,17 +25,33 @@ PAD           = VIA + 2 * VIA_END
 THICKGATEOX_OVERHANG = 0.31
 STRAP_INSET   = 0.30   # tie straps, half the wide-metal space from the edge
 
+# Device diffusion inside the side edges (um, kit rule). The cell is also
+# checked alone, where its NWell and ThickGateOx stop at the edge.
+EDGE_CLEARANCE = {
+    "pmos": (0.62, "NW.c1"),
+    "nmos": (0.27, "TGO.a"),
+}
+
+
+class LayoutError(ValueError):
+    """Template that cannot hold a cell's devices."""
+
+
+def _show(value):
+    return f"{round(value, 3):g}"
+
 
 class Slice:
     """One row cell on the library site, drawn from the spec's template."""
 
-    def __init__(self, layout, name, template, sites):
+    def __init__(self, layout, name, template, width_field):
         self.layout = layout
         self.cell = layout.create_cell(name)
         self.name = name
         self.t = template
-        self.sites = sites
-        self.width = round(sites * template["site_width"], 4)
+        self.width_field = width_field
+        self.sites = template[width_field]
+        self.width = round(self.sites * template["site_width"], 4)
         self.height = template["height"]
         self.nmos_top = template["nmos_gate"][1]
         self.pmos_bottom = template["pmos_gate"][0]
@@ -66,6 +82,26 @@ class Slice:
         self.rect(drawing, x1, y1, x2, y2)
         self.rect(pin, x1, y1, x2, y2)
         self.label(text, net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+    # --------------------------------------------------------------------------
+    # Device fit
+    # --------------------------------------------------------------------------
+
+    def hold(self, device, kind, left, right):
+        """Refuse a device whose diffusion, from left to right in um, comes
+        closer to a side edge than the kit allows."""
+        clearance, rule = EDGE_CLEARANCE[kind]
+        if um(left) < um(clearance):
+            side, edge, limit = "left", f"starts at x = {_show(left)} um, before", clearance
+        elif um(right) > um(self.width) - um(clearance):
+            side, edge, limit = "right", f"ends at x = {_show(right)} um, past", self.width - clearance
+        else:
+            return
+        raise LayoutError(
+            f"{self.name}: {device} ({kind}) diffusion {edge} x = {_show(limit)} um, "
+            f"{_show(clearance)} um ({rule}) inside the {side} edge of the "
+            f"{_show(self.width)} um wide cell (template.{self.width_field} = "
+            f"{self.sites} sites of {_show(self.t['site_width'])} um)")
 
     # --------------------------------------------------------------------------
     # Frame: boundary, wells, implants, oxide, rails and ties
