@@ -12,17 +12,23 @@ from pathlib import Path
 import pytest
 
 from splitdelay.bench import elements
+from splitdelay.corners import Corner
 from splitdelay.netlist import NetlistError
+from splitdelay.spec import load as load_spec
 from splitdelay.bench.elements import (
-    DC_DUTY, DC_RATIO, DD_RF, DD_TYPICAL, BenchError, Delay, Netlist, Results, cell_netlist,
-    clock_deck, data_deck, delay_pair, edge_measures, flattening, in_trim_window, largest_skew,
-    parse_measures, report, signed, simulate, slope, subcircuit_calls, table_lines, tran,
-    trim_point, tune_ratio,
+    DC_DUTY, DC_RATIO, DD_RF, DD_TYPICAL, BenchError, Delay, Job, Netlist, Results, cell_netlist,
+    clock_deck, data_deck, delay_pair, edge_measures, flattening, in_trim_window, jobs,
+    largest_skew, markdown_table, parse_measures, report, signed, simulate, slope,
+    subcircuit_calls, sweep, table_lines, tran, trim_point, tune_ratio,
 )
 
-ROOT  = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "elements"
-NAMES = ["dd_rise", "dd_fall"]
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases" / "elements"
+NAMES  = ["dd_rise", "dd_fall"]
+TIMING = load_spec(ROOT / "spec" / "sampler.toml").timing
+
+TT = Corner("tt", "tt", 3.3, 27, 1.82)
+SS = Corner("ss", "ss", 3.0, 125, 1.84)
 
 needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
                                    reason="needs ngspice and PDK_ROOT")
@@ -117,19 +123,19 @@ def test_largest_skew_of_nothing_raises():
 
 
 def test_ratio_and_slope_by_hand():
-    points = clock_points((1.2, 290.0, 310.0), (1.65, 205.0, 195.0), (1.8, 190.0, 190.0),
-                          (1.95, 181.0, 179.0), (2.5, 150.0, 150.0))
-    assert tune_ratio(points) == pytest.approx(300.0 / 150.0)
-    # means 200 ps at 1.65 V and 180 ps at 1.95 V: -20 ps over 0.3 V
-    assert slope(points) == pytest.approx(-10.0)
+    points = clock_points((1.2, 290.0, 310.0), (1.67, 205.0, 195.0), (1.82, 190.0, 190.0),
+                          (1.97, 181.0, 179.0), (2.5, 150.0, 150.0))
+    assert tune_ratio(points, 1.2, 2.5) == pytest.approx(300.0 / 150.0)
+    # means 200 ps at 1.67 V and 180 ps at 1.97 V: -20 ps over 0.3 V
+    assert slope(points, 1.82) == pytest.approx(-10.0)
 
 
 def test_ratio_and_slope_need_their_points():
     points = clock_points((1.2, 300.0, 300.0), (1.8, 190.0, 190.0))
     with pytest.raises(BenchError, match="2.5 V"):
-        tune_ratio(points)
+        tune_ratio(points, 1.2, 2.5)
     with pytest.raises(BenchError, match="1.65 V"):
-        slope(points)
+        slope(points, 1.8)
 
 
 def test_trim_point_interpolates_by_hand():
@@ -139,6 +145,25 @@ def test_trim_point_interpolates_by_hand():
     assert trim_point(points, 186.0) == pytest.approx(1.65 + 0.7 * 0.3)
     assert trim_point(points, 200.0) == pytest.approx(1.65)
     assert trim_point(points, 150.0) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("rows, target, expected", [
+    # a point 1 ps above the target, and its neighbours on either side of it
+    [((1.2, 301.0, 301.0), (1.8, 181.0, 181.0), (2.5, 150.0, 150.0)), 180.0,
+     1.8 + 0.7 * 1.0 / 31.0],
+    [((1.2, 301.0, 301.0), (1.8, 181.0, 181.0), (2.5, 181.5, 181.5)), 180.0, None],
+    [((1.2, 301.0, 301.0), (1.8, 181.0, 181.0), (2.5, 180.5, 180.5)), 180.0, None],
+    # and 1 ps below
+    [((1.2, 300.0, 300.0), (1.8, 179.0, 179.0), (2.5, 150.0, 150.0)), 180.0,
+     1.2 + 0.6 * 120.0 / 121.0],
+    [((1.2, 179.5, 179.5), (1.8, 179.0, 179.0), (2.5, 150.0, 150.0)), 180.0, None],
+])
+def test_trim_point_with_an_error_of_one_ps(rows, target, expected):
+    found = trim_point(clock_points(*rows), target)
+    if expected is None:
+        assert found is None
+    else:
+        assert found == pytest.approx(expected)
 
 
 @pytest.mark.parametrize("target", [149.9, 300.1])
@@ -215,7 +240,7 @@ def measured_nodes(deck, name):
 
 
 def test_data_deck_times_the_third_element_from_a_to_y():
-    deck = data_deck("tt")
+    deck = data_deck(TT)
     chain = instances(deck, "sds_data_delay")
     assert len(chain) == 7
     a, _, y, _, _, _ = chain["X3"]
@@ -227,8 +252,42 @@ def test_data_deck_times_the_third_element_from_a_to_y():
         [f"d{index}" for index in range(1, 6)] + [f"d{index}_n" for index in range(1, 6)])
 
 
+def test_data_chain_passes_both_rails_on():
+    chain = instances(data_deck(TT), "sds_data_delay")
+    assert chain["X0"] == ["in", "in_n", "d0", "d0_n", "vdd", "vss"]
+    for index in range(1, elements.CHAIN + 2):
+        assert chain[f"X{index}"] == [f"d{index - 1}", f"d{index - 1}_n", f"d{index}",
+                                      f"d{index}_n", "vdd", "vss"]
+
+
+def test_delay_measure_line():
+    assert elements.delay_measure("dd_rise", "d2", "d3", 1.65, "rise", 10000.0) == (
+        ".meas tran dd_rise trig v(d2) val=1.65 rise=1 td=10000p "
+        "targ v(d3) val=1.65 rise=1 td=10000p")
+
+
+@pytest.mark.parametrize("deck", [data_deck(TT), clock_deck(SS, 1.84)])
+def test_decks_end_with_one_thread_and_a_fixed_seed(deck):
+    assert deck.splitlines()[-5:] == [".control", "set num_threads=1", "set rndseed=1", ".endc",
+                                      ".end"]
+
+
+def test_tt_deck_supply_sources_and_models():
+    lines = data_deck(TT).splitlines()
+    assert lines[0].startswith("* ")
+    assert ".lib cornerMOShv.lib mos_tt" in lines
+    assert ".temp 27" in lines
+    assert "VDD vdd 0 3.3" in lines
+    assert "VSS vss 0 0" in lines
+    assert "VA in vss pulse(0 3.3 200p 50p 50p 4950p 10000p)" in lines
+    assert "VAN in_n vss pulse(3.3 0 200p 50p 50p 4950p 10000p)" in lines
+    assert all("val=1.65 " in line for line in lines if line.startswith(".meas"))
+    assert "set num_threads=1" in lines
+    assert ".tran 2p 20000p 0 2p" in lines
+
+
 def test_clock_deck_times_the_third_element_from_a_to_y():
-    deck = clock_deck("ss", 1.65)
+    deck = clock_deck(SS, 1.65)
     chain = instances(deck, "sds_clock_delay")
     assert len(chain) == 6
     a, vctrl, y, _, _ = chain["X3"]
@@ -278,27 +337,242 @@ def test_missing_netlist_raises(tmp_path):
         cell_netlist(tmp_path, "sds_data_delay")
 
 
-def test_report_judges_targets(tmp_path):
+def fake_netlists(tmp_path):
     netlists = {}
     for name in ("data", "clock"):
         path = tmp_path / f"{name}.spice"
         path.write_text("* netlist\n")
         netlists[name] = Netlist(path, "", 0)
-    clock = clock_points((1.2, 280.0, 284.0), (1.65, 160.0, 158.0), (1.8, 146.0, 146.0),
-                         (1.95, 138.0, 138.0), (2.5, 126.0, 126.0))
-    results = Results({"tt": Delay(146.0, 146.0), "ss": Delay(213.0, 214.5)},
-                      {"tt": clock, "ss": clock}, 2.0, Delay(146.1, 146.0))
-    text = report(results, "python3 -m splitdelay.bench.elements --report r.md",
-                  netlists, tmp_path, made_by_make=False)
+    return netlists
+
+
+def fake_results():
+    tt = clock_points((1.2, 280.0, 284.0), (1.67, 160.0, 158.0), (1.77, 150.0, 150.0),
+                      (1.82, 146.0, 146.0), (1.87, 142.5, 142.5), (1.97, 138.0, 138.0),
+                      (2.5, 126.0, 126.0))
+    ss = clock_points((1.2, 280.0, 284.0), (1.69, 160.0, 158.0), (1.79, 150.0, 150.0),
+                      (1.84, 146.0, 146.0), (1.89, 142.5, 142.5), (1.99, 138.0, 138.0),
+                      (2.5, 126.0, 126.0))
+    return Results({"tt": TT, "ss": SS}, {"tt": Delay(146.0, 146.0), "ss": Delay(213.0, 214.5)},
+                   {"tt": tt, "ss": ss}, 2.0, Delay(146.1, 146.0))
+
+
+def test_report_judges_targets(tmp_path):
+    results = fake_results()
+    text = report(results, TIMING, "python3 -m splitdelay.bench.elements --report r.md",
+                  fake_netlists(tmp_path), tmp_path, made_by_make=False)
     assert text.startswith("<!-- Written by splitdelay.bench.elements")
     assert "dd_typical at tt (146.0 ps against 152 to 168 ps)" in text
     assert "dd_rf at ss (1.50 ps against under 1 ps)" in text
     assert "dd_rf at tt" not in text.split("Not met:")[1]
-    # Dd + 20 ps = 166 ps, 116 of the 123 ps from 282 ps at 1.2 V to 159 ps at 1.65 V
-    assert "VCTRL = 1.624 V, outside" in text
-    assert any("1.624 V" in line for line in table_lines(results))
-    assert "true trim point is at a lower VCTRL" in text
+    # tt: Dd + 20 ps = 166 ps, 116 of the 123 ps from 282 ps at 1.2 V to 159 ps at 1.67 V
+    trim = 1.2 + 0.47 * 116.0 / 123.0
+    assert f"| tt     |   146.0 |          166.0 | 1.20 to 1.67 |    {trim:.3f} |" in text
+    assert f"{trim - 1.82:+.3f} |" in text
+    assert any(f"tt: Dc = 166.0 ps at {trim:.3f} V" == line for line in table_lines(results, TIMING))
+    assert "The tt trim lies outside the sizing window of 1.65 to 1.95 V." in text
+    # ss: 233.75 ps lies between 282 ps at 1.2 V and 159 ps at 1.69 V
+    assert "| ss     |   213.8 |          233.8 | 1.20 to 1.69 |" in text
+    assert "true trim point is at a slightly lower VCTRL" in text
     assert "included unchanged" in text
+    assert "| tt     | mos_tt |        3.3 |              27 |      1.82 |" in text
+    assert "| Corner | VCTRL (V) | Rise (ps) | Fall (ps) | Mean (ps) | Rise − fall (ps) |" in text
+    # summary: 282 / 126, largest rise-fall -4 ps at 1.2 V, (138 - 159) / 2 over 0.15 V
+    assert ("| tt     |                 2.238 |                    -4.00 |         1.20 |"
+            "             1.82 |                 -10.5 |") in text
+    assert "| dd_typical    | Dd mean at tt                        | 152 to 168 ps | tt     | 146.0 ps | not met |" in text
+    assert f"The decks, netlists and ngspice logs of each run are kept in {tmp_path}/CORNER/RUN/." in text
+
+
+def test_report_trim_outside_the_sweep(tmp_path):
+    results = fake_results()
+    results.data["ss"] = Delay(300.0, 300.0)
+    text = report(results, TIMING, "command", fake_netlists(tmp_path), tmp_path, made_by_make=False)
+    assert "At ss Dc is faster than 320.0 ps at every measured VCTRL (126.0 to 282.0 ps)" in text
+    assert "| ss     |   300.0 |          320.0 |         none |     none |             1.84 |" in text
+
+
+def test_report_of_an_rc_netlist_counts_its_resistors(tmp_path):
+    netlists = fake_netlists(tmp_path)
+    netlists["data"] = Netlist(netlists["data"].path, "Rw0 A A__1 35.9\nRw1 Y Y__1 18.2\n", 0)
+    text = report(fake_results(), TIMING, "command", netlists, tmp_path, made_by_make=False)
+    assert "wire resistance of the signal nets (2 resistors in all)" in text
+
+
+# ------------------------------------------------------------------------------
+# Runs and results
+# ------------------------------------------------------------------------------
+
+def test_sweep_takes_the_range_and_five_points_around_the_corner():
+    assert sweep(TT, 1.2, 2.5) == (1.2, 1.67, 1.77, 1.82, 1.87, 1.97, 2.5)
+    assert sweep(SS, 1.2, 2.5) == (1.2, 1.69, 1.79, 1.84, 1.89, 1.99, 2.5)
+
+
+@pytest.mark.parametrize("vctrl, good", [(1.351, True), (1.35, False), (2.349, True), (2.35, False)])
+def test_sweep_refuses_a_corner_near_the_range_ends(vctrl, good):
+    corner = Corner("tt", "tt", 3.3, 27, vctrl)
+    if good:
+        assert len(sweep(corner, 1.2, 2.5)) == 7
+    else:
+        with pytest.raises(BenchError, match="within 0.15 V of the range"):
+            sweep(corner, 1.2, 2.5)
+
+
+def test_jobs_cover_each_corner_and_one_finer_step():
+    todo = jobs([TT, SS], 1.2, 2.5)
+    assert len(todo) == 2 * (1 + 7) + 1
+    assert [job.vctrl for job in todo if job.corner == SS and job.bench == "clock"] == list(
+        sweep(SS, 1.2, 2.5))
+    finer = [job for job in todo if job.step != elements.STEP_PS]
+    assert finer == [Job(TT, "data", None, elements.STEP_PS / 2)]
+    assert str(finer[0].folder) == "tt/data_step_1ps"
+    assert str(todo[0].folder) == "tt/data"
+    assert str(todo[1].folder) == "tt/clock_1.20"
+    assert {job.prefix for job in todo if job.bench == "clock"} == {"dc"}
+    assert todo[0].prefix == "dd"
+
+
+def test_jobs_of_one_corner_time_its_data_at_half_the_step():
+    todo = jobs([SS], 1.2, 2.5)
+    assert [job.corner for job in todo] == [SS] * 9
+    assert todo[-1] == Job(SS, "data", None, elements.STEP_PS / 2)
+
+
+def test_results_sort_the_runs_by_corner_bench_and_step():
+    todo = jobs([TT, SS], 1.2, 2.5)
+    found = {job: Delay(100.0 + index, 100.0) for index, job in enumerate(todo)}
+    results = Results.collect(found)
+    assert list(results.corners) == ["tt", "ss"]
+    assert results.corners["ss"] is SS
+    assert results.data == {"tt": Delay(100.0, 100.0), "ss": Delay(108.0, 100.0)}
+    assert sorted(results.clock["tt"]) == list(sweep(TT, 1.2, 2.5))
+    assert results.clock["ss"][1.84] == Delay(112.0, 100.0)
+    assert results.finer == Delay(116.0, 100.0)
+    assert results.step == elements.STEP_PS
+    assert results.trim("tt", 20.0)[0] == pytest.approx(120.0)
+
+
+def write_netlists(folder):
+    folder.mkdir()
+    for cell, pins in elements.PORTS.items():
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} {' '.join(pins)}\n.ends\n")
+
+
+def test_main_prints_the_table_without_a_report(tmp_path, monkeypatch, capsys):
+    write_netlists(tmp_path / "netlists")
+    monkeypatch.setenv("PDK_ROOT", str(ROOT / "tests" / "cases" / "elements" / "kit"))
+    seen = []
+
+    def fake_run_all(todo, out, netlists):
+        seen.append((todo, out))
+        return {job: Delay(150.0, 150.0) if job.bench == "data" else Delay(200.0, 200.0)
+                for job in todo}, []
+
+    monkeypatch.setattr(elements, "run_all", fake_run_all)
+    monkeypatch.setattr(elements, "kit_spiceinit", lambda: "")
+    code = elements.main(["--corner", "ss", "--netlists", str(tmp_path / "netlists"),
+                          "--out", str(tmp_path / "runs")])
+    assert code == 0
+    todo, out = seen[0]
+    assert {job.corner.name for job in todo} == {"ss"}
+    assert out == (tmp_path / "runs").resolve()
+    printed = capsys.readouterr().out
+    assert printed.startswith("corner  bench  vctrl_v")
+    assert "ss: Dc = 170.0 ps at outside the measured VCTRL" in printed
+    assert not list(tmp_path.glob("*.md"))
+
+
+def test_main_writes_the_report(tmp_path, monkeypatch, capsys):
+    write_netlists(tmp_path / "netlists")
+    schematics = tmp_path / "schematics"
+    schematics.mkdir()
+    shutil.copy(ROOT / "tests" / "cases" / "netlist" / "good.spice",
+                schematics / "sds_clock_delay.spice")
+    shutil.copy(ROOT / "tests" / "cases" / "netlist" / "good.spice",
+                schematics / "sds_data_delay.spice")
+    clock = {1.2: 300.0, 2.5: 140.0}
+
+    def fake_run_all(todo, out, netlists):
+        return {job: Delay(160.0, 160.0) if job.bench == "data"
+                else Delay(clock.get(job.vctrl, 200.0 - 100.0 * (job.vctrl - 1.8)),
+                           clock.get(job.vctrl, 200.0 - 100.0 * (job.vctrl - 1.8)))
+                for job in todo}, []
+
+    monkeypatch.setattr(elements, "run_all", fake_run_all)
+    monkeypatch.setattr(elements, "kit_spiceinit", lambda: "")
+    monkeypatch.setattr(elements, "ROOT", tmp_path)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "xschem").symlink_to(schematics)
+    (tmp_path / "spec").mkdir()
+    shutil.copy(ROOT / "spec" / "sampler.toml", tmp_path / "spec" / "sampler.toml")
+    target = tmp_path / "r.md"
+    code = elements.main(["--report", str(target), "--netlists", str(tmp_path / "netlists"),
+                          "--out", str(tmp_path / "runs")])
+    assert code == 0
+    text = target.read_text()
+    assert f"`python3 -m splitdelay.bench.elements --report {target} --netlists" in text
+    # Dc = 180 ps at 2.0 V on the line through 200 ps at 1.8 V
+    assert "No trim point" not in text
+    assert "| tt     |   160.0 |          180.0 | 1.97 to 2.50 |" in text
+    assert "## 7 Sizes" in text
+    assert capsys.readouterr().out.rstrip().endswith(str(target))
+
+
+def test_main_report_needs_every_corner(tmp_path, capsys):
+    with pytest.raises(SystemExit) as caught:
+        elements.main(["--corner", "tt", "--report", str(tmp_path / "r.md")])
+    assert caught.value.code == 2
+    assert "--report needs every corner" in capsys.readouterr().err
+
+
+def test_main_without_netlists_fails(tmp_path, capsys):
+    assert elements.main(["--netlists", str(tmp_path / "absent")]) == 1
+    assert capsys.readouterr().err.startswith("elements: sds_data_delay: no netlist")
+
+
+def test_main_with_a_failed_figure_fails(tmp_path, monkeypatch, capsys):
+    write_netlists(tmp_path / "netlists")
+    monkeypatch.setattr(elements, "kit_spiceinit", lambda: "")
+    monkeypatch.setattr(elements, "run_all",
+                        lambda todo, out, netlists: ({job: Delay(150.0, 150.0) for job in todo}, []))
+
+    def broken(results, timing):
+        raise BenchError("no clock delay measured at VCTRL = 2.5 V")
+
+    monkeypatch.setattr(elements, "table_lines", broken)
+    assert elements.main(["--netlists", str(tmp_path / "netlists")]) == 1
+    assert capsys.readouterr().err == "elements: no clock delay measured at VCTRL = 2.5 V\n"
+
+
+def test_main_with_a_failed_run_fails(tmp_path, monkeypatch, capsys):
+    write_netlists(tmp_path / "netlists")
+    monkeypatch.setattr(elements, "kit_spiceinit", lambda: "")
+    monkeypatch.setattr(elements, "run_all", lambda todo, out, netlists: ({}, ["tt/data: boom"]))
+    assert elements.main(["--netlists", str(tmp_path / "netlists")]) == 1
+    assert "elements: tt/data: boom" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Report tables
+# ------------------------------------------------------------------------------
+
+def test_markdown_table_pads_and_aligns_its_columns():
+    lines = markdown_table(["Name", "Value"], [["a", "1.5"], ["long name", "22.25"]])
+    assert lines == [
+        "| Name      | Value |",
+        "|-----------|------:|",
+        "| a         |   1.5 |",
+        "| long name | 22.25 |",
+    ]
+
+
+def test_markdown_table_left_aligns_all_but_the_given_columns():
+    lines = markdown_table(["A", "B", "C"], [["x", "yy", "z"]], right=(0,))
+    assert lines == [
+        "| A | B  | C |",
+        "|--:|----|---|",
+        "| x | yy | z |",
+    ]
 
 
 # ------------------------------------------------------------------------------

@@ -18,27 +18,24 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from splitdelay import corners as corner_file
+from splitdelay.corners import Corner, CornerError
 from splitdelay.netlist import NetlistError, devices, ports
+from splitdelay.spec import SpecError
 from splitdelay.spec import load as load_spec
 
 ROOT = Path(__file__).resolve().parents[2]
 PDK  = "ihp-sg13g2"
 
 # ------------------------------------------------------------------------------
-# Corners, stimulus and sweep
+# Stimulus and sweep
 # ------------------------------------------------------------------------------
 
-CORNERS = {
-    #       section   supply  temp
-    "tt": ("mos_tt",  3.3,    27),
-    "ss": ("mos_ss",  3.0,    125),
-}
+# VCTRL points around each corner's own VCTRL, besides the ends of the range
+SLOPE_DELTA  = 0.15
+NEAR_DELTA   = 0.05
 
-VCTRL        = (1.2, 1.65, 1.8, 1.95, 2.5)
-VCTRL_LOW    = 1.2
-VCTRL_HIGH   = 2.5
-VCTRL_CENTRE = 1.8
-VCTRL_DELTA  = 0.15
+# Sizing window of the clock element: the tt trim must land here
 TRIM_WINDOW  = (1.65, 1.95)
 
 STEP_PS      = 2.0
@@ -47,7 +44,6 @@ START_PS     = 200.0
 EDGE_PS      = 50.0
 CHAIN        = 5
 MEASURED     = 3
-DT_PS        = 20.0
 JOBS         = 4
 
 PORTS = {
@@ -152,14 +148,15 @@ def largest_skew(points):
     return vctrl, points[vctrl].skew
 
 
-def tune_ratio(points, low=VCTRL_LOW, high=VCTRL_HIGH):
+def tune_ratio(points, low, high):
     slow, fast = at_vctrl(points, low).mean, at_vctrl(points, high).mean
     if not fast > 0 or not slow > 0:
         raise BenchError(f"tuning ratio from non-positive delays {slow:g} and {fast:g} ps")
     return slow / fast
 
 
-def slope(points, centre=VCTRL_CENTRE, delta=VCTRL_DELTA):
+def slope(points, centre, delta=SLOPE_DELTA):
+    """Change of the mean Dc over delta volts, centred on centre."""
     below = at_vctrl(points, centre - delta).mean
     above = at_vctrl(points, centre + delta).mean
     return (above - below) / 2
@@ -202,6 +199,17 @@ def bracket(points, vctrl):
         if low <= vctrl <= high:
             return low, high
     raise BenchError(f"VCTRL {vctrl:g} V is outside the measured points")
+
+
+def sweep(corner, low, high):
+    """VCTRL points of one corner: the range's ends and five around its own VCTRL."""
+    centre = corner.vctrl
+    around = [round(centre + offset, 6)
+              for offset in (-SLOPE_DELTA, -NEAR_DELTA, 0.0, NEAR_DELTA, SLOPE_DELTA)]
+    if not (low < around[0] and around[-1] < high):
+        raise BenchError(f"corner {corner.name}: VCTRL {centre:g} V lies within {SLOPE_DELTA:g} V "
+                         f"of the range {low:g} to {high:g} V")
+    return tuple([low] + around + [high])
 
 
 # ------------------------------------------------------------------------------
@@ -260,22 +268,21 @@ def control():
 
 
 def header(title, corner):
-    section, supply, temp = CORNERS[corner]
     return [
         f"* {title}",
-        f".lib cornerMOShv.lib {section}",
-        f".temp {temp}",
+        f".lib cornerMOShv.lib {corner.section}",
+        f".temp {corner.temp:g}",
         ".include cells.spice",
         ".include loads.spice",
         "",
-        f"VDD vdd 0 {supply:g}",
+        f"VDD vdd 0 {corner.vdd:g}",
         "VSS vss 0 0",
     ]
 
 
 def data_deck(corner, step_ps=STEP_PS):
-    supply = CORNERS[corner][1]
-    lines = header(f"data chain, {corner}, step {step_ps:g} ps", corner)
+    supply = corner.vdd
+    lines = header(f"data chain, {corner.name}, step {step_ps:g} ps", corner)
     lines += [
         pulse("VA", "in", 0, supply),
         pulse("VAN", "in_n", supply, 0),
@@ -295,8 +302,8 @@ def data_deck(corner, step_ps=STEP_PS):
 
 
 def clock_deck(corner, vctrl, step_ps=STEP_PS):
-    supply = CORNERS[corner][1]
-    lines = header(f"clock chain, {corner}, VCTRL {vctrl:g} V, step {step_ps:g} ps", corner)
+    supply = corner.vdd
+    lines = header(f"clock chain, {corner.name}, VCTRL {vctrl:g} V, step {step_ps:g} ps", corner)
     lines += [
         f"VC vctrl vss {vctrl:g}",
         pulse("VA", "c0", 0, supply),
@@ -376,7 +383,7 @@ def simulate(folder, deck, files, names):
 
 @dataclass(frozen=True)
 class Job:
-    corner: str
+    corner: Corner
     bench:  str
     vctrl:  float | None
     step:   float
@@ -384,23 +391,24 @@ class Job:
     @property
     def folder(self):
         if self.bench == "clock":
-            return Path(self.corner) / f"clock_{self.vctrl:.2f}"
+            return Path(self.corner.name) / f"clock_{self.vctrl:.2f}"
         if self.step != STEP_PS:
-            return Path(self.corner) / f"data_step_{self.step:g}ps"
-        return Path(self.corner) / "data"
+            return Path(self.corner.name) / f"data_step_{self.step:g}ps"
+        return Path(self.corner.name) / "data"
 
     @property
     def prefix(self):
         return "dd" if self.bench == "data" else "dc"
 
 
-def jobs(corners, step_ps=STEP_PS):
+def jobs(corners, low, high, step_ps=STEP_PS):
+    """Data and clock runs of each corner, and the first corner's data at half the step."""
     found = []
     for corner in corners:
         found.append(Job(corner, "data", None, step_ps))
-        found += [Job(corner, "clock", vctrl, step_ps) for vctrl in VCTRL]
-    if "tt" in corners:
-        found.append(Job("tt", "data", None, step_ps / 2))
+        found += [Job(corner, "clock", vctrl, step_ps) for vctrl in sweep(corner, low, high)]
+    if corners:
+        found.append(Job(corners[0], "data", None, step_ps / 2))
     return found
 
 
@@ -433,29 +441,32 @@ def run_all(todo, out, netlists):
 
 @dataclass
 class Results:
-    data:   dict          # corner -> Delay
-    clock:  dict          # corner -> {vctrl: Delay}
-    step:   float
-    finer:  Delay | None  # tt data at half the step
+    corners: dict         # name -> Corner
+    data:    dict         # name -> Delay
+    clock:   dict         # name -> {vctrl: Delay}
+    step:    float
+    finer:   Delay | None  # first corner's data at half the step
 
     @classmethod
     def collect(cls, results, step_ps=STEP_PS):
-        data, clock, finer = {}, {}, None
+        corners, data, clock, finer = {}, {}, {}, None
         for job, delay in results.items():
+            corners.setdefault(job.corner.name, job.corner)
             if job.bench == "clock":
-                clock.setdefault(job.corner, {})[job.vctrl] = delay
+                clock.setdefault(job.corner.name, {})[job.vctrl] = delay
             elif job.step == step_ps:
-                data[job.corner] = delay
+                data[job.corner.name] = delay
             else:
                 finer = delay
-        return cls(data, clock, step_ps, finer)
+        return cls(corners, data, clock, step_ps, finer)
 
-    def trim(self):
-        target = self.data["tt"].mean + DT_PS
-        return target, trim_point(self.clock["tt"], target)
+    def trim(self, name, dt_ps):
+        target = self.data[name].mean + dt_ps
+        return target, trim_point(self.clock[name], target)
 
 
-def table_lines(results):
+def table_lines(results, timing):
+    low, high = timing.vctrl_min_v, timing.vctrl_max_v
     lines = ["corner  bench  vctrl_v  rise_ps  fall_ps  mean_ps  rise-fall_ps"]
     for corner, delay in results.data.items():
         lines.append(f"{corner:6s}  data       -  {delay.rise:7.1f}  {delay.fall:7.1f}  "
@@ -466,17 +477,19 @@ def table_lines(results):
                          f"{delay.mean:7.1f}  {delay.skew:12.2f}")
     if results.finer is not None:
         delay = results.finer
-        lines.append(f"tt      data       -  {delay.rise:7.1f}  {delay.fall:7.1f}  "
+        first = next(iter(results.corners))
+        lines.append(f"{first:6s}  data       -  {delay.rise:7.1f}  {delay.fall:7.1f}  "
                      f"{delay.mean:7.1f}  {delay.skew:12.2f}  (step {results.step / 2:g} ps)")
     for corner, points in results.clock.items():
+        centre = results.corners[corner].vctrl
         vctrl, skew = largest_skew(points)
-        lines.append(f"{corner}: Dc ratio {tune_ratio(points):.3f}, largest |rise-fall| "
-                     f"{abs(skew):.2f} ps at {vctrl:g} V, slope at {VCTRL_CENTRE:g} V "
-                     f"{slope(points):.1f} ps per {VCTRL_DELTA:g} V")
-    if "tt" in results.data and "tt" in results.clock:
-        target, vctrl = results.trim()
-        where = f"{vctrl:.3f} V" if vctrl is not None else "outside the measured VCTRL"
-        lines.append(f"tt: Dc = {target:.1f} ps at {where}")
+        lines.append(f"{corner}: Dc ratio {tune_ratio(points, low, high):.3f}, largest |rise-fall| "
+                     f"{abs(skew):.2f} ps at {vctrl:g} V, slope at {centre:g} V "
+                     f"{slope(points, centre):.1f} ps per {SLOPE_DELTA:g} V")
+        if corner in results.data:
+            target, trim = results.trim(corner, timing.dt_ps)
+            where = f"{trim:.3f} V" if trim is not None else "outside the measured VCTRL"
+            lines.append(f"{corner}: Dc = {target:.1f} ps at {where}")
     return lines
 
 
@@ -518,9 +531,55 @@ def verdict(target, value):
     return "met" if target.met(value) else "not met"
 
 
-def report(results, command, netlists, out, made_by_make, schematics=None):
-    tt_data, ss_data = results.data["tt"], results.data["ss"]
-    target, trim = results.trim()
+def trim_section(results, timing):
+    dt = timing.dt_ps
+    lines = [
+        "## 5 Trim point",
+        "",
+        f"The trim asks for Dc = Dd + {dt:g} ps at each corner. The VCTRL that gives it is "
+        "interpolated linearly between the two measured points on either side of it, which lie "
+        f"{NEAR_DELTA:g} V apart near the corner's own VCTRL. The table compares it with the "
+        "VCTRL at which the corner's views are characterised.",
+        "",
+    ]
+    rows, notes = [], []
+    for name, corner in results.corners.items():
+        target, trim = results.trim(name, dt)
+        if trim is None:
+            means = [delay.mean for delay in results.clock[name].values()]
+            side = "slower" if target < min(means) else "faster"
+            rows.append([name, f"{results.data[name].mean:.1f}", f"{target:.1f}", "none", "none",
+                         f"{corner.vctrl:.2f}", "none"])
+            notes.append(
+                f"At {name} Dc is {side} than {target:.1f} ps at every measured VCTRL "
+                f"({min(means):.1f} to {max(means):.1f} ps), so there is no trim point in the sweep.")
+            continue
+        low, high = bracket(results.clock[name], trim)
+        rows.append([name, f"{results.data[name].mean:.1f}", f"{target:.1f}",
+                     f"{low:.2f} to {high:.2f}", f"{trim:.3f}", f"{corner.vctrl:.2f}",
+                     signed(trim - corner.vctrl, 3)])
+        if flattening(results.clock[name]):
+            notes.append(
+                f"At {name} the measured Dc falls less steeply at each higher VCTRL. If it keeps "
+                "that shape between the points, the straight line lies above the curve, and the "
+                "true trim point is at a slightly lower VCTRL than the interpolated one.")
+    lines += markdown_table(
+        ["Corner", "Dd (ps)", "Target Dc (ps)", "Between (V)", "Trim (V)", "Corner VCTRL (V)",
+         "Trim − corner (V)"], rows)
+    lines.append("")
+    if "tt" in results.corners:
+        _, trim = results.trim("tt", dt)
+        window = TRIM_WINDOW
+        place = "inside" if in_trim_window(trim) else "outside"
+        lines += [f"The tt trim lies {place} the sizing window of {window[0]:g} to {window[1]:g} V.",
+                  ""]
+    for note in notes:
+        lines += [note, ""]
+    return lines
+
+
+def report(results, timing, command, netlists, out, made_by_make, schematics=None):
+    low, high = timing.vctrl_min_v, timing.vctrl_max_v
     data_path, clock_path = netlists["data"].path, netlists["clock"].path
     rewritten = sum(netlist.rewritten for netlist in netlists.values())
     if rewritten:
@@ -529,15 +588,19 @@ def report(results, command, netlists, out, made_by_make, schematics=None):
     else:
         devices = ("Their devices are already calls of the kit's sg13_hv_nmos and sg13_hv_pmos "
                    "subcircuits with pre_layout=0, so they are included unchanged.")
+    resistors = sum(1 for netlist in netlists.values() for line in netlist.text.splitlines()
+                    if line[:1].upper() == "R")
+    wiring = ("the wiring capacitance and the wire resistance of the signal nets "
+              f"({resistors} resistors in all)" if resistors else "the wiring capacitance")
     lines = [
         f"<!-- Written by splitdelay.bench.elements, from `{command}`. Regenerate it, do not edit it. -->",
         "",
         "# Extracted delay elements",
         "",
-        f"These are the first figures of the data element sds_data_delay and the clock element "
+        f"These are the figures of the data element sds_data_delay and the clock element "
         f"sds_clock_delay taken on their extracted netlists, {shown(data_path)} "
         f"(sha256 {digest(data_path)}) and {shown(clock_path)} (sha256 {digest(clock_path)}). "
-        f"The netlists are flat, keep the schematic's port order and carry the wiring capacitance. "
+        f"The netlists are flat, keep the schematic's port order and carry {wiring}. "
         f"{devices} Each bench is a chain of five elements with a sixth as the load of the fifth "
         f"tap, and the third element is timed from its A to its Y at half the supply.",
         "",
@@ -556,13 +619,16 @@ def report(results, command, netlists, out, made_by_make, schematics=None):
         "",
         "## 1 Conditions",
         "",
-        "The two corners below were run, each with the kit's cornerMOShv.lib section.",
+        "The corners below were run, each with the kit's cornerMOShv.lib section. They are the "
+        "sign-off corners of the locked specification, whose VCTRL is the one at which the views "
+        "are characterised.",
         "",
     ]
     lines += markdown_table(
-        ["Corner", "Models", "Supply (V)", "Temperature (C)"],
-        [[corner, section, f"{supply:.1f}", f"{temp}"] for corner, (section, supply, temp) in CORNERS.items()],
-        right=(2, 3))
+        ["Corner", "Models", "Supply (V)", "Temperature (C)", "VCTRL (V)"],
+        [[corner.name, corner.section, f"{corner.vdd:.1f}", f"{corner.temp:g}", f"{corner.vctrl:.2f}"]
+         for corner in results.corners.values()],
+        right=(2, 3, 4))
     lines += [
         "",
         "The data chain is driven from ideal differential sources with 50 ps edges through one more "
@@ -596,7 +662,8 @@ def report(results, command, netlists, out, made_by_make, schematics=None):
         "",
         "## 3 Clock element",
         "",
-        "Dc is measured in the same way at each VCTRL point.",
+        f"Dc is measured in the same way at {low:g} V, at {high:g} V, and at five points within "
+        f"{SLOPE_DELTA:g} V of each corner's own VCTRL.",
         "",
     ]
     rows = []
@@ -608,75 +675,56 @@ def report(results, command, netlists, out, made_by_make, schematics=None):
         ["Corner", "VCTRL (V)", "Rise (ps)", "Fall (ps)", "Mean (ps)", "Rise − fall (ps)"], rows)
     lines += [
         "",
-        f"The summary below takes the tuning ratio from the means at {VCTRL_LOW:g} V and "
-        f"{VCTRL_HIGH:g} V, and the slope from the means at {VCTRL_CENTRE - VCTRL_DELTA:g} V and "
-        f"{VCTRL_CENTRE + VCTRL_DELTA:g} V, given per {VCTRL_DELTA:g} V.",
+        f"The summary below takes the tuning ratio from the means at {low:g} V and {high:g} V, and "
+        f"the slope from the means {SLOPE_DELTA:g} V below and above the corner's VCTRL, given per "
+        f"{SLOPE_DELTA:g} V.",
         "",
     ]
     rows = []
     for corner, points in results.clock.items():
+        centre = results.corners[corner].vctrl
         vctrl, skew = largest_skew(points)
-        rows.append([corner, f"{tune_ratio(points):.3f}", f"{skew:+.2f}", f"{vctrl:.2f}",
-                     f"{slope(points):+.1f}"])
+        rows.append([corner, f"{tune_ratio(points, low, high):.3f}", f"{skew:+.2f}", f"{vctrl:.2f}",
+                     f"{centre:.2f}", f"{slope(points, centre):+.1f}"])
     lines += markdown_table(
-        ["Corner", "Dc(1.2 V) / Dc(2.5 V)", "Largest rise − fall (ps)", "At VCTRL (V)",
-         f"Slope at {VCTRL_CENTRE:g} V (ps per {VCTRL_DELTA:g} V)"], rows)
+        ["Corner", f"Dc({low:g} V) / Dc({high:g} V)", "Largest rise − fall (ps)", "At VCTRL (V)",
+         "Corner VCTRL (V)", f"Slope (ps per {SLOPE_DELTA:g} V)"], rows)
 
-    finer = results.finer
+    first = next(iter(results.corners))
+    coarse, finer = results.data[first], results.finer
     lines += [
         "",
         "## 4 Time step",
         "",
-        f"The tt data bench was run again with the maximum step halved to {results.step / 2:g} ps.",
+        f"The {first} data bench was run again with the maximum step halved to {results.step / 2:g} ps.",
         "",
     ]
     lines += markdown_table(
         ["Maximum step (ps)", "Rise (ps)", "Fall (ps)", "Mean (ps)", "Rise − fall (ps)"],
         [[f"{step:g}", f"{delay.rise:.2f}", f"{delay.fall:.2f}", f"{delay.mean:.2f}", f"{delay.skew:+.2f}"]
-         for step, delay in ((results.step, tt_data), (results.step / 2, finer))],
+         for step, delay in ((results.step, coarse), (results.step / 2, finer))],
         right=(0, 1, 2, 3, 4))
     lines += [
         "",
-        f"Halving the step moves the mean by {signed(finer.mean - tt_data.mean, 3)} ps and "
-        f"rise − fall by {signed(finer.skew - tt_data.skew, 3)} ps.",
-        "",
-        "## 5 Trim point",
+        f"Halving the step moves the mean by {signed(finer.mean - coarse.mean, 3)} ps and "
+        f"rise − fall by {signed(finer.skew - coarse.skew, 3)} ps.",
         "",
     ]
-    window = TRIM_WINDOW
-    if trim is None:
-        means = [delay.mean for delay in results.clock["tt"].values()]
-        side = "slower" if target < min(means) else "faster"
-        lines.append(
-            f"At tt the trim asks for Dc = Dd + {DT_PS:g} ps = {target:.1f} ps. Dc is {side} than that "
-            f"at every measured VCTRL ({min(means):.1f} to {max(means):.1f} ps), so there is no trim "
-            f"point between {min(VCTRL):g} V and {max(VCTRL):g} V.")
-    else:
-        low, high = bracket(results.clock["tt"], trim)
-        inside = in_trim_window(trim)
-        lines.append(
-            f"At tt the trim asks for Dc = Dd + {DT_PS:g} ps = {target:.1f} ps. Interpolating linearly "
-            f"between the measured points at {low:g} V and {high:g} V puts it at VCTRL = {trim:.3f} V, "
-            + ("inside" if inside else "outside")
-            + f" the window of {window[0]:g} to {window[1]:g} V.")
-        if flattening(results.clock["tt"]):
-            lines += [
-                "",
-                "The measured Dc falls less steeply at each higher VCTRL. If it keeps that shape "
-                "between the points, the straight line lies above the curve, and the true trim point "
-                "is at a lower VCTRL than the interpolated one."]
+    lines += trim_section(results, timing)
 
-    checks = [(DD_TYPICAL, "tt", tt_data.mean, f"{tt_data.mean:.1f} ps")]
-    for corner, delay in (("tt", tt_data), ("ss", ss_data)):
+    checks = []
+    if "tt" in results.data:
+        mean = results.data["tt"].mean
+        checks.append((DD_TYPICAL, "tt", mean, f"{mean:.1f} ps"))
+    for corner, delay in results.data.items():
         checks.append((DD_RF, corner, abs(delay.skew), f"{abs(delay.skew):.2f} ps"))
     for corner, points in results.clock.items():
-        ratio = tune_ratio(points)
+        ratio = tune_ratio(points, low, high)
         checks.append((DC_RATIO, corner, ratio, f"{ratio:.3f}"))
     for corner, points in results.clock.items():
         skew = abs(largest_skew(points)[1])
         checks.append((DC_DUTY, corner, skew, f"{skew:.2f} ps"))
     lines += [
-        "",
         "## 6 Targets",
         "",
         "The locked targets of the elements are compared below with the figures above.",
@@ -732,27 +780,34 @@ def sizes_section(schematics):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
+    try:
+        known = corner_file.load()
+        timing = load_spec(ROOT / "spec" / "sampler.toml").timing
+    except (CornerError, SpecError) as error:
+        print(f"elements: {error}", file=sys.stderr)
+        return 1
+
     parser = argparse.ArgumentParser(prog="python3 -m splitdelay.bench.elements",
                                      description="Delay of the extracted data and clock elements.")
-    parser.add_argument("--corner", nargs="+", choices=sorted(CORNERS), default=list(CORNERS))
+    parser.add_argument("--corner", nargs="+", choices=list(known), default=list(known))
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "bench" / "elements")
-    parser.add_argument("--report", type=Path, help="write the report here, needs both corners")
+    parser.add_argument("--report", type=Path, help="write the report here, needs every corner")
     parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
     args = parser.parse_args(argv)
-    corners = list(dict.fromkeys(args.corner))
-    if args.report and set(corners) != set(CORNERS):
-        parser.error("--report needs both corners")
+    names = list(dict.fromkeys(args.corner))
+    if args.report and set(names) != set(known):
+        parser.error("--report needs every corner")
 
     try:
         netlists = {"data":  cell_netlist(args.netlists, "sds_data_delay"),
                     "clock": cell_netlist(args.netlists, "sds_clock_delay")}
         kit_spiceinit()
+        todo = jobs([known[name] for name in names], timing.vctrl_min_v, timing.vctrl_max_v)
     except BenchError as error:
         print(f"elements: {error}", file=sys.stderr)
         return 1
 
     out = args.out.resolve()
-    todo = jobs(corners)
     found, errors = run_all(todo, out, netlists)
     for error in errors:
         print(f"elements: {error}", file=sys.stderr)
@@ -761,11 +816,12 @@ def main(argv=None):
 
     results = Results.collect(found)
     try:
-        print("\n".join(table_lines(results)))
+        print("\n".join(table_lines(results, timing)))
         if args.report:
             command = shlex.join(["python3", "-m", "splitdelay.bench.elements", *argv])
             made_by_make = argv == ["--report", "reports/first_elements.md"]
-            text = report(results, command, netlists, out, made_by_make, ROOT / "build" / "xschem")
+            text = report(results, timing, command, netlists, out, made_by_make,
+                          ROOT / "build" / "xschem")
             args.report.parent.mkdir(parents=True, exist_ok=True)
             args.report.write_text(text)
             print(args.report)
