@@ -6,10 +6,11 @@
 Review Faults and Tests
 =======================
 
-The sampler architecture was examined in two reviews before the first row cells were drawn.
-Every fault and case they found is listed here with the fix or rule adopted, the test or
-signoff row that covers it, and its state. A row is closed only when its covering test exists
-and passes in the current tree, and stays open until then.
+The sampler architecture was examined in two reviews, the first before any row cell was
+drawn and the second after the data and clock elements were. Every fault and case they found
+is listed here with the fix or rule adopted, the test or signoff row that covers it, and its
+state. A row is closed only when its covering test exists and passes in the current tree, and
+stays open until then.
 
 1 Faults of the design review of the architecture
 -------------------------------------------------
@@ -40,8 +41,8 @@ covers each fix and its state.
 |       |          | reaches 69 to 95 min.          | from a convergence check, and  |                                |        |
 |       |          |                                | budgets held by counts.        |                                |        |
 +-------+----------+--------------------------------+--------------------------------+--------------------------------+--------+
-| R4    | major    | pSD up to the top edge covered | pSD over the PMOS (4.62 to     | ``make kit`` (kit DRC and LVS  | closed |
-|       |          | the N+ well tie and missed the | 7.76 um) and the substrate     | of each cell alone and of all  |        |
+| R4    | major    | pSD up to the top edge covered | pSD over the PMOS (4.62 to     | ``make kit`` (the kit's LVS of | closed |
+|       |          | the N+ well tie and missed the | 7.76 um) and the substrate     | each cell alone and of all     |        |
 |       |          | substrate tie, so pSD.d1,      | tie, none over the well tie    | three abutted in both flips,   |        |
 |       |          | LU.a, LU.b and LVS of every    | (7.79 to 8.09 um), and PMOS    | two rows sharing VDD), and     |        |
 |       |          | PMOS bulk failed on sds_tap.   | fingers of at most 2.34 um.    | signoff drc, lvs and abutment. |        |
@@ -85,54 +86,70 @@ is budgeted at the gates of an NMOS of 0.3 um and a PMOS of 0.6 um, and a latch 
 an NMOS of 1.0 um and a PMOS of 2.0 um. The sampling and deskew latches must keep to these
 sizes, or the dummy load must change with them.
 
-The first element measurements report (``make first-elements``, on the extracted cells) gives
-Dd = 160.8 ps at tt with a rise − fall of 0.05 ps, and a largest rise − fall of Dc of 5.5 ps at
-tt and 7.5 ps at ss between 1.2 V and 2.5 V. These figures support the fixes of R1 and R8, but
-they are not the signoff bench rows that close them.
+The first element measurements report (``make first-elements``, on the cells extracted with
+wire resistance) gives Dd = 161.5 ps at tt with a rise − fall of 0.06 ps, and a largest
+rise − fall of Dc of 5.6 ps at tt and 7.6 ps at ss between 1.2 V and 2.5 V. These figures
+support the fixes of R1 and R8, but they are not the signoff bench rows that close them.
 
-2 Cases of the second review of the plan
-----------------------------------------
+2 Cases of the second review
+----------------------------
 
-The cases below were found by reading the sampler architecture, not by simulation, and each
-held for the plan as written. Each rule is written into the reason of a row of the pending
-list, which stands until that cell or bench is built. For case 3 the first element
-measurements report gives the slope of the extracted clock element's Dc near 1.8 V as
-−19.0 ps per 0.15 V at tt, steeper than the case assumed, so the case holds for the drawn
-element as well.
+The second review read the plan again and checked each case against the extracted figures of
+the drawn elements where they existed. Its seven cases are listed below with the rule
+adopted, the locked row or test that covers it, and its state. A case whose bench or cell is
+not built stands on the pending list with the rule in its reason.
 
-+------+------------------------------------+------------------------------------+------------------------+---------------+
-| Case | Failing case                       | Rule adopted                       | Where it is held       | State         |
-+======+====================================+====================================+========================+===============+
-| 1    | A constant rise-fall offset of the | The spacing bench also prints the  | plan:bench:spacing     | not built yet |
-|      | sampling instant (48 ps in every   | largest                            |                        |               |
-|      | stage) leaves every Δt_i and       | abs(offset_i rise − offset_i fall) |                        |               |
-|      | dt_rf_pct unchanged, and the PRBS  | over the stages, measured from the |                        |               |
-|      | reference takes the measured       | D pin, under a binding row of at   |                        |               |
-|      | offsets, so every row passes.      | most 10 ps.                        |                        |               |
-+------+------------------------------------+------------------------------------+------------------------+---------------+
-| 2    | A sample spacing holds the offsets | Each mismatch sample bisects       | plan:bench:mismatch    | not built yet |
-|      | of two latches but the mismatch    | stages 3 and 4 for both data edges |                        |               |
-|      | bench counts one, so it can print  | and takes Δt and the rise-fall     |                        |               |
-|      | 1.92 ps where the true sigma is    | difference from those four         |                        |               |
-|      | 2.44 ps.                           | offsets.                           |                        |               |
-+------+------------------------------------+------------------------------------+------------------------+---------------+
-| 3    | The macro's Liberty is             | sds_sampler8 is characterised at   | plan:cell:sds_sampler8 | not built yet |
-|      | characterised at VCTRL = 1.8 V     | each corner's trimmed VCTRL, which |                        |               |
-|      | while the trim can lie at 1.65 V,  | becomes that corner's vctrl        |                        |               |
-|      | which leaves hold and CLK to Q     | parameter.                         |                        |               |
-|      | about 100 ps short.                |                                    |                        |               |
-+------+------------------------------------+------------------------------------+------------------------+---------------+
-| 4    | A stage that never flips inside    | The bracket widens until the bit   | plan:bench:spacing     | not built yet |
-|      | its ±5 ps bracket gets offsets at  | flips. If it does not flip within  |                        |               |
-|      | the bracket limits, and their      | a fixed count, the spacing figures |                        |               |
-|      | differences pass dt_error and      | take failing values                |                        |               |
-|      | dt_rf.                             | (dt_min_ps = −1,                   |                        |               |
-|      |                                    | dt_error_pct = 100,                |                        |               |
-|      |                                    | dt_rf_pct = 100).                  |                        |               |
-+------+------------------------------------+------------------------------------+------------------------+---------------+
-| 5    | The capture window needs a 50%     | The macro's Liberty and datasheet  | plan:cell:sds_sampler8 | not built yet |
-|      | clock that no view states, and at  | give CLK a minimum high and low    | and plan:bench:prbs    |               |
-|      | ss with a 40% high time stage 4    | pulse width and a minimum period,  |                        |               |
-|      | reopens before the capture.        | and one PRBS run at ss uses the    |                        |               |
-|      |                                    | minimum high time.                 |                        |               |
-+------+------------------------------------+------------------------------------+------------------------+---------------+
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| Case | Severity | Failing case                       | Rule adopted                       | Row or test that covers it         | State  |
++======+==========+====================================+====================================+====================================+========+
+| S1   | major    | A receiver or latches that make    | The spacing bench prints           | Locked rows dt_offset_rf in both   | open   |
+|      |          | every stage decide 48 ps later for | offset_rf_pct, the largest         | limits files, at tt, ss and        |        |
+|      |          | falling data leave every Δt_i,     | rise-fall difference of a stage's  | -40 to 125 C. Pending until the    |        |
+|      |          | dt_rf_pct and the PRBS comparison  | flip offset from the D pin over    | spacing bench is built             |        |
+|      |          | unchanged, so every row passes.    | 20 ps, under a binding 5% row.     | (plan:bench:spacing).              |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| S2   | major    | Δt_i holds the offsets of two      | Each mismatch sample bisects       | Rows dt_sigma and rf_sigma of the  | open   |
+|      |          | latches, but the mismatch bench    | stages 3 and 4 for both data edges | mismatch bench, pending until it   |        |
+|      |          | counted one, so it printed 1.92 ps | and takes Δt and its rise-fall     | is built (plan:bench:mismatch).    |        |
+|      |          | where the spacing sigma is         | difference from those four         |                                    |        |
+|      |          | 2.44 ps.                           | offsets.                           |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| S3   | major    | Views characterised at VCTRL =     | Each corner's vctrl is its trim    | The corners of the locked limits   | open   |
+|      |          | 1.8 V while the trim lies          | (tt 1.82 V, ss 1.84 V), every      | give 1.82 V and 1.84 V. The first  |        |
+|      |          | elsewhere put CLK to Q about 22 ps | bench and characterisation takes   | element measurements, on the       |        |
+|      |          | (tt) and 57 ps (ss) off over eight | VCTRL from the corner, and row     | cells extracted with wire          |        |
+|      |          | elements.                          | vctrl_offset holds the macro's     | resistance, put the element trim   |        |
+|      |          |                                    | trim within 0.03 V of it.          | at 1.821 V (tt) and 1.839 V (ss).  |        |
+|      |          |                                    |                                    | Row vctrl_offset is pending until  |        |
+|      |          |                                    |                                    | the spacing bench is built.        |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| S4   | major    | A latch that decides outside its   | The bracket is widened a fixed     | A pytest case of a bracket with no | open   |
+|      |          | ±5 ps bracket gets the bracket     | number of times, and a stage that  | flip, and the fault taps_swapped.  |        |
+|      |          | limits as offsets, whose           | still never flips prints failing   | Pending until the spacing bench is |        |
+|      |          | differences pass dt_error and      | values for every spacing figure.   | built (plan:bench:spacing).        |        |
+|      |          | dt_rf.                             |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| S5   | major    | At ss a CLK high for 40% of 5 ns   | The macro's Liberty and datasheet  | Locked row prbs_short_high at ss,  | open   |
+|      |          | lets stage 4 reopen before the     | give CLK minimum high and low      | pending until the PRBS bench and   |        |
+|      |          | output register captures, and no   | pulse widths and a minimum period, | the macro are built.               |        |
+|      |          | view says so.                      | and one PRBS run at ss uses the    |                                    |        |
+|      |          |                                    | minimum high time.                 |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| S6   | minor    | The project ran the kit's KLayout  | The project runs the kit's KLayout | ``make kit`` runs only the kit's   | closed |
+|      |          | DRC beside signoff, with its own   | LVS, which signoff does not run,   | LVS. signoff's drc and abutment    |        |
+|      |          | judge and tests, while signoff's   | and no DRC of its own.             | pass on every cell in CI.          |        |
+|      |          | drc runs the same deck and its     |                                    |                                    |        |
+|      |          | abutment check covers abutted      |                                    |                                    |        |
+|      |          | slices.                            |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| S7   | major    | A single-ended splitter balanced   | The macro takes D and D_N, and     | Row dt_offset_rf at tt, ss and     | open   |
+|      |          | at tt gave a rise-fall offset of   | sds_receiver is a keeper element   | -40 to 125 C on the extracted      |        |
+|      |          | the sampling instant of −8.9 ps at | sized to drive the chain.          | macro. Pending until the receiver  |        |
+|      |          | ss 125 C (−9.0 and −8.5 ps with a  | Complementary inputs gave 0.00 ps  | and the macro are built            |        |
+|      |          | keeper stage or doubled widths),   | at every corner. The datasheet     | (plan:cell:sds_receiver).          |        |
+|      |          | against 1 ps.                      | gives the offset per ps of skew    |                                    |        |
+|      |          |                                    | between D and D_N.                 |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+
+Case S7 changes the plan's interface: the macro's data input is the differential pair D and
+D_N, and sds_receiver takes A and A_N and gives Y and Y_N.

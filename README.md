@@ -23,18 +23,24 @@ The build needs the tools below on PATH, and the kit in $PDK_ROOT/ihp-sg13g2.
 | Tool | Use |
 |---|---|
 | xschem      | schematics, exported in batch with the kit's xschemrc |
-| KLayout     | layout generation (Python module klayout) and the kit's DRC and LVS decks |
+| KLayout     | layout generation (Python module klayout) and the kit's LVS deck |
 | ngspice     | benches |
+| Magic       | layout extraction, run by signoff for its LVS and parasitics |
+| Netgen      | netlist comparison, run by signoff for its LVS |
 | signoff     | the project's sign-off command |
 
-`signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which is printed with every run.
+`signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which is printed with every run. Its drc runs the kit's KLayout DRC deck on every cell and on every abutted pair, so the project runs no DRC of its own. The kit's KLayout LVS is run by the project (`make kit`), because signoff's LVS is Magic and Netgen.
+
+The limits files signoff/splitdelay.limits.toml and signoff/temperature.limits.toml hold the locked specification. They are exact copies of the files in ../shared/lock beside the clone, which only the specification's owners change. `signoff lock` compares them, and every `signoff run` does the same. They are copied again, never edited, with `rsync -rl --exclude pending ../shared/lock/ .`. signoff/pending starts as the locked pending list. A row is dropped once its item is met and narrowed to what is still open, and the only rows added are those whose reason starts with 'tool:'.
 
 ## 3 Use
 
-    make          # exports, draws, runs the kit's DRC and LVS, writes LEF, runs signoff
+    make          # exports, draws, runs the kit's LVS, writes LEF, runs signoff
     make test     # pytest, then everything above
 
-Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's decks on every cell and on an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md).
+Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's LVS of every cell and of an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md).
+
+Continuous integration runs `.ci/run` from the repository root. It checks that the tools above and the kit are present, installs pytest and the klayout Python module (0.30.12) with pip, prints the open items of signoff/pending, and runs `make test`, which ends with a whole `signoff run`. It needs no HOME of its own, because each xschem export is given a fresh one under build/.
 
 ## 4 Repository
 
@@ -43,15 +49,20 @@ Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's decks on 
 | spec/sampler.toml      | timing targets and the slice template, read by the loader and the layout generators |
 | xschem/                | schematics and symbols, the source of truth |
 | splitdelay/spec.py     | loads and checks spec/sampler.toml |
+| splitdelay/corners.py  | reads the sign-off corners, with their VCTRL, from the locked limits |
 | splitdelay/netlist.py  | batch export of the schematics |
 | splitdelay/layout/     | template, one generator per cell, abutment array |
 | splitdelay/lef.py      | LEF from the layout |
-| splitdelay/kit.py      | runs the kit's KLayout DRC and LVS |
+| splitdelay/kit.py      | runs the kit's KLayout LVS |
 | splitdelay/bench/      | element benches |
+| sim/prelayout/         | pre-layout sizing benches and their record |
 | lef/, verilog/         | committed views |
 | signoff/               | configuration, locked limits and the pending list |
 | tests/                 | pytest; tests/cases/ for inputs written here, tests/faults/ for planted faults |
 | doc/                   | design review |
 | reports/               | measured figures, each naming the command that made it |
+| .ci/run                | the continuous integration script |
+| pyproject.toml         | package and pytest settings |
+| Makefile               | build, check and sign-off targets |
 
 GDS, netlists, extraction output and waveforms stay in build/ and are never committed.
