@@ -460,7 +460,6 @@ def write_netlists(folder):
 
 def test_main_prints_the_table_without_a_report(tmp_path, monkeypatch, capsys):
     write_netlists(tmp_path / "netlists")
-    monkeypatch.setenv("PDK_ROOT", str(ROOT / "tests" / "cases" / "elements" / "kit"))
     seen = []
 
     def fake_run_all(todo, out, netlists):
@@ -484,25 +483,21 @@ def test_main_prints_the_table_without_a_report(tmp_path, monkeypatch, capsys):
 
 def test_main_writes_the_report(tmp_path, monkeypatch, capsys):
     write_netlists(tmp_path / "netlists")
-    schematics = tmp_path / "schematics"
-    schematics.mkdir()
-    shutil.copy(ROOT / "tests" / "cases" / "netlist" / "good.spice",
-                schematics / "sds_clock_delay.spice")
-    shutil.copy(ROOT / "tests" / "cases" / "netlist" / "good.spice",
-                schematics / "sds_data_delay.spice")
-    clock = {1.2: 300.0, 2.5: 140.0}
+    schematics = tmp_path / "build" / "xschem"
+    schematics.mkdir(parents=True)
+    for cell in ("sds_clock_delay", "sds_data_delay"):
+        shutil.copy(ROOT / "tests" / "cases" / "netlist" / "good.spice", schematics / f"{cell}.spice")
 
-    def fake_run_all(todo, out, netlists):
-        return {job: Delay(160.0, 160.0) if job.bench == "data"
-                else Delay(clock.get(job.vctrl, 200.0 - 100.0 * (job.vctrl - 1.8)),
-                           clock.get(job.vctrl, 200.0 - 100.0 * (job.vctrl - 1.8)))
-                for job in todo}, []
+    # 300 ps at 1.2 V, 140 ps at 2.5 V, and a line through 200 ps at 1.8 V between
+    def mean_ps(job):
+        if job.bench == "data":
+            return 160.0
+        return {1.2: 300.0, 2.5: 140.0}.get(job.vctrl, 200.0 - 100.0 * (job.vctrl - 1.8))
 
-    monkeypatch.setattr(elements, "run_all", fake_run_all)
+    monkeypatch.setattr(elements, "run_all", lambda todo, out, netlists: (
+        {job: Delay(mean_ps(job), mean_ps(job)) for job in todo}, []))
     monkeypatch.setattr(elements, "kit_spiceinit", lambda: "")
     monkeypatch.setattr(elements, "ROOT", tmp_path)
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build" / "xschem").symlink_to(schematics)
     (tmp_path / "spec").mkdir()
     shutil.copy(ROOT / "spec" / "sampler.toml", tmp_path / "spec" / "sampler.toml")
     target = tmp_path / "r.md"

@@ -142,6 +142,8 @@ def test_narrow_stage_refuses_the_clock_delay(tmp_path):
 def test_main_skips_only_the_refused_cell(tmp_path, capsys):
     path = narrow_spec(tmp_path, 26)
     out = tmp_path / "gds"
+    out.mkdir()
+    (out / "sds_clock_delay.gds").write_bytes(b"older")
     status = generator.main(["--spec", str(path), "--netlists", str(tmp_path / "no-netlists"),
                              "--out", str(out)] + CELLS)
     assert status != 0

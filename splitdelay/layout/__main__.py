@@ -18,6 +18,11 @@ CELLS = ["sds_tap", "sds_data_delay", "sds_clock_delay"]
 
 
 def write(cell_name, spec, netlists, out):
+    # an older GDS must not outlive a refused build
+    path = os.path.join(out, f"{cell_name}.gds")
+    if os.path.exists(path):
+        os.remove(path)
+
     generator = importlib.import_module(f"splitdelay.layout.{cell_name}")
     layout = db.Layout()
     layout.dbu = tech.DBU
@@ -32,7 +37,6 @@ def write(cell_name, spec, netlists, out):
         if index != result.cell.cell_index():
             layout.delete_cell(index)
     os.makedirs(out, exist_ok=True)
-    path = os.path.join(out, f"{cell_name}.gds")
     layout.write(path)
     return path
 
