@@ -5,12 +5,12 @@
 
 PYTHON ?= python3
 JOBS   ?= 4
-CELLS  := sds_tap sds_data_delay sds_clock_delay
+CELLS  := sds_tap sds_data_delay sds_clock_delay sds_sample_latch sds_deskew_latch
 ARRAY  := sds_abut
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout array kit lef views signoff extract first-elements test pytest clean
+.PHONY: all netlists layout array kit lef views signoff extract first-elements sample-latch test pytest clean
 
 all: signoff
 
@@ -52,6 +52,10 @@ extract: layout
 
 first-elements: extract
 	$(PYTHON) -m splitdelay.bench.elements --report reports/first_elements.md
+
+sample-latch: extract
+	$(PYTHON) -m splitdelay.bench.latch --netlists build/extracted --out build/bench/latch \
+	    --report reports/sample_latch.md -j $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -43,7 +43,7 @@ covers each fix and its state.
 +-------+----------+--------------------------------+--------------------------------+--------------------------------+--------+
 | R4    | major    | pSD up to the top edge covered | pSD over the PMOS (4.62 to     | ``make kit`` (the kit's LVS of | closed |
 |       |          | the N+ well tie and missed the | 7.76 um) and the substrate     | each cell alone and of all     |        |
-|       |          | substrate tie, so pSD.d1,      | tie, none over the well tie    | three abutted in both flips,   |        |
+|       |          | substrate tie, so pSD.d1,      | tie, none over the well tie    | five abutted in both flips,    |        |
 |       |          | LU.a, LU.b and LVS of every    | (7.79 to 8.09 um), and PMOS    | two rows sharing VDD), and     |        |
 |       |          | PMOS bulk failed on sds_tap.   | fingers of at most 2.34 um.    | signoff drc, lvs and abutment. |        |
 +-------+----------+--------------------------------+--------------------------------+--------------------------------+--------+
@@ -83,8 +83,9 @@ covers each fix and its state.
 
 The dummy load of R8 and the tap loads assume a budget for the latch pins. A latch clock pin
 is budgeted at the gates of an NMOS of 0.3 um and a PMOS of 0.6 um, and a latch data pin at
-an NMOS of 1.0 um and a PMOS of 2.0 um. The sampling and deskew latches must keep to these
-sizes, or the dummy load must change with them.
+an NMOS of 1.0 um and a PMOS of 2.0 um. The drawn sampling and deskew latches keep to these
+sizes exactly (each clock pin drives one inverter of 0.3 um and 0.6 um, and D and D_N each
+drive the gates of one NMOS of 1.0 um and one PMOS of 2.0 um), so the dummy load stands.
 
 The first element measurements report (``make first-elements``, on the cells extracted with
 wire resistance) gives Dd = 161.5 ps at tt with a rise − fall of 0.06 ps, and a largest
@@ -153,3 +154,23 @@ not built stands on the pending list with the rule in its reason.
 
 Case S7 changes the plan's interface: the macro's data input is the differential pair D and
 D_N, and sds_receiver takes A and A_N and gives Y and Y_N.
+
+3 Symmetry of the sampling latch
+--------------------------------
+
+The sampling latch decides on the difference of its storage nodes S and S_N, so its
+rising-data and falling-data offsets agree only as far as the two nodes are alike. The
+schematic latch is exactly symmetric. On the extracted latch, adding a capacitor from S to VSS
+in the netlist moved the rise − fall difference by −0.31 ps for 0.1 fF and −0.59 ps for
+0.2 fF (tt, data driven by two extracted data elements), so the decision moves by about 3 ps
+per fF of difference between S and S_N. The layout generator therefore gives S and S_N lanes
+of the same length, over the same output-stage drains, with their heights exchanged at the
+centre of the input chain.
+
+The height of the two Metal2 lanes still dominates what remains. With S on the upper lane
+over its whole length, rise − fall was −0.82 ps at tt; with S on the lower lane, +1.03 ps;
+the drawn layout, with the exchange at the centre and the lanes past the chain set midway
+between the NMOS and the PMOS, gave +0.64 ps in the same trial bench. The study in the sample
+latch report gives the figures of the drawn latch at tt and ss. They are under 1 ps, but not
+well under it as the plan asks, and the case stays open until a layout that balances the
+couplings of S and S_N to the output stages is drawn.

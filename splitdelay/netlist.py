@@ -17,7 +17,7 @@ from pathlib import Path
 # ------------------------------------------------------------------------------
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("sds_tap", "sds_data_delay", "sds_clock_delay")
+CELLS = ("sds_tap", "sds_data_delay", "sds_clock_delay", "sds_sample_latch", "sds_deskew_latch")
 PDK = "ihp-sg13g2"
 
 SCALE = {

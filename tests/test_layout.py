@@ -139,7 +139,7 @@ def test_narrow_stage_refuses_the_clock_delay(tmp_path):
     assert not out.exists()
 
 
-def test_main_skips_only_the_refused_cell(tmp_path, capsys):
+def test_main_skips_only_the_refused_cells(tmp_path, capsys):
     path = narrow_spec(tmp_path, 26)
     out = tmp_path / "gds"
     out.mkdir()
@@ -147,8 +147,9 @@ def test_main_skips_only_the_refused_cell(tmp_path, capsys):
     status = generator.main(["--spec", str(path), "--netlists", str(tmp_path / "no-netlists"),
                              "--out", str(out)] + CELLS)
     assert status != 0
-    assert "MS2B" in capsys.readouterr().err
-    assert sorted(os.listdir(out)) == ["sds_data_delay.gds", "sds_tap.gds"]
+    err = capsys.readouterr().err
+    assert "MS2B" in err and "MN_QN/MN_Q" in err
+    assert sorted(os.listdir(out)) == ["sds_data_delay.gds", "sds_deskew_latch.gds", "sds_tap.gds"]
 
 
 # Widths one step below what each cell needs, with the device that then
@@ -157,6 +158,8 @@ NARROW = [
     ("sds_tap",         "tap_sites",   3,  "MDC"),
     ("sds_data_delay",  "stage_sites", 24, "MPK_YN"),
     ("sds_clock_delay", "stage_sites", 26, "MS2B"),
+    ("sds_sample_latch", "stage_sites", 27, "MN_QN/MN_Q"),
+    ("sds_deskew_latch", "stage_sites", 19, "MP_Q"),
 ]
 
 

@@ -14,7 +14,7 @@ from splitdelay import spec as spec_module
 from splitdelay.layout import tech
 from splitdelay.layout.template import LayoutError
 
-CELLS = ["sds_tap", "sds_data_delay", "sds_clock_delay"]
+CELLS = ["sds_tap", "sds_data_delay", "sds_clock_delay", "sds_sample_latch", "sds_deskew_latch"]
 
 
 def write(cell_name, spec, netlists, out):

@@ -13,9 +13,9 @@ from splitdelay.netlist import ports as read_ports
 from splitdelay.layout.tech import um
 
 NAME   = "sds_abut"
-ROW    = ["sds_tap", "sds_data_delay", "sds_clock_delay", "sds_tap",
-          "sds_data_delay", "sds_clock_delay", "sds_tap"]
-MIRROR = 4    # cells from this index on are placed mirrored (FN, S)
+SLICES = ["sds_data_delay", "sds_clock_delay", "sds_sample_latch", "sds_deskew_latch"]
+ROW    = ["sds_tap"] + SLICES + ["sds_tap"] + SLICES + ["sds_tap"]
+MIRROR = len(SLICES) + 2    # cells from this index on are placed mirrored (FN, S)
 SUPPLY = ("VDD", "VSS")
 
 

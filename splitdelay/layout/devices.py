@@ -12,6 +12,9 @@ from splitdelay.layout.tech import um
 from splitdelay.layout.template import (CONT, METAL1_WIDTH, METAL_WIDTH, PAD, POLY_CONT, VIA,
                                         VIA_END, VIA_SIDE)
 
+# Metal2 lanes as wide as the via pads across them, so that no notch is left
+LANE = VIA + 2 * VIA_SIDE
+
 
 @dataclass
 class Mos:
@@ -83,6 +86,24 @@ def mos(cell, name, kind, w, l, ng, x, y):
     return Mos(name, kind, x, y, w, ng, diffusion, gates, y, y + w / ng)
 
 
+def chain(cell, devices, names, kind, default, x, y=None):
+    """Several schematic devices as the fingers of one PCell, left to right,
+    sharing the diffusion between neighbours. Every finger must have the
+    same width and length."""
+    found = [sizes(devices, name, default) for name in names]
+    for name, (w, l, ng) in zip(names, found):
+        if ng != 1:
+            raise ValueError(f"{name} is drawn as one finger of a chain, not ng = {ng}")
+    w, l, _ = found[0]
+    for name, (other_w, other_l, _) in zip(names, found):
+        if abs(other_w - w) > 1e-9 or abs(other_l - l) > 1e-9:
+            raise ValueError(f"{' '.join(names)} share a diffusion and must be equal in size "
+                             f"({names[0]} is {w:g}/{l:g}, {name} is {other_w:g}/{other_l:g})")
+    if y is None:
+        y = cell.nmos_top - w if kind == "nmos" else cell.pmos_bottom
+    return mos(cell, "/".join(names), kind, w * len(names), l, len(names), x, y)
+
+
 def strip(cell, x, y1, y2):
     """Vertical Metal1 strip of minimum width, as over a contact column."""
     cell.rect(tech.METAL1, x - METAL1_WIDTH / 2, y1, x + METAL1_WIDTH / 2, y2)
@@ -146,3 +167,49 @@ def sizes(devices, name, default):
             device = devices[key]
             return device["w"], device["l"], device["ng"]
     raise KeyError(f"device {name} is not in the schematic")
+
+
+# ------------------------------------------------------------------------------
+# Wiring within a slice
+# ------------------------------------------------------------------------------
+
+def metal2(cell, points):
+    """Metal2 path of minimum width through the given corners."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        cell.rect(tech.METAL2, min(x1, x2) - LANE / 2, min(y1, y2) - LANE / 2,
+                  max(x1, x2) + LANE / 2, max(y1, y2) + LANE / 2)
+
+
+def metal1(cell, points):
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        half = METAL1_WIDTH / 2
+        cell.rect(tech.METAL1, min(x1, x2) - half, min(y1, y2) - half,
+                  max(x1, x2) + half, max(y1, y2) + half)
+
+
+def shared_gate(cell, n, p, index, y):
+    """One gate through both devices, contacted in the middle zone."""
+    left, right = n.gates[index]
+    cell.rect(tech.GATPOLY, left, cell.nmos_top, right, cell.pmos_bottom)
+    poly_contact(cell, (left + right) / 2, y)
+
+
+def split_gate(cell, device, index, y):
+    """Gate of one device only, contacted on its own side of the middle zone."""
+    left, right = device.gates[index]
+    if device.kind == "nmos":
+        cell.rect(tech.GATPOLY, left, device.top, right, y)
+    else:
+        cell.rect(tech.GATPOLY, left, y, right, device.bottom)
+    poly_contact(cell, (left + right) / 2, y)
+
+
+def to_rails(cell, n, p, columns):
+    for index in columns:
+        strip(cell, n.column(index), 0.0, n.top)
+        strip(cell, p.column(index), p.bottom, cell.height)
+
+
+def drains(cell, n, p, columns):
+    for index in columns:
+        strip(cell, n.column(index), n.bottom, p.top)

@@ -1,0 +1,193 @@
+# ==============================================================================
+# sds_sample_latch.py
+# Differential sampling latch, transparent while CK is low
+# ==============================================================================
+
+from splitdelay.layout import tech
+from splitdelay.layout import devices as dev
+from splitdelay.layout.devices import drains, metal1, metal2, shared_gate, split_gate, to_rails
+from splitdelay.layout.template import METAL1_WIDTH as STRIP
+from splitdelay.layout.template import Slice
+
+# ------------------------------------------------------------------------------
+# Floorplan (um)
+# ------------------------------------------------------------------------------
+
+# Diffusion groups from left to right: clock buffers, input and regenerative
+# chain, first output stage, second output stage
+GROUPS = (0.72, 2.96, 8.52, 10.76)
+
+# Poly contact rows in the middle zone
+NMOS_SIDE = 3.70      # gates driven on the NMOS side only
+PMOS_SIDE = 4.70      # gates driven on the PMOS side only, and S
+MIDDLE    = 4.25      # S_N and the I2 input
+INPUT     = 3.78      # D and D_N, on the D_N track
+
+# Metal2 lanes
+CKN_LANE  = 3.95
+CKP_LANE  = 4.45
+UPPER     = 4.70      # S and S_N, exchanged at the centre
+LOWER     = 4.25
+OUT_UPPER = 4.45      # the same past the chain, midway between NMOS and PMOS
+OUT_LOWER = 3.95
+QB_LANE   = 6.45      # output stage lanes over the PMOS, clear of S and S_N
+QBN_LANE  = 5.95
+T_LANE    = 3.15      # over the NMOS, clear of the D drop
+F_LANE    = 2.45
+TP_LANE   = 6.40
+FP_LANE   = 6.85      # far from the S lane, for an equal coupling to S and S_N
+
+def build(layout, spec, devices=None):
+    t = spec.template
+    cell = Slice(layout, "sds_sample_latch", t, "stage_sites")
+    cell.frame()
+    tracks = t["tracks"]
+
+    # --------------------------------------------------------------------------
+    # Devices
+    # --------------------------------------------------------------------------
+
+    # CK to CKN (I1) and CKN to CKP (I2): CKN | VSS | CKP
+    clock_n = dev.chain(cell, devices, ["MN_CK", "MN_CKP"], "nmos", (0.3, 0.45, 1), GROUPS[0])
+    clock_p = dev.chain(cell, devices, ["MP_CK", "MP_CKP"], "pmos", (0.6, 0.45, 1), GROUPS[0])
+
+    # T | VSS | F | S | T | S_N | F, and TP | VDD | FP | S | TP | S_N | FP
+    core_n = dev.chain(cell, devices, ["MN_T", "MN_F", "MN_X", "MN_DN", "MN_D", "MN_XN"],
+                       "nmos", (1.0, 0.45, 1), GROUPS[1])
+    core_p = dev.chain(cell, devices, ["MP_T", "MP_F", "MP_X", "MP_DN", "MP_D", "MP_XN"],
+                       "pmos", (2.0, 0.45, 1), GROUPS[1])
+
+    # QB_N | VSS | QB, then Q_N | VSS | Q
+    first_n = dev.chain(cell, devices, ["MN_BN", "MN_B"], "nmos", (0.3, 0.45, 1), GROUPS[2])
+    first_p = dev.chain(cell, devices, ["MP_BN", "MP_B"], "pmos", (0.6, 0.45, 1), GROUPS[2])
+    second_n = dev.chain(cell, devices, ["MN_QN", "MN_Q"], "nmos", (0.6, 0.45, 1), GROUPS[3])
+    second_p = dev.chain(cell, devices, ["MP_QN", "MP_Q"], "pmos", (1.2, 0.45, 1), GROUPS[3])
+
+    for n, p in ((clock_n, clock_p), (first_n, first_p), (second_n, second_p)):
+        to_rails(cell, n, p, [1])
+        drains(cell, n, p, [0, 2])
+    to_rails(cell, core_n, core_p, [1])
+    drains(cell, core_n, core_p, [3, 5])
+    for index in (0, 2, 4, 6):
+        dev.strip(cell, core_n.column(index), core_n.bottom, core_n.top)
+        dev.strip(cell, core_p.column(index), core_p.bottom, core_p.top)
+
+    # --------------------------------------------------------------------------
+    # Gates
+    # --------------------------------------------------------------------------
+
+    gate = lambda device, index: device.gate_centre(index)
+
+    shared_gate(cell, clock_n, clock_p, 0, NMOS_SIDE)
+    shared_gate(cell, clock_n, clock_p, 1, MIDDLE)
+    for index in (0, 1):
+        split_gate(cell, core_n, index, NMOS_SIDE)
+        split_gate(cell, core_p, index, PMOS_SIDE)
+    shared_gate(cell, core_n, core_p, 2, LOWER)
+    shared_gate(cell, core_n, core_p, 3, INPUT)
+    shared_gate(cell, core_n, core_p, 4, INPUT)
+    shared_gate(cell, core_n, core_p, 5, LOWER)
+    shared_gate(cell, first_n, first_p, 0, OUT_UPPER)
+    shared_gate(cell, first_n, first_p, 1, OUT_LOWER)
+    shared_gate(cell, second_n, second_p, 0, PMOS_SIDE)
+    shared_gate(cell, second_n, second_p, 1, PMOS_SIDE)
+
+    # --------------------------------------------------------------------------
+    # Clock
+    # --------------------------------------------------------------------------
+
+    ckn, ckp = clock_n.column(0), clock_n.column(2)
+
+    # CK pin on the clock track, below its gate contact
+    x_ck, y_ck = gate(clock_n, 0), tracks["clock"]
+    dev.stack(cell, x_ck, y_ck)
+    cell.rect(tech.METAL1, x_ck - 0.15, y_ck, x_ck + 0.15, NMOS_SIDE)
+    cell.pin("Metal3", "CK", x_ck - 0.48, y_ck - 0.10, x_ck + 0.48, y_ck + 0.10)
+
+    # CKN to I2, to the input tail (NMOS, first gate) and to the
+    # regenerative header (PMOS, second gate)
+    metal1(cell, [(ckn, MIDDLE), (gate(clock_n, 1), MIDDLE)])
+    g1, g2 = gate(core_n, 0), gate(core_n, 1)
+    dev.via1(cell, ckn, CKN_LANE)
+    cell.rect(tech.METAL1, ckn - 0.105, CKN_LANE - 0.145, ckn + 0.105, MIDDLE + STRIP / 2)
+    dev.via1(cell, g1, NMOS_SIDE)
+    metal2(cell, [(ckn, CKN_LANE), (g1, CKN_LANE), (g1, NMOS_SIDE)])
+    bend = core_n.column(1)
+    metal1(cell, [(g1, NMOS_SIDE), (bend, NMOS_SIDE), (bend, PMOS_SIDE), (g2, PMOS_SIDE)])
+
+    # CKP to the input header (PMOS, first gate) and to the regenerative
+    # footer (NMOS, second gate)
+    metal1(cell, [(ckp, PMOS_SIDE), (g1, PMOS_SIDE)])
+    dev.via1(cell, g2, NMOS_SIDE)
+    dev.via1(cell, g1, PMOS_SIDE)
+    metal2(cell, [(g2, NMOS_SIDE), (g2, CKP_LANE), (g1, CKP_LANE), (g1, PMOS_SIDE)])
+
+    # --------------------------------------------------------------------------
+    # Input pair and regenerative pair
+    # --------------------------------------------------------------------------
+
+    # tails and headers across the chain
+    for lane, device, left, right in ((T_LANE, core_n, 0, 4), (F_LANE, core_n, 2, 6),
+                                      (TP_LANE, core_p, 0, 4), (FP_LANE, core_p, 2, 6)):
+        x1, x2 = device.column(left), device.column(right)
+        vertical = lane == T_LANE
+        dev.via1(cell, x1, lane, vertical)
+        dev.via1(cell, x2, lane, vertical)
+        metal2(cell, [(x1, lane), (x2, lane)])
+
+    # S and S_N: drains, regenerative gates and first output stages. The
+    # lanes exchange heights at the chain's centre, so that the chain is
+    # mirrored about it, and both run the same length over QB_N and QB. The
+    # decision moves by about 3 ps per fF of difference between S and S_N.
+    s, s_n = core_n.column(3), core_n.column(5)
+    start, centre, end = gate(core_n, 2), core_n.column(4), first_n.column(2) + 0.22
+    back, turn = centre + 0.40, centre - 0.13
+
+    dev.via1(cell, s, UPPER, vertical=False)
+    metal2(cell, [(start - 0.10, UPPER), (s, UPPER)])    # long enough for the area rule
+    metal1(cell, [(s, LOWER), (back, LOWER)])
+    step_s, step_s_n = core_n.column(6) - 0.14, first_n.column(0) - 0.27
+    for x in (back, gate(core_n, 5)):
+        dev.via1(cell, x, LOWER, vertical=False)
+    dev.via1(cell, gate(first_n, 1), OUT_LOWER, vertical=False)
+    metal2(cell, [(back, LOWER), (step_s, LOWER), (step_s, OUT_LOWER), (end, OUT_LOWER)])
+
+    dev.via1(cell, gate(core_n, 2), LOWER, vertical=False)
+    dev.via1(cell, s_n, UPPER, vertical=False)
+    dev.via1(cell, gate(first_n, 0), OUT_UPPER, vertical=False)
+    metal2(cell, [(start, LOWER), (turn, LOWER), (turn, UPPER), (step_s_n, UPPER),
+                  (step_s_n, OUT_UPPER), (end, OUT_UPPER)])
+
+    # D_N on its track at the gate contact
+    x_dn, y_dn = gate(core_n, 3), tracks["data_n"]
+    dev.via1(cell, x_dn, y_dn, vertical=False)
+    dev.via2(cell, x_dn, y_dn, vertical=False)
+    cell.rect(tech.METAL2, x_dn - 0.35, y_dn - 0.105, x_dn + 0.35, y_dn + 0.105)
+    cell.pin("Metal3", "D_N", x_dn - 0.48, y_dn - 0.10, x_dn + 0.48, y_dn + 0.10)
+
+    # D from its gate contact down to the data track
+    # The drop is set 0.02 um right of the gate to clear the T lane's via.
+    x_d, y_d = gate(core_n, 4) + 0.02, tracks["data"]
+    dev.via1(cell, x_d, INPUT)
+    metal2(cell, [(x_d, INPUT), (x_d, y_d)])
+    dev.via2(cell, x_d, y_d)
+    cell.pin("Metal3", "D", x_d - 0.48, y_d - 0.10, x_d + 0.48, y_d + 0.10)
+
+    # --------------------------------------------------------------------------
+    # Output stages
+    # --------------------------------------------------------------------------
+
+    qb_n, qb = first_n.column(0), first_n.column(2)
+    for drain, lane, index in ((qb_n, QBN_LANE, 0), (qb, QB_LANE, 1)):
+        dev.strip(cell, drain, first_p.top, lane + 0.145)
+        dev.via1(cell, drain, lane)
+        dev.via1(cell, gate(second_n, index), PMOS_SIDE)
+        metal2(cell, [(drain, lane), (gate(second_n, index), lane), (gate(second_n, index), PMOS_SIDE)])
+
+    # Q on the data track
+    x_q = second_n.column(2)
+    dev.stack(cell, x_q, y_d)
+    cell.pin("Metal3", "Q", x_q - 0.48, y_d - 0.10, x_q + 0.48, y_d + 0.10)
+
+    cell.finish()
+    return cell
