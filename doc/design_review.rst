@@ -170,7 +170,8 @@ centre of the input chain.
 The height of the two Metal2 lanes still dominates what remains. With S on the upper lane
 over its whole length, rise − fall was −0.82 ps at tt; with S on the lower lane, +1.03 ps;
 the drawn layout, with the exchange at the centre and the lanes past the chain set midway
-between the NMOS and the PMOS, gave +0.64 ps in the same trial bench. The study in the sample
-latch report gives the figures of the drawn latch at tt and ss. They are under 1 ps, but not
-well under it as the plan asks, and the case stays open until a layout that balances the
-couplings of S and S_N to the output stages is drawn.
+between the NMOS and the PMOS, gave +0.64 ps in the same trial bench. The study of the drawn
+latch (``make sample-latch``, bisection to 0.1 ps) gives +0.74 ps at tt and +1.25 ps at ss
+with no load on Q, and two loads on Q move the decision by 0.1 ps at most. The ss figure is
+over 1 ps and the tt figure is not well under it, so the latch stays on the pending list until
+a layout that balances the couplings of S and S_N to the output stages is drawn.
