@@ -20,7 +20,7 @@ GROUPS = (0.72, 2.96, 8.52, 10.76)
 # Poly contact rows in the middle zone
 NMOS_SIDE = 3.70      # gates driven on the NMOS side only
 PMOS_SIDE = 4.70      # gates driven on the PMOS side only, and S
-MIDDLE    = 4.25      # S_N and the I2 input
+MIDDLE    = 4.25      # the I2 input
 INPUT     = 3.78      # D and D_N, on the D_N track
 
 # Metal2 lanes
@@ -136,9 +136,9 @@ def build(layout, spec, devices=None):
         metal2(cell, [(x1, lane), (x2, lane)])
 
     # S and S_N: drains, regenerative gates and first output stages. The
-    # lanes exchange heights at the chain's centre, so that the chain is
-    # mirrored about it, and both run the same length over QB_N and QB. The
-    # decision moves by about 3 ps per fF of difference between S and S_N.
+    # lanes exchange heights near the chain's centre and both cross QB_N and
+    # QB, because the decision moves by about 3 ps per fF of difference
+    # between S and S_N. S crosses the centre on Metal1.
     s, s_n = core_n.column(3), core_n.column(5)
     start, centre, end = gate(core_n, 2), core_n.column(4), first_n.column(2) + 0.22
     back, turn = centre + 0.40, centre - 0.13
