@@ -511,6 +511,14 @@ def markdown_table(head, rows, right=None):
     return [line(cells[0]), rule] + [line(row) for row in cells[1:]]
 
 
+def corner_table(corners):
+    return markdown_table(
+        ["Corner", "Models", "Supply (V)", "Temperature (C)", "VCTRL (V)"],
+        [[corner.name, corner.section, f"{corner.vdd:.1f}", f"{corner.temp:g}", f"{corner.vctrl:.2f}"]
+         for corner in corners],
+        right=(2, 3, 4))
+
+
 def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
 
@@ -624,11 +632,7 @@ def report(results, timing, command, netlists, out, made_by_make, schematics=Non
         "are characterised.",
         "",
     ]
-    lines += markdown_table(
-        ["Corner", "Models", "Supply (V)", "Temperature (C)", "VCTRL (V)"],
-        [[corner.name, corner.section, f"{corner.vdd:.1f}", f"{corner.temp:g}", f"{corner.vctrl:.2f}"]
-         for corner in results.corners.values()],
-        right=(2, 3, 4))
+    lines += corner_table(results.corners.values())
     lines += [
         "",
         "The data chain is driven from ideal differential sources with 50 ps edges through one more "

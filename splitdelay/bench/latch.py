@@ -518,11 +518,7 @@ def report(study, command, netlists, out, rf, jobs):
         "own VCTRL.",
         "",
     ]
-    lines += markdown_table(
-        ["Corner", "Models", "Supply (V)", "Temperature (C)", "VCTRL (V)"],
-        [[corner.name, corner.section, f"{corner.vdd:.1f}", f"{corner.temp:g}", f"{corner.vctrl:.2f}"]
-         for corner in study.corners.values()],
-        right=(2, 3, 4))
+    lines += elements.corner_table(study.corners.values())
     lines += [
         "",
         f"The data comes from ideal complementary sources with {EDGE_PS:g} ps edges through two "

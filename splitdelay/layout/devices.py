@@ -153,6 +153,14 @@ def stack(cell, x, y, top="Metal3"):
     cell.centred(tech.METAL3, x, y, PAD, PAD)
 
 
+def gate_pin(cell, net, x, track, contact):
+    """Metal3 pin on a track, stacked down to Metal1 and up to a gate
+    contact at the same x."""
+    stack(cell, x, track)
+    cell.rect(tech.METAL1, x - 0.15, track, x + 0.15, contact)
+    cell.pin("Metal3", net, x - 0.48, track - 0.10, x + 0.48, track + 0.10)
+
+
 # ------------------------------------------------------------------------------
 # Schematic sizes
 # ------------------------------------------------------------------------------

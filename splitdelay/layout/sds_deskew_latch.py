@@ -3,7 +3,6 @@
 # Deskew latch, transparent while CK is high
 # ==============================================================================
 
-from splitdelay.layout import tech
 from splitdelay.layout import devices as dev
 from splitdelay.layout.devices import drains, metal1, metal2, shared_gate, split_gate, to_rails
 from splitdelay.layout.template import Slice
@@ -86,9 +85,7 @@ def build(layout, spec, devices=None):
 
     # CK pin on the clock track, below its gate contact
     x_ck, y_ck = gate(clock_n, 1), tracks["clock"]
-    dev.stack(cell, x_ck, y_ck)
-    cell.rect(tech.METAL1, x_ck - 0.15, y_ck, x_ck + 0.15, NMOS_SIDE)
-    cell.pin("Metal3", "CK", x_ck - 0.48, y_ck - 0.10, x_ck + 0.48, y_ck + 0.10)
+    dev.gate_pin(cell, "CK", x_ck, y_ck, NMOS_SIDE)
 
     # CKN to I2, to the input's PMOS (first gate) and, under the NMOS, to
     # the feedback's NMOS (second gate)
@@ -113,9 +110,7 @@ def build(layout, spec, devices=None):
 
     # D from the data track up to its gate
     x_d, y_d = gate(core_n, 0), tracks["data"]
-    dev.stack(cell, x_d, y_d)
-    cell.rect(tech.METAL1, x_d - 0.15, y_d, x_d + 0.15, NMOS_SIDE)
-    cell.pin("Metal3", "D", x_d - 0.48, y_d - 0.10, x_d + 0.48, y_d + 0.10)
+    dev.gate_pin(cell, "D", x_d, y_d, NMOS_SIDE)
 
     # X over the PMOS to the output inverter
     x, x_gate = core_n.column(2), gate(out_n, 0)

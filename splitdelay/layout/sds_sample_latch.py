@@ -100,9 +100,7 @@ def build(layout, spec, devices=None):
 
     # CK pin on the clock track, below its gate contact
     x_ck, y_ck = gate(clock_n, 0), tracks["clock"]
-    dev.stack(cell, x_ck, y_ck)
-    cell.rect(tech.METAL1, x_ck - 0.15, y_ck, x_ck + 0.15, NMOS_SIDE)
-    cell.pin("Metal3", "CK", x_ck - 0.48, y_ck - 0.10, x_ck + 0.48, y_ck + 0.10)
+    dev.gate_pin(cell, "CK", x_ck, y_ck, NMOS_SIDE)
 
     # CKN to I2, to the input tail (NMOS, first gate) and to the
     # regenerative header (PMOS, second gate)
