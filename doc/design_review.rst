@@ -156,22 +156,45 @@ Case S7 changes the plan's interface: the macro's data input is the differential
 D_N, and sds_receiver takes A and A_N and gives Y and Y_N.
 
 3 Symmetry of the sampling latch
---------------------------------
+---------------------------------
 
 The sampling latch decides on the difference of its storage nodes S and S_N, so its
 rising-data and falling-data offsets agree only as far as the two nodes are alike. The
-schematic latch is exactly symmetric. On the extracted latch, adding a capacitor from S to VSS
-in the netlist moved the rise − fall difference by −0.31 ps for 0.1 fF and −0.59 ps for
-0.2 fF (tt, data driven by two extracted data elements), so the decision moves by about 3 ps
-per fF of difference between S and S_N. The layout generator therefore gives S and S_N lanes
-of the same length, over the same output-stage drains, with their heights exchanged at the
-centre of the input chain.
+schematic latch is exactly symmetric; with the schematic netlist between the same extracted
+data and clock elements, rise − fall was −0.12 ps at tt and −0.09 ps at ss, which is what the
+drivers and the bench leave. On the extracted latch, adding a capacitor from S to VSS in the
+netlist moved rise − fall by −0.31 ps for 0.1 fF and −0.59 ps for 0.2 fF (tt), so the
+decision moves by about 3 ps per fF of fixed capacitance between S and S_N, and more per fF of
+coupling to a node that moves while the latch decides.
 
-The height of the two Metal2 lanes still dominates what remains. With S on the upper lane
-over its whole length, rise − fall was −0.82 ps at tt; with S on the lower lane, +1.03 ps;
-the drawn layout, with the exchange at the centre and the lanes past the chain set midway
-between the NMOS and the PMOS, gave +0.64 ps in the same trial bench. The study of the drawn
-latch (``make sample-latch``, bisection to 0.1 ps) gives +0.74 ps at tt and +1.25 ps at ss
-with no load on Q, and two loads on Q move the decision by 0.1 ps at most. The ss figure is
-over 1 ps and the tt figure is not well under it, so the latch stays on the pending list until
-a layout that balances the couplings of S and S_N to the output stages is drawn.
+The first drawn latch gave +0.74 ps at tt and +1.25 ps at ss. Trials on copies of the
+extracted netlists of it and of later drafts, with one coupling at a time scaled to make S
+and S_N equal and the offsets bisected again, showed where that came from:
+
+- S_N was coupled 0.12 fF more to its own output QB_N than S to QB, mostly where QB_N's lane
+  ran over the first output stage towards Q. On the first latch, equal couplings moved
+  rise − fall by −0.85 ps at tt.
+- S was coupled 0.04 fF more to the NMOS footer F, and S_N 0.04 fF more to the PMOS header
+  FP; F falls and FP rises as the latch starts to regenerate, so both push the same way. On a
+  draft with the output stages reordered, making both equal moved rise − fall by −0.69 ps at
+  tt and −0.82 ps at ss.
+- The chain's NMOS bodies reached the rail's tie through tens of kilohms of substrate in the
+  extracted network, and unequally on the two sides. On a later draft, shorting the
+  netlist's resistors moved rise − fall by +0.20 ps at tt and +1.23 ps at ss.
+
+The drawn latch therefore has three changes. The output stages are ordered so that QB's lane
+is the short one and both lanes run near the top of the cell, away from the S and S_N lanes.
+A substrate tie runs under the whole input and regenerative chain, 0.88 um below its NMOS and
+joined to its VSS column, which brings each body within about 130 ohms of it. What the lanes
+still leave unequal, mainly the F and FP couplings, pulls the decision the same way at both
+corners, and a Metal1 plate of 0.40 by 0.47 um on S beside the tie's strip offsets it. Its
+width was set from trial widths of 0.3 um (+0.15 ps at tt, +0.27 ps at ss) and 0.6 um
+(−0.14 ps, −0.42 ps), and without it the latch gave +0.35 ps at tt and +0.75 ps at ss. These
+trial figures come from quick bisections on copies of the extracted netlist, run by
+throwaway scripts that are not part of the project.
+
+The study of the drawn latch (``make sample-latch``, bisection to 0.1 ps, 147 transients)
+gives rise − fall of +0.06 ps at tt and +0.17 ps at ss with no load on Q, and −0.04 ps and
++0.07 ps with two loads; two loads on Q move the decision by 0.1 ps at most. The plate is a
+trim on the extracted netlist: a change of the lanes, of the output stages or of the
+extraction must be followed by the study again, which the study's report names.

@@ -23,15 +23,24 @@ PMOS_SIDE = 4.70      # gates driven on the PMOS side only, and S
 MIDDLE    = 4.25      # the I2 input
 INPUT     = 3.78      # D and D_N, on the D_N track
 
+# Substrate tie under the chain: diffusion span and its pSD enclosure
+TIE       = (1.20, 1.50)
+TIE_PSD   = 0.30
+
+# Balance plate on S below the chain: width and height, and its Metal1
+# space to the tie's strip
+PLATE       = (0.40, 0.47)
+PLATE_SPACE = 0.18
+
 # Metal2 lanes
 CKN_LANE  = 3.95
 CKP_LANE  = 4.45
 UPPER     = 4.70      # S and S_N, exchanged at the centre
 LOWER     = 4.25
-OUT_UPPER = 4.45      # the same past the chain, midway between NMOS and PMOS
-OUT_LOWER = 3.95
-QB_LANE   = 6.45      # output stage lanes over the PMOS, clear of S and S_N
-QBN_LANE  = 5.95
+OUT_UPPER = 4.45      # S_N past D's drop, and S's gate contact and lane
+OUT_LOWER = 3.95      # on the other side, each 0.57 um from a diffusion
+QB_LANE   = 6.75      # output stage lanes near the top of the cell, far
+QBN_LANE  = 7.25      # from the S and S_N lanes
 T_LANE    = 3.15      # over the NMOS, clear of the D drop
 F_LANE    = 2.45
 TP_LANE   = 6.40
@@ -57,11 +66,18 @@ def build(layout, spec, devices=None):
     core_p = dev.chain(cell, devices, ["MP_T", "MP_F", "MP_X", "MP_DN", "MP_D", "MP_XN"],
                        "pmos", (2.0, 0.45, 1), GROUPS[1])
 
-    # QB_N | VSS | QB, then Q_N | VSS | Q
+    # QB_N | VSS | QB, then Q | VSS | Q_N: QB's lane is the shorter one
     first_n = dev.chain(cell, devices, ["MN_BN", "MN_B"], "nmos", (0.3, 0.45, 1), GROUPS[2])
     first_p = dev.chain(cell, devices, ["MP_BN", "MP_B"], "pmos", (0.6, 0.45, 1), GROUPS[2])
-    second_n = dev.chain(cell, devices, ["MN_QN", "MN_Q"], "nmos", (0.6, 0.45, 1), GROUPS[3])
-    second_p = dev.chain(cell, devices, ["MP_QN", "MP_Q"], "pmos", (1.2, 0.45, 1), GROUPS[3])
+    second_n = dev.chain(cell, devices, ["MN_Q", "MN_QN"], "nmos", (0.6, 0.45, 1), GROUPS[3])
+    second_p = dev.chain(cell, devices, ["MP_Q", "MP_QN"], "pmos", (1.2, 0.45, 1), GROUPS[3])
+
+    # A substrate tie under the whole input and regenerative chain, joined to
+    # its VSS column: the rail's tie alone leaves the bodies of the chain's
+    # NMOS on tens of kilohms of substrate, unequal between the S and S_N
+    # sides, and their bounce moved the decision
+    cell.substrate_tie(core_n.column(0) - 0.15, core_n.column(6) + 0.15,
+                       TIE[0], TIE[1], TIE_PSD)
 
     for n, p in ((clock_n, clock_p), (first_n, first_p), (second_n, second_p)):
         to_rails(cell, n, p, [1])
@@ -86,7 +102,7 @@ def build(layout, spec, devices=None):
     shared_gate(cell, core_n, core_p, 2, LOWER)
     shared_gate(cell, core_n, core_p, 3, INPUT)
     shared_gate(cell, core_n, core_p, 4, INPUT)
-    shared_gate(cell, core_n, core_p, 5, LOWER)
+    shared_gate(cell, core_n, core_p, 5, OUT_LOWER)
     shared_gate(cell, first_n, first_p, 0, OUT_UPPER)
     shared_gate(cell, first_n, first_p, 1, OUT_LOWER)
     shared_gate(cell, second_n, second_p, 0, PMOS_SIDE)
@@ -135,18 +151,21 @@ def build(layout, spec, devices=None):
 
     # S and S_N: drains, regenerative gates and first output stages. The
     # lanes exchange heights near the chain's centre and both cross QB_N and
-    # QB, because the decision moves by about 3 ps per fF of difference
-    # between S and S_N. S crosses the centre on Metal1.
+    # QB, because the decision moves by about 3 ps per fF of fixed
+    # capacitance between S and S_N, and more per fF of coupling to a moving
+    # node. S crosses the centre on Metal1, and both lanes step down to their
+    # outer heights once past D's drop.
     s, s_n = core_n.column(3), core_n.column(5)
-    start, centre, end = gate(core_n, 2), core_n.column(4), first_n.column(2) + 0.22
+    start, centre, end = gate(core_n, 2), core_n.column(4), first_n.column(2) + 0.25
     back, turn = centre + 0.40, centre - 0.13
 
     dev.via1(cell, s, UPPER, vertical=False)
-    metal2(cell, [(start - 0.10, UPPER), (s, UPPER)])    # long enough for the area rule
+    metal2(cell, [(core_n.column(2) + 0.005, UPPER), (s, UPPER)])
     metal1(cell, [(s, LOWER), (back, LOWER)])
-    step_s, step_s_n = core_n.column(6) - 0.14, first_n.column(0) - 0.27
-    for x in (back, gate(core_n, 5)):
-        dev.via1(cell, x, LOWER, vertical=False)
+    step_s = gate(core_n, 4) + 0.455
+    step_s_n = step_s + 0.43
+    dev.via1(cell, back, LOWER, vertical=False)
+    dev.via1(cell, gate(core_n, 5), OUT_LOWER, vertical=False)
     dev.via1(cell, gate(first_n, 1), OUT_LOWER, vertical=False)
     metal2(cell, [(back, LOWER), (step_s, LOWER), (step_s, OUT_LOWER), (end, OUT_LOWER)])
 
@@ -155,6 +174,16 @@ def build(layout, spec, devices=None):
     dev.via1(cell, gate(first_n, 0), OUT_UPPER, vertical=False)
     metal2(cell, [(start, LOWER), (turn, LOWER), (turn, UPPER), (step_s_n, UPPER),
                   (step_s_n, OUT_UPPER), (end, OUT_UPPER)])
+
+    # Balance plate: S's drain strip runs on below the NMOS into a Metal1
+    # plate beside the substrate tie. The lanes leave S and S_N unequally
+    # coupled to the moving nodes F, FP and QB_N, and the plate's fixed
+    # capacitance to VSS offsets their net pull on the decision. Its width
+    # was set on extracted netlists at tt and ss (Review Faults and Tests,
+    # section 3).
+    plate_bottom = TIE[1] + PLATE_SPACE
+    cell.rect(tech.METAL1, s - PLATE[0] / 2, plate_bottom, s + PLATE[0] / 2, plate_bottom + PLATE[1])
+    dev.strip(cell, s, plate_bottom, core_n.bottom)
 
     # D_N on its track at the gate contact
     x_dn, y_dn = gate(core_n, 3), tracks["data_n"]
@@ -176,14 +205,14 @@ def build(layout, spec, devices=None):
     # --------------------------------------------------------------------------
 
     qb_n, qb = first_n.column(0), first_n.column(2)
-    for drain, lane, index in ((qb_n, QBN_LANE, 0), (qb, QB_LANE, 1)):
+    for drain, lane, index in ((qb_n, QBN_LANE, 1), (qb, QB_LANE, 0)):
         dev.strip(cell, drain, first_p.top, lane + 0.145)
         dev.via1(cell, drain, lane)
         dev.via1(cell, gate(second_n, index), PMOS_SIDE)
         metal2(cell, [(drain, lane), (gate(second_n, index), lane), (gate(second_n, index), PMOS_SIDE)])
 
     # Q on the data track
-    x_q = second_n.column(2)
+    x_q = second_n.column(0)
     dev.stack(cell, x_q, y_d)
     cell.pin("Metal3", "Q", x_q - 0.48, y_d - 0.10, x_q + 0.48, y_d + 0.10)
 

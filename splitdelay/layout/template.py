@@ -127,21 +127,33 @@ class Slice:
         inset = self.t["tie_inset"]
         bottom, top = span
         x1, x2 = inset, self.width - inset
-        self.rect(tech.ACTIV, x1, bottom, x2, top)
-
-        # contact row, centred on the diffusion
-        y = (bottom + top) / 2
-        pitch = CONT + CONT_SPACE
-        count = int((x2 - x1 - 2 * ACTIV_CONT + CONT_SPACE) // pitch)
-        start = (x1 + x2) / 2 - (count * pitch - CONT_SPACE) / 2 + CONT / 2
-        for index in range(count):
-            self.centred(tech.CONT, start + index * pitch, y, CONT, CONT)
+        y = self._tie_row(x1, x2, bottom, top)
 
         # strap from the contacts to the rail, kept off the side edges
         half = self.t["rail_width"] / 2
         low = min(y - CONT / 2, rail_y - half)
         high = max(y + CONT / 2, rail_y + half)
         self.rect(tech.METAL1, STRAP_INSET, low, self.width - STRAP_INSET, high)
+
+    def _tie_row(self, x1, x2, bottom, top):
+        """Tie diffusion with a contact row centred on it; returns the row's y."""
+        self.rect(tech.ACTIV, x1, bottom, x2, top)
+        y = (bottom + top) / 2
+        pitch = CONT + CONT_SPACE
+        count = int((x2 - x1 - 2 * ACTIV_CONT + CONT_SPACE) // pitch)
+        start = (x1 + x2) / 2 - (count * pitch - CONT_SPACE) / 2 + CONT / 2
+        for index in range(count):
+            self.centred(tech.CONT, start + index * pitch, y, CONT, CONT)
+        return y
+
+    def substrate_tie(self, x1, x2, bottom, top, psd_enclosure):
+        """A substrate tie inside the NMOS half, under pSD, with a Metal1
+        strip over its contacts; the caller joins the strip to VSS."""
+        self.rect(tech.PSD, x1 - psd_enclosure, bottom - psd_enclosure,
+                  x2 + psd_enclosure, top + psd_enclosure)
+        y = self._tie_row(x1, x2, bottom, top)
+        self.rect(tech.METAL1, x1, y - CONT / 2 - ACTIV_CONT, x2, y + CONT / 2 + ACTIV_CONT)
+        return y
 
     # --------------------------------------------------------------------------
     # Output

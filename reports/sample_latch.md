@@ -34,25 +34,25 @@ Each offset is found by bisection of the data source edge from 300 ps before to 
 
 | Corner | Data edge | Q loads | Bracket (ps) | Early run (ps) | Late run (ps) | Flip offset (ps) | Transients |
 |--------|-----------|--------:|-------------:|---------------:|--------------:|-----------------:|-----------:|
-| tt     | rise      |       0 | -412 to +388 |         +34.23 |        +34.33 |           +34.28 |         15 |
-| tt     | rise      |       2 | -412 to +388 |         +34.23 |        +34.33 |           +34.28 |         15 |
-| tt     | fall      |       0 | -412 to +388 |         +33.49 |        +33.59 |           +33.54 |         15 |
-| tt     | fall      |       2 | -412 to +388 |         +33.49 |        +33.59 |           +33.54 |         15 |
-| ss     | rise      |       0 | -443 to +357 |         +36.06 |        +36.16 |           +36.11 |         15 |
-| ss     | rise      |       2 | -443 to +357 |         +35.97 |        +36.06 |           +36.02 |         15 |
-| ss     | fall      |       0 | -443 to +357 |         +34.82 |        +34.92 |           +34.87 |         15 |
-| ss     | fall      |       2 | -443 to +357 |         +34.82 |        +34.92 |           +34.87 |         15 |
+| tt     | rise      |       0 | -412 to +388 |         +33.63 |        +33.73 |           +33.68 |         15 |
+| tt     | rise      |       2 | -412 to +388 |         +33.53 |        +33.63 |           +33.58 |         15 |
+| tt     | fall      |       0 | -412 to +388 |         +33.57 |        +33.67 |           +33.62 |         15 |
+| tt     | fall      |       2 | -412 to +388 |         +33.57 |        +33.67 |           +33.62 |         15 |
+| ss     | rise      |       0 | -443 to +357 |         +35.11 |        +35.21 |           +35.16 |         15 |
+| ss     | rise      |       2 | -443 to +357 |         +35.01 |        +35.11 |           +35.06 |         15 |
+| ss     | fall      |       0 | -443 to +357 |         +34.94 |        +35.04 |           +34.99 |         15 |
+| ss     | fall      |       2 | -443 to +357 |         +34.94 |        +35.04 |           +34.99 |         15 |
 
 ## 3 Rise and fall
 
 The magnitude of rise − fall must stay under 1 ps, which is 5% of the 20 ps sample spacing. Each offset lies within 0.05 ps of the flip it bounds, so the difference is known to 0.1 ps.
 
-| Corner | Q loads | Rise (ps) | Fall (ps) | Rise − fall (ps) | Result  |
-|--------|--------:|----------:|----------:|-----------------:|---------|
-| tt     |       0 |    +34.28 |    +33.54 |            +0.74 | met     |
-| tt     |       2 |    +34.28 |    +33.54 |            +0.74 | met     |
-| ss     |       0 |    +36.11 |    +34.87 |            +1.25 | not met |
-| ss     |       2 |    +36.02 |    +34.87 |            +1.15 | not met |
+| Corner | Q loads | Rise (ps) | Fall (ps) | Rise − fall (ps) | Result |
+|--------|--------:|----------:|----------:|-----------------:|--------|
+| tt     |       0 |    +33.68 |    +33.62 |            +0.06 | met    |
+| tt     |       2 |    +33.58 |    +33.62 |            -0.04 | met    |
+| ss     |       0 |    +35.16 |    +34.99 |            +0.17 | met    |
+| ss     |       2 |    +35.06 |    +34.99 |            +0.07 | met    |
 
 ## 4 Load on Q
 
@@ -60,10 +60,10 @@ The table gives the move of the flip offset from 0 to 2 loads on Q. Like rise �
 
 | Corner | Data edge | 0 loads (ps) | 2 loads (ps) | 2 − 0 (ps) |
 |--------|-----------|-------------:|-------------:|-----------:|
-| tt     | rise      |       +34.28 |       +34.28 |      +0.00 |
-| tt     | fall      |       +33.54 |       +33.54 |      +0.00 |
-| ss     | rise      |       +36.11 |       +36.02 |      -0.10 |
-| ss     | fall      |       +34.87 |       +34.87 |      +0.00 |
+| tt     | rise      |       +33.68 |       +33.58 |      -0.10 |
+| tt     | fall      |       +33.62 |       +33.62 |      +0.00 |
+| ss     | rise      |       +35.16 |       +35.06 |      -0.10 |
+| ss     | fall      |       +34.99 |       +34.99 |      +0.00 |
 
 ## 5 Sweep cross-check
 
@@ -71,19 +71,19 @@ At tt with rising data and 0 loads on Q, the data source edge was also swept in 
 
 | Data source edge (ps) | Pin offset (ps) | Q (V) | Q read as |
 |----------------------:|----------------:|------:|-----------|
-|               +141.04 |          +29.28 |  3.30 | high      |
-|               +142.04 |          +30.28 |  3.30 | high      |
-|               +143.04 |          +31.28 |  3.30 | high      |
-|               +144.04 |          +32.28 |  3.30 | high      |
-|               +145.04 |          +33.28 |  3.30 | high      |
-|               +146.04 |          +34.28 |  0.00 | low       |
-|               +147.04 |          +35.28 |  0.00 | low       |
-|               +148.04 |          +36.28 |  0.00 | low       |
-|               +149.04 |          +37.28 |  0.00 | low       |
-|               +150.04 |          +38.28 |  0.00 | low       |
-|               +151.04 |          +39.28 |  0.00 | low       |
+|               +140.36 |          +28.68 |  3.30 | high      |
+|               +141.36 |          +29.68 |  3.30 | high      |
+|               +142.36 |          +30.68 |  3.30 | high      |
+|               +143.36 |          +31.68 |  3.30 | high      |
+|               +144.36 |          +32.68 |  3.30 | high      |
+|               +145.36 |          +33.68 |  0.00 | low       |
+|               +146.36 |          +34.68 |  0.00 | low       |
+|               +147.36 |          +35.68 |  0.00 | low       |
+|               +148.36 |          +36.68 |  0.00 | low       |
+|               +149.36 |          +37.68 |  0.00 | low       |
+|               +150.36 |          +38.68 |  0.00 | low       |
 
-The sweep flips once, and its flip is taken as the mean of the pin offsets of the two runs either side, +33.78 ps. The bisection gave +34.28 ps, so the two differ by -0.50 ps against a limit of at most 1 ps. The middle run of the sweep lies on the bisected flip, so methods that agree differ by about half a sweep step.
+The sweep flips once, and its flip is taken as the mean of the pin offsets of the two runs either side, +33.18 ps. The bisection gave +33.68 ps, so the two differ by -0.50 ps against a limit of at most 1 ps. The middle run of the sweep lies on the bisected flip, so methods that agree differ by about half a sweep step.
 
 ## 6 Time step
 
@@ -91,10 +91,10 @@ At the same point the flip was bisected again at 0.01 ps resolution, from 0.25 p
 
 | Maximum step (ps) | Early run (ps) | Late run (ps) | Flip offset (ps) | Transients |
 |------------------:|---------------:|--------------:|-----------------:|-----------:|
-|                 1 |        +34.263 |       +34.272 |          +34.268 |          8 |
-|               0.5 |        +34.261 |       +34.270 |          +34.265 |          8 |
+|                 1 |        +33.633 |       +33.643 |          +33.638 |          8 |
+|               0.5 |        +33.640 |       +33.650 |          +33.645 |          8 |
 
-Halving the step moves the flip by -0.002 ps against a limit of under 0.02 ps.
+Halving the step moves the flip by +0.007 ps against a limit of under 0.02 ps.
 
 ## 7 Netlists
 
@@ -104,23 +104,23 @@ Every cell was taken from build/extracted. The netlists already call the kit's s
 |------------------|----------------------------------------|--------------|------------------:|
 | sds_data_delay   | build/extracted/sds_data_delay.spice   | 6a0f5fa81a10 |                 0 |
 | sds_clock_delay  | build/extracted/sds_clock_delay.spice  | b812d3703ead |                 0 |
-| sds_sample_latch | build/extracted/sds_sample_latch.spice | 455290fc6c64 |                 0 |
+| sds_sample_latch | build/extracted/sds_sample_latch.spice | cac237967c76 |                 0 |
 
 ## 8 Run
 
-The study ran 147 transients with 8 workers in 5 min 14 s of wall time. Each bisection runs its transients one after another, and the bisections run side by side.
+The study ran 147 transients with 8 workers in 5 min 48 s of wall time. Each bisection runs its transients one after another, and the bisections run side by side.
 
 ## 9 Targets
 
 The figures above are compared below with their limits.
 
-| Target      | Figure                                          | Limit         | Point               | Measured | Result  |
-|-------------|-------------------------------------------------|---------------|---------------------|---------:|---------|
-| latch_rf    | flip offset, magnitude of rise − fall           | under 1 ps    | tt, 0 Q loads       |  0.74 ps | met     |
-| latch_rf    | flip offset, magnitude of rise − fall           | under 1 ps    | tt, 2 Q loads       |  0.74 ps | met     |
-| latch_rf    | flip offset, magnitude of rise − fall           | under 1 ps    | ss, 0 Q loads       |  1.25 ps | not met |
-| latch_rf    | flip offset, magnitude of rise − fall           | under 1 ps    | ss, 2 Q loads       |  1.15 ps | not met |
-| sweep_match | sweep flip against bisection, magnitude         | at most 1 ps  | tt, rise, 0 Q loads |  0.50 ps | met     |
-| step_move   | move of the flip on halving the step, magnitude | under 0.02 ps | tt, rise, 0 Q loads | 0.002 ps | met     |
+| Target      | Figure                                          | Limit         | Point               | Measured | Result |
+|-------------|-------------------------------------------------|---------------|---------------------|---------:|--------|
+| latch_rf    | flip offset, magnitude of rise − fall           | under 1 ps    | tt, 0 Q loads       |  0.06 ps | met    |
+| latch_rf    | flip offset, magnitude of rise − fall           | under 1 ps    | tt, 2 Q loads       |  0.04 ps | met    |
+| latch_rf    | flip offset, magnitude of rise − fall           | under 1 ps    | ss, 0 Q loads       |  0.17 ps | met    |
+| latch_rf    | flip offset, magnitude of rise − fall           | under 1 ps    | ss, 2 Q loads       |  0.07 ps | met    |
+| sweep_match | sweep flip against bisection, magnitude         | at most 1 ps  | tt, rise, 0 Q loads |  0.50 ps | met    |
+| step_move   | move of the flip on halving the step, magnitude | under 0.02 ps | tt, rise, 0 Q loads | 0.007 ps | met    |
 
-Not met: latch_rf at ss, 0 Q loads (1.25 ps against under 1 ps); latch_rf at ss, 2 Q loads (1.15 ps against under 1 ps).
+Every target in the table is met.
