@@ -7,10 +7,12 @@ PYTHON ?= python3
 JOBS   ?= 4
 CELLS  := sds_tap sds_data_delay sds_clock_delay sds_sample_latch sds_deskew_latch
 ARRAY  := sds_abut
+BLOCK  := sampler8_pnr
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout array kit lef views signoff extract first-elements sample-latch test pytest clean
+.PHONY: all netlists layout array kit lef views block routed-report signoff extract first-elements \
+        sample-latch test pytest clean
 
 all: signoff
 
@@ -36,6 +38,22 @@ views: lef
 	cp build/lef/*.lef lef/
 
 # ------------------------------------------------------------------------------
+# Routed block
+# ------------------------------------------------------------------------------
+
+# OpenROAD runs on four threads whatever JOBS is, so that the routing does
+# not change with the machine.
+block: layout
+	$(PYTHON) -m splitdelay.block --verilog build/block/netlist/$(BLOCK).v --place build/block/place.tcl
+	openroad -exit -no_init -threads 4 blocks/$(BLOCK)/pnr.tcl > build/block/pnr.log 2>&1 \
+	    || { tail -20 build/block/pnr.log; exit 1; }
+	$(PYTHON) blocks/$(BLOCK)/merge_gds.py
+	$(PYTHON) -m splitdelay.routed_report --report build/block/routed_block.md
+
+routed-report: block
+	$(PYTHON) -m splitdelay.routed_report --report reports/routed_block.md
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
@@ -44,7 +62,7 @@ kit: array
 	    $(foreach cell,$(CELLS),$(cell)=build/gds/$(cell).gds:build/xschem/$(cell).spice) \
 	    $(ARRAY)=build/kit/array/$(ARRAY).gds:build/kit/array/$(ARRAY).spice
 
-signoff: kit lef
+signoff: kit lef block
 	signoff run signoff/splitdelay.toml -j $(JOBS)
 
 extract: layout

@@ -1,0 +1,66 @@
+// Written by splitdelay.block (python3 -m splitdelay.block); do not edit.
+// The 8-stage sampler core of the five central slices, for OpenROAD.
+module sampler8_pnr (D, D_N, CLK, VCTRL, Q);
+    input D, D_N, CLK, VCTRL;
+    output [7:0] Q;
+    wire [7:0] tap_d, tap_d_n, tap_ck;
+    wire [3:0] sampled;
+
+    sds_data_delay data_0 (.A(D), .A_N(D_N), .Y(tap_d[0]), .Y_N(tap_d_n[0]));
+    sds_clock_delay clock_0 (.A(CLK), .VCTRL(VCTRL), .Y(tap_ck[0]));
+    sds_data_delay data_1 (.A(tap_d[0]), .A_N(tap_d_n[0]), .Y(tap_d[1]), .Y_N(tap_d_n[1]));
+    sds_clock_delay clock_1 (.A(tap_ck[0]), .VCTRL(VCTRL), .Y(tap_ck[1]));
+    sds_data_delay data_2 (.A(tap_d[1]), .A_N(tap_d_n[1]), .Y(tap_d[2]), .Y_N(tap_d_n[2]));
+    sds_clock_delay clock_2 (.A(tap_ck[1]), .VCTRL(VCTRL), .Y(tap_ck[2]));
+    sds_data_delay data_3 (.A(tap_d[2]), .A_N(tap_d_n[2]), .Y(tap_d[3]), .Y_N(tap_d_n[3]));
+    sds_clock_delay clock_3 (.A(tap_ck[2]), .VCTRL(VCTRL), .Y(tap_ck[3]));
+    sds_data_delay data_4 (.A(tap_d[3]), .A_N(tap_d_n[3]), .Y(tap_d[4]), .Y_N(tap_d_n[4]));
+    sds_clock_delay clock_4 (.A(tap_ck[3]), .VCTRL(VCTRL), .Y(tap_ck[4]));
+    sds_data_delay data_5 (.A(tap_d[4]), .A_N(tap_d_n[4]), .Y(tap_d[5]), .Y_N(tap_d_n[5]));
+    sds_clock_delay clock_5 (.A(tap_ck[4]), .VCTRL(VCTRL), .Y(tap_ck[5]));
+    sds_data_delay data_6 (.A(tap_d[5]), .A_N(tap_d_n[5]), .Y(tap_d[6]), .Y_N(tap_d_n[6]));
+    sds_clock_delay clock_6 (.A(tap_ck[5]), .VCTRL(VCTRL), .Y(tap_ck[6]));
+    sds_data_delay data_7 (.A(tap_d[6]), .A_N(tap_d_n[6]), .Y(tap_d[7]), .Y_N(tap_d_n[7]));
+    sds_clock_delay clock_7 (.A(tap_ck[6]), .VCTRL(VCTRL), .Y(tap_ck[7]));
+    sds_data_delay data_8 (.A(tap_d[7]), .A_N(tap_d_n[7]), .Y(), .Y_N());
+    sds_clock_delay clock_8 (.A(tap_ck[7]), .VCTRL(VCTRL), .Y());
+    sds_sample_latch sample_0 (.D(tap_d[0]), .D_N(tap_d_n[0]), .CK(tap_ck[0]), .Q(sampled[0]));
+    sds_deskew_latch deskew_0 (.D(sampled[0]), .CK(tap_ck[0]), .Q(Q[0]));
+    sds_sample_latch sample_1 (.D(tap_d[1]), .D_N(tap_d_n[1]), .CK(tap_ck[1]), .Q(sampled[1]));
+    sds_deskew_latch deskew_1 (.D(sampled[1]), .CK(tap_ck[1]), .Q(Q[1]));
+    sds_sample_latch sample_2 (.D(tap_d[2]), .D_N(tap_d_n[2]), .CK(tap_ck[2]), .Q(sampled[2]));
+    sds_deskew_latch deskew_2 (.D(sampled[2]), .CK(tap_ck[2]), .Q(Q[2]));
+    sds_sample_latch sample_3 (.D(tap_d[3]), .D_N(tap_d_n[3]), .CK(tap_ck[3]), .Q(sampled[3]));
+    sds_deskew_latch deskew_3 (.D(sampled[3]), .CK(tap_ck[3]), .Q(Q[3]));
+    sds_sample_latch sample_4 (.D(tap_d[4]), .D_N(tap_d_n[4]), .CK(tap_ck[4]), .Q(Q[4]));
+    sds_deskew_latch deskew_4 (.D(Q[4]), .CK(tap_ck[4]), .Q());
+    sds_sample_latch sample_5 (.D(tap_d[5]), .D_N(tap_d_n[5]), .CK(tap_ck[5]), .Q(Q[5]));
+    sds_deskew_latch deskew_5 (.D(Q[5]), .CK(tap_ck[5]), .Q());
+    sds_sample_latch sample_6 (.D(tap_d[6]), .D_N(tap_d_n[6]), .CK(tap_ck[6]), .Q(Q[6]));
+    sds_deskew_latch deskew_6 (.D(Q[6]), .CK(tap_ck[6]), .Q());
+    sds_sample_latch sample_7 (.D(tap_d[7]), .D_N(tap_d_n[7]), .CK(tap_ck[7]), .Q(Q[7]));
+    sds_deskew_latch deskew_7 (.D(Q[7]), .CK(tap_ck[7]), .Q());
+
+    sds_tap tap_deskew_left ();
+    sds_tap tap_deskew_right ();
+    sds_tap tap_deskew_fill_0 ();
+    sds_tap tap_deskew_fill_1 ();
+    sds_tap tap_deskew_fill_2 ();
+    sds_tap tap_deskew_fill_3 ();
+    sds_tap tap_deskew_fill_4 ();
+    sds_tap tap_deskew_fill_5 ();
+    sds_tap tap_deskew_fill_6 ();
+    sds_tap tap_clock_left ();
+    sds_tap tap_clock_right ();
+    sds_tap tap_sample_left ();
+    sds_tap tap_sample_right ();
+    sds_tap tap_sample_fill_0 ();
+    sds_tap tap_sample_fill_1 ();
+    sds_tap tap_sample_fill_2 ();
+    sds_tap tap_sample_fill_3 ();
+    sds_tap tap_sample_fill_4 ();
+    sds_tap tap_sample_fill_5 ();
+    sds_tap tap_sample_fill_6 ();
+    sds_tap tap_data_left ();
+    sds_tap tap_data_right ();
+endmodule

@@ -20,7 +20,22 @@ sds_sample_latch tracks D and D_N on two storage nodes while CK is low, through 
 
 The end cap, the receiver, the clock buffer, the output flip-flop and the 8-stage macro are not built yet. signoff/pending lists each of them.
 
-## 2 Tools
+## 2 Routed block
+
+Every row cell is also placed and routed by OpenROAD in a real block, blocks/sampler8_pnr, which is signoff's routed block. It holds the 8-stage sampler core of the five central slices, with D, D_N, CLK and VCTRL as inputs and the eight samples Q[7:0] as outputs. Stages 0 to 3 give their samples from the deskew latch and stages 4 to 7 from the sampling latch, and every stage has both latches, so that every clock tap carries the same load.
+
+The rows are stacked as the sampler architecture's floorplan stacks them, with alternate rows flipped. They are given in the table below, from the bottom.
+
+| Row | Cells | Orientation |
+|---|---|---|
+| 0 | sds_deskew_latch, stages 0 to 7 | R0 |
+| 1 | sds_clock_delay, stages 0 to 7 and the dummy element | MX |
+| 2 | sds_sample_latch, stages 0 to 7 | R0 |
+| 3 | sds_data_delay, stages 0 to 7 and the dummy element | MX |
+
+Each stage is one column of 28 sites, and the four cells of a stage share its x. An sds_tap stands at each end of every row, and seven fill the latch rows under the dummy elements. Every slice ties its own well and substrate across its width, so no diffusion is further than the kit's 20 um (rules LU.a and LU.b) from a tie without them. splitdelay/block.py writes the structural Verilog and the fixed placement, blocks/sampler8_pnr/pnr.tcl makes the rows, joins the Metal1 rails with Metal2 straps over the end taps and routes the signals on Metal2 to Metal5, and blocks/sampler8_pnr/merge_gds.py puts the slices' own GDS into the routed layout. reports/routed_block.md gives the block's size, its wiring and the columns' places. The router does not match the tap wiring between stages (one clock tap is 3.0 um longer than the others in that report's run), and it runs VCTRL on Metal5 without the template's VSS shields. Matched tap wiring and the shields are the macro generator's part, so the block proves only that every row cell routes and passes DRC and LVS.
+
+## 3 Tools
 
 The build needs the tools below on PATH, and the kit in $PDK_ROOT/ihp-sg13g2.
 
@@ -31,22 +46,23 @@ The build needs the tools below on PATH, and the kit in $PDK_ROOT/ihp-sg13g2.
 | ngspice     | benches |
 | Magic       | layout extraction, run by signoff for its LVS and parasitics |
 | Netgen      | netlist comparison, run by signoff for its LVS |
+| OpenROAD    | placement and routing of the routed block |
 | signoff     | the project's sign-off command |
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which is printed with every run. Its drc runs the kit's KLayout DRC deck on every cell and on every abutted pair, so the project runs no DRC of its own. The kit's KLayout LVS is run by the project (`make kit`), because signoff's LVS is Magic and Netgen.
 
 The limits files signoff/splitdelay.limits.toml and signoff/temperature.limits.toml hold the locked specification. They are exact copies of the files in ../shared/lock beside the clone, which only the specification's owners change. `signoff lock` compares them, and every `signoff run` does the same. They are copied again, never edited, with `rsync -rl --exclude pending ../shared/lock/ .`. signoff/pending starts as the locked pending list. A row is dropped once its item is met and narrowed to what is still open, and the only rows added are those whose reason starts with 'tool:'.
 
-## 3 Use
+## 4 Use
 
     make          # exports, draws, runs the kit's LVS, writes LEF, runs signoff
     make test     # pytest, then everything above
 
-Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's LVS of every cell and of an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md).
+Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's LVS of every cell and of an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md), `make sample-latch` (the symmetry study of reports/sample_latch.md), `make block` (the routed block in build/block) and `make routed-report` (reports/routed_block.md).
 
 Continuous integration runs `.ci/run` from the repository root. It checks that the tools above and the kit are present, installs pytest and the klayout Python module (0.30.12) with pip, prints the open items of signoff/pending, and runs `make test`, which ends with a whole `signoff run`. It needs no HOME of its own, because each xschem export is given a fresh one under build/.
 
-## 4 Repository
+## 5 Repository
 
 | Path | Contents |
 |---|---|
@@ -58,7 +74,10 @@ Continuous integration runs `.ci/run` from the repository root. It checks that t
 | splitdelay/layout/     | template, one generator per cell, abutment array |
 | splitdelay/lef.py      | LEF from the layout |
 | splitdelay/kit.py      | runs the kit's KLayout LVS |
-| splitdelay/bench/      | element benches |
+| splitdelay/bench/      | element and latch benches |
+| splitdelay/block.py    | Verilog and placement of the routed block |
+| splitdelay/routed_report.py | report of the routed block |
+| blocks/sampler8_pnr/   | the routed block's netlist, OpenROAD script and GDS merge |
 | sim/prelayout/         | pre-layout sizing benches and their record |
 | lef/, verilog/         | committed views |
 | signoff/               | configuration, locked limits and the pending list |
