@@ -11,8 +11,8 @@ BLOCK  := sampler8_pnr
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout array kit lef views block routed-report signoff extract first-elements \
-        sample-latch test pytest clean
+.PHONY: all netlists layout array kit lef views block routed-report liberty models signoff extract \
+        first-elements sample-latch test pytest clean
 
 all: signoff
 
@@ -36,6 +36,22 @@ lef: layout
 # Copies the rebuilt LEF over the committed views, after a layout change
 views: lef
 	cp build/lef/*.lef lef/
+
+# ------------------------------------------------------------------------------
+# Timing views
+# ------------------------------------------------------------------------------
+
+# Liberty at both corners and the Verilog models' specify blocks, from the
+# netlists that signoff extracts
+liberty: extract
+	$(PYTHON) -m splitdelay.characterise --out build/char --lib build/lib --verilog build/verilog \
+	    -j $(JOBS)
+
+# Copies the rebuilt Liberty and models over the committed views
+models: liberty
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # ------------------------------------------------------------------------------
 # Routed block
@@ -62,7 +78,7 @@ kit: array
 	    $(foreach cell,$(CELLS),$(cell)=build/gds/$(cell).gds:build/xschem/$(cell).spice) \
 	    $(ARRAY)=build/kit/array/$(ARRAY).gds:build/kit/array/$(ARRAY).spice
 
-signoff: kit lef block
+signoff: kit lef block liberty
 	signoff run signoff/splitdelay.toml -j $(JOBS)
 
 extract: layout

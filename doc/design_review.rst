@@ -21,11 +21,12 @@ covers each fix and its state.
 +-------+----------+--------------------------------+--------------------------------+--------------------------------+--------+
 | Fault | Severity | Failing case                   | Fix or reason for none         | Test or run that covers it     | State  |
 +=======+==========+================================+================================+================================+========+
-| R1    | critical | A data element of two 144 ps   | One inverting keeper cell per  | Loader cases in                | open   |
+| R1    | critical | A data element of two 144 ps   | One inverting keeper cell per  | Loader cases in                | closed |
 |       |          | keeper cells gave Dd = 288 ps, | data element, Tclk = 5 ns, and | tests/test_spec.py (4608 ps    |        |
 |       |          | which put 2·N·Dc at 4.9 ns     | a loader rule                  | passes, 4607.9 ps fails) pass. |        |
-|       |          | against Tclk = 4.0 ns.         | Tclk ≥ 2·N·Dc·slow_factor.     | Row dd_typical waits for the   |        |
-|       |          |                                |                                | data element bench.            |        |
+|       |          | against Tclk = 4.0 ns.         | Tclk ≥ 2·N·Dc·slow_factor.     | Row dd_typical passes in the   |        |
+|       |          |                                |                                | data_delay bench (161.5 ps at  |        |
+|       |          |                                |                                | tt).                           |        |
 +-------+----------+--------------------------------+--------------------------------+--------------------------------+--------+
 | R2    | critical | An output register on CK2      | The register takes the rising  | Spacing bench at tt and ss     | open   |
 |       |          | falling would capture on CK2   | edge of the dummy clock tap    | (rows dt_error and dt_min),    |        |
@@ -67,12 +68,12 @@ covers each fix and its state.
 |       |          | rule was never reached.        | because it is implied.         | on both sides of each loader   |        |
 |       |          |                                |                                | rule.                          |        |
 +-------+----------+--------------------------------+--------------------------------+--------------------------------+--------+
-| R8    | major    | The second starved inverter    | A dummy gate load on the inner | Row dc_duty of the clock       | open   |
-|       |          | drove about three loads        | node of sds_clock_delay equal  | element bench (at most 30 ps   |        |
-|       |          | against one for the first, so  | to the two latch clock pins a  | at 1.2, 1.8 and 2.5 V, tt and  |        |
-|       |          | the clock edges differed by    | tap carries, within the budget | ss). A first figure is in the  |        |
-|       |          | about 420 ps per element at    | given below.                   | first element measurements     |        |
-|       |          | VCTRL = 1.2 V.                 |                                | report.                        |        |
+| R8    | major    | The second starved inverter    | A dummy gate load on the inner | Row dc_duty of the clock_delay | closed |
+|       |          | drove about three loads        | node of sds_clock_delay equal  | bench (at most 30 ps from 1.2  |        |
+|       |          | against one for the first, so  | to the two latch clock pins a  | to 2.5 V, tt and ss) passes    |        |
+|       |          | the clock edges differed by    | tap carries, within the budget | with 5.6 ps at tt and 7.6 ps   |        |
+|       |          | about 420 ps per element at    | given below.                   | at ss.                         |        |
+|       |          | VCTRL = 1.2 V.                 |                                |                                |        |
 +-------+----------+--------------------------------+--------------------------------+--------------------------------+--------+
 | R9    | major    | At ss the trimmed Dc is about  | The multiple rule binds the    | Spacing bench printing dc_ps   | open   |
 |       |          | 270 ps (13.5·Δt), which broke  | spec file's targets, burst     | and dc_over_dt at tt and ss,   |        |

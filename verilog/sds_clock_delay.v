@@ -1,4 +1,4 @@
-// Written by hand for the logic check
+// Written by hand for the logic check; splitdelay.characterise writes the specify block
 // ==============================================================================
 // sds_clock_delay.v
 // Behavioural model of the starved clock element
@@ -16,5 +16,10 @@ module sds_clock_delay (
 
     // VCTRL only sets the delay, so it takes no part in the function.
     assign Y = A;
+
+    // Delays at tt, 0.06 ns input transition and 0.006 pF, from splitdelay.characterise
+    specify
+        (A => Y) = (0.1539, 0.1185);
+    endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-// Written by hand for the logic check
+// Written by hand for the logic check; splitdelay.characterise writes the specify block
 // ==============================================================================
 // sds_deskew_latch.v
 // Behavioural model of the deskew latch
@@ -18,5 +18,12 @@ module sds_deskew_latch (
     always @(CK or D)
         if (CK)
             Q = D;
+
+    // Delays at tt, 0.06 ns input transition and 0.006 pF, from splitdelay.characterise
+    specify
+        (D => Q) = (0.2245, 0.2600);
+        (posedge CK => (Q +: D)) = (0.4127, 0.3257);
+        $setuphold(negedge CK, D, 0.1101, 0.0477);
+    endspecify
 
 endmodule

@@ -1,4 +1,4 @@
-// Written by hand for the logic check
+// Written by hand for the logic check; splitdelay.characterise writes the specify block
 // ==============================================================================
 // sds_sample_latch.v
 // Behavioural model of the differential sampling latch
@@ -20,5 +20,12 @@ module sds_sample_latch (
     always @(CK or D)
         if (!CK)
             Q = D;
+
+    // Delays at tt, 0.06 ns input transition and 0.006 pF, from splitdelay.characterise
+    specify
+        (D => Q) = (0.3775, 0.3074);
+        (negedge CK => (Q +: D)) = (0.6447, 0.4746);
+        $setuphold(posedge CK, D, -0.0292, 0.0641);
+    endspecify
 
 endmodule

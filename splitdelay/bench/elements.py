@@ -19,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from splitdelay import corners as corner_file
-from splitdelay.corners import Corner, CornerError
+from splitdelay.corners import PROCESSES, Corner, CornerError
 from splitdelay.netlist import NetlistError, devices, ports
 from splitdelay.spec import SpecError
 from splitdelay.spec import load as load_spec
@@ -267,12 +267,16 @@ def control():
     return [".control", "set num_threads=1", "set rndseed=1", ".endc"]
 
 
-def header(title, corner):
+def study_sources(corner):
+    return [f".lib cornerMOShv.lib {corner.section}", f".temp {corner.temp:g}", ".include cells.spice"]
+
+
+def header(title, corner, sources=None):
+    """Deck lines ahead of the stimulus. Sources, when given, stand in for the study's
+    models, temperature and cells."""
     return [
         f"* {title}",
-        f".lib cornerMOShv.lib {corner.section}",
-        f".temp {corner.temp:g}",
-        ".include cells.spice",
+        *(study_sources(corner) if sources is None else sources),
         ".include loads.spice",
         "",
         f"VDD vdd 0 {corner.vdd:g}",
@@ -280,9 +284,9 @@ def header(title, corner):
     ]
 
 
-def data_deck(corner, step_ps=STEP_PS):
+def data_deck(corner, step_ps=STEP_PS, sources=None):
     supply = corner.vdd
-    lines = header(f"data chain, {corner.name}, step {step_ps:g} ps", corner)
+    lines = header(f"data chain, {corner.name}, step {step_ps:g} ps", corner, sources)
     lines += [
         pulse("VA", "in", 0, supply),
         pulse("VAN", "in_n", supply, 0),
@@ -301,9 +305,10 @@ def data_deck(corner, step_ps=STEP_PS):
     return "\n".join(lines)
 
 
-def clock_deck(corner, vctrl, step_ps=STEP_PS):
+def clock_deck(corner, vctrl, step_ps=STEP_PS, sources=None):
     supply = corner.vdd
-    lines = header(f"clock chain, {corner.name}, VCTRL {vctrl:g} V, step {step_ps:g} ps", corner)
+    lines = header(f"clock chain, {corner.name}, VCTRL {vctrl:g} V, step {step_ps:g} ps", corner,
+                   sources)
     lines += [
         f"VC vctrl vss {vctrl:g}",
         pulse("VA", "c0", 0, supply),
@@ -424,8 +429,13 @@ def run_job(job, out, netlists):
 
 
 def run_all(todo, out, netlists):
+    return run_each(todo, lambda job: run_job(job, out, netlists))
+
+
+def run_each(todo, run):
+    """run(job) for every job, JOBS at a time, as ({job: Delay}, [error])."""
     with ThreadPoolExecutor(max_workers=min(JOBS, len(todo))) as pool:
-        futures = [pool.submit(run_job, job, out, netlists) for job in todo]
+        futures = [pool.submit(run, job) for job in todo]
     results, errors = {}, []
     for job, future in zip(todo, futures):
         try:
@@ -779,8 +789,180 @@ def sizes_section(schematics):
 
 
 # ------------------------------------------------------------------------------
+# Sign-off command benches
+# ------------------------------------------------------------------------------
+
+BENCHES = {"data_delay": "sds_data_delay", "clock_delay": "sds_clock_delay"}
+
+SIGNOFF_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                     "SIGNOFF_SEED", "SIGNOFF_VCTRL", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                     "SIGNOFF_DIR")
+
+
+@dataclass(frozen=True)
+class Setting:
+    corner:  Corner
+    seed:    int | None
+    header:  Path
+    netlist: Path
+    folder:  Path
+
+
+def environment_number(environ, name):
+    text = environ[name]
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{name} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is {text!r}, not a finite number")
+    return value
+
+
+def environment_path(environ, name, directory=False):
+    text = environ[name]
+    if not text:
+        raise BenchError(f"{name} is empty")
+    path = Path(text)
+    if directory and not path.is_dir():
+        raise BenchError(f"{name}: no folder {path}")
+    if not directory and not path.is_file():
+        raise BenchError(f"{name}: no file {path}")
+    return path.resolve()
+
+
+def setting(environ):
+    """Corner, seed and files of one sign-off run, from its SIGNOFF_* variables."""
+    missing = [name for name in SIGNOFF_VARIABLES if name not in environ]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set (the bench runs under signoff)")
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS"):
+        if not environ[name]:
+            raise BenchError(f"{name} is empty")
+    process = environ["SIGNOFF_PROCESS"]
+    if process not in PROCESSES:
+        raise BenchError(f"SIGNOFF_PROCESS is {process!r}, not one of {', '.join(PROCESSES)}")
+
+    # SIGNOFF_SEED is set but empty outside mismatch samples
+    seed = environ["SIGNOFF_SEED"]
+    if seed and not re.fullmatch(r"\d+", seed):
+        raise BenchError(f"SIGNOFF_SEED is {seed!r}, not a whole number")
+
+    vdd = environment_number(environ, "SIGNOFF_VDD")
+    if vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {vdd:g} V, not a supply")
+    corner = Corner(environ["SIGNOFF_CORNER"], process, vdd,
+                    environment_number(environ, "SIGNOFF_TEMP"),
+                    environment_number(environ, "SIGNOFF_VCTRL"))
+
+    header  = environment_path(environ, "SIGNOFF_HEADER")
+    netlist = environment_path(environ, "SIGNOFF_NETLIST")
+    for name, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        if re.search(r"\s", str(path)):
+            raise BenchError(f"{name}: ngspice cannot include {path}, it holds a space")
+    folder = environment_path(environ, "SIGNOFF_DIR", directory=True)
+    return Setting(corner, int(seed) if seed else None, header, netlist, folder)
+
+
+def signoff_sources(setting):
+    return [f".include {setting.header}", f".include {setting.netlist}"]
+
+
+def check_signoff_netlist(path, cell):
+    """The cell's ports, as the chains connect them, and no M lines of kit devices."""
+    text = Path(path).read_text()
+    found = None
+    for line in text.splitlines():
+        tokens = line.split()
+        if len(tokens) >= 2 and tokens[0].lower() == ".subckt" and tokens[1].lower() == cell:
+            found = [token for token in tokens[2:] if "=" not in token]
+            break
+    if found is None:
+        raise BenchError(f"{path}: no .subckt {cell}")
+    if found != PORTS[cell]:
+        raise BenchError(f"{path}: ports {' '.join(found)}, expected {' '.join(PORTS[cell])}")
+
+    # The netlist is included as it stands, so M lines of the kit's subcircuit devices
+    # cannot be rewritten here.
+    if KIT_MOS.search(text):
+        raise BenchError(f"{path}: M lines of sg13_hv_nmos or sg13_hv_pmos, which the kit "
+                         "defines as subcircuits")
+
+
+def signoff_jobs(bench, corner, low, high):
+    if bench == "data_delay":
+        return [Job(corner, "data", None, STEP_PS)]
+    return [Job(corner, "clock", vctrl, STEP_PS) for vctrl in sweep(corner, low, high)]
+
+
+def run_signoff_job(job, setting):
+    sources = signoff_sources(setting)
+    if job.bench == "data":
+        deck = data_deck(job.corner, job.step, sources)
+    else:
+        deck = clock_deck(job.corner, job.vctrl, job.step, sources)
+    folder = setting.folder / job.folder.name
+    names = [f"{job.prefix}_rise", f"{job.prefix}_fall"]
+    values = simulate(folder, deck, {"loads.spice": LOADS}, names)
+    return delay_pair(values, job.prefix, folder)
+
+
+def data_figures(delay):
+    return {"dd_ps": delay.mean, "rf_ps": abs(delay.skew)}
+
+
+def clock_figures(points, vctrl, low, high):
+    _, skew = largest_skew(points)
+    return {"tune_ratio": tune_ratio(points, low, high),
+            "duty_ps":    abs(skew),
+            "dc_ps":      at_vctrl(points, vctrl).mean}
+
+
+def figure_lines(figures):
+    """name = value lines, with digits enough that rounding moves no figure across a limit."""
+    lines = []
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"figure {name} is {value}")
+        lines.append(f"{name} = {value:.10g}")
+    return lines
+
+
+def run_lines(found):
+    lines = ["corner  bench  vctrl_v  rise_ps  fall_ps  mean_ps  rise-fall_ps"]
+    for job, delay in sorted(found.items(), key=lambda item: item[0].vctrl or 0.0):
+        vctrl = "-" if job.vctrl is None else f"{job.vctrl:.2f}"
+        lines.append(f"{job.corner.name:6s}  {job.bench:5s}  {vctrl:>7s}  {delay.rise:7.1f}  "
+                     f"{delay.fall:7.1f}  {delay.mean:7.1f}  {delay.skew:12.2f}")
+    return lines
+
+
+def signoff_bench(bench, environ, timing):
+    """Runs one bench at signoff's corner and returns its output lines."""
+    run = setting(environ)
+    check_signoff_netlist(run.netlist, BENCHES[bench])
+    kit_spiceinit()
+    low, high = timing.vctrl_min_v, timing.vctrl_max_v
+    todo = signoff_jobs(bench, run.corner, low, high)
+
+    found, errors = run_each(todo, lambda job: run_signoff_job(job, run))
+    if errors:
+        raise BenchError(f"{len(errors)} of {len(todo)} runs failed: " + "; ".join(errors))
+    if bench == "data_delay":
+        figures = data_figures(found[todo[0]])
+    else:
+        points = {job.vctrl: delay for job, delay in found.items()}
+        figures = clock_figures(points, run.corner.vctrl, low, high)
+    return run_lines(found) + figure_lines(figures)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
+
+def one_line(error):
+    return " ".join(str(error).split())
+
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
@@ -793,12 +975,26 @@ def main(argv=None):
 
     parser = argparse.ArgumentParser(prog="python3 -m splitdelay.bench.elements",
                                      description="Delay of the extracted data and clock elements.")
-    parser.add_argument("--corner", nargs="+", choices=list(known), default=list(known))
+    parser.add_argument("--corner", nargs="+", choices=list(known))
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "bench" / "elements")
     parser.add_argument("--report", type=Path, help="write the report here, needs every corner")
     parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
+    parser.add_argument("--signoff", choices=list(BENCHES),
+                        help="run as signoff's command bench, at the corner of its SIGNOFF_* variables")
     args = parser.parse_args(argv)
-    names = list(dict.fromkeys(args.corner))
+
+    if args.signoff:
+        if args.corner or args.report:
+            parser.error("--signoff takes its corner from signoff, not from --corner or --report")
+        try:
+            lines = signoff_bench(args.signoff, os.environ, timing)
+        except (BenchError, OSError) as error:
+            print(f"elements: {args.signoff}: {one_line(error)}", file=sys.stderr)
+            return 1
+        print("\n".join(lines))
+        return 0
+
+    names = list(dict.fromkeys(args.corner or known))
     if args.report and set(names) != set(known):
         parser.error("--report needs every corner")
 

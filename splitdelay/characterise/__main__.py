@@ -1,0 +1,228 @@
+# ==============================================================================
+# __main__.py
+# Characterises the row cells and writes their Liberty
+# ==============================================================================
+
+from __future__ import annotations
+
+import argparse
+import re
+import shlex
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from splitdelay import corners as corner_file
+from splitdelay import spec as spec_module
+from splitdelay.bench.elements import subcircuit_calls
+from splitdelay.characterise import liberty, measure, verilog
+from splitdelay.characterise.cells import CELLS
+from splitdelay.characterise.measure import CharError
+from splitdelay.netlist import NetlistError, ports
+
+LIBRARY = "splitdelay"
+
+# Added to a bisected setup or hold boundary, so that the latch works at the
+# value given with room for the simulator's step
+MARGIN_NS       = 0.002
+MARGIN_SHARE    = 0.05
+
+
+def margin(boundary_ns):
+    return MARGIN_NS + MARGIN_SHARE * abs(boundary_ns)
+
+
+def read_netlist(folder, cell):
+    path = Path(folder) / f"{cell.name}.spice"
+    try:
+        found = ports(path)
+    except NetlistError as error:
+        raise CharError(str(error)) from None
+    if tuple(found) != cell.ports:
+        raise CharError(f"{path}: ports {' '.join(found)}, expected {' '.join(cell.ports)}")
+    text, _ = subcircuit_calls(path.read_text())
+    return text
+
+
+def area(cell, template):
+    sites = template["tap_sites"] if cell.name == "sds_tap" else template["stage_sites"]
+    return sites * template["site_width"] * template["height"]
+
+
+def when(levels):
+    return " & ".join(pin if level else f"!{pin}" for pin, level in levels)
+
+
+# ------------------------------------------------------------------------------
+# One cell at one corner
+# ------------------------------------------------------------------------------
+
+def plan(cell, corner, netlist, out):
+    """Every run of the cell at the corner, as (key, function)."""
+    base = Path(out) / corner.name / cell.name
+    runs = []
+    states = cell.states
+    runs.append((("leakage",), lambda: measure.run_leakage(base / "leakage", cell, corner,
+                                                           netlist, states)))
+    for pin in cell.inputs:
+        runs.append((("capacitance", pin),
+                     lambda pin=pin: measure.run_capacitance(base / f"cap_{pin}", cell, pin,
+                                                             corner, netlist)))
+    for arc in cell.arcs:
+        for i, slew in enumerate(measure.SLEWS_NS):
+            for j, load in enumerate(measure.LOADS_PF):
+                folder = base / f"{arc.related}_{arc.pin}" / f"s{i}_l{j}"
+                runs.append((("arc", arc.related, arc.pin, i, j),
+                             lambda arc=arc, folder=folder, slew=slew, load=load:
+                             measure.run_arc(folder, cell, arc, corner, slew, load, netlist)))
+    if cell.latch:
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                folder = base / f"{kind}_{edge}"
+                runs.append((("constraint", kind, edge),
+                             lambda kind=kind, edge=edge, folder=folder:
+                             measure.run_constraint(folder, cell, corner, kind, edge, netlist)))
+    return runs
+
+
+def assemble(cell, corner, found):
+    """The Liberty figures of one cell at one corner from its runs."""
+    supply = corner.vdd
+    leakage = dict(zip([when(state) for state in cell.states], found[("leakage",)]))
+    mean_leak = sum(leakage.values()) / len(leakage)
+    result = {"leakage": leakage, "capacitance": {}, "arcs": {}, "internal": {},
+              "constraints": {}, "counts": {}}
+    for pin in cell.inputs:
+        result["capacitance"][pin] = found[("capacitance", pin)]
+    for arc in cell.arcs:
+        grid = [[found[("arc", arc.related, arc.pin, i, j)]
+                 for j in range(len(measure.LOADS_PF))] for i in range(len(measure.SLEWS_NS))]
+        result["arcs"][(arc.related, arc.pin)] = grid
+        rise, fall = [], []
+        for i, slew in enumerate(measure.SLEWS_NS):
+            window = measure.ramp_ns(slew) / 2 + 0.05 + measure.ENERGY_NS
+            leak_pj = mean_leak * window * 1e-6
+            rise.append([point.energy_rise - load * supply ** 2 - leak_pj
+                         for point, load in zip(grid[i], measure.LOADS_PF)])
+            fall.append([point.energy_fall - leak_pj for point in grid[i]])
+        result["internal"][(arc.related, arc.pin)] = (rise, fall)
+    if cell.latch:
+        for kind in ("setup", "hold"):
+            for edge in ("rise", "fall"):
+                boundary, runs = found[("constraint", kind, edge)]
+                result["constraints"][(kind, edge)] = boundary + margin(boundary)
+                result["counts"][(kind, edge)] = (boundary, runs)
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m splitdelay.characterise")
+    parser.add_argument("--corner", nargs="+", default=["tt", "ss"])
+    parser.add_argument("--cells", nargs="+", default=list(CELLS))
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--out", type=Path, default=Path("build/char"))
+    parser.add_argument("--lib", type=Path, default=Path("build/lib"))
+    parser.add_argument("--spec", type=Path, default=Path("spec/sampler.toml"))
+    parser.add_argument("--models", type=Path, default=Path("verilog"),
+                        help="the Verilog models whose specify blocks are rewritten")
+    parser.add_argument("--verilog", type=Path, default=Path("build/verilog"),
+                        help="where the models with new specify blocks go")
+    parser.add_argument("-j", "--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+    # The worker count is left out, so that the files do not change with it
+    words, skip = [], False
+    for word in (argv if argv is not None else sys.argv[1:]):
+        if skip:
+            skip = False
+        elif word in ("-j", "--jobs"):
+            skip = True
+        elif not re.match(r"(-j\d+|--jobs=)", word):
+            words.append(word)
+    command = "python3 -m splitdelay.characterise " + " ".join(shlex.quote(w) for w in words)
+
+    try:
+        template = spec_module.load(args.spec).template
+        known = corner_file.load()
+        corners = []
+        for name in args.corner:
+            if name not in known:
+                raise CharError(f"no corner {name} in the locked limits")
+            c = known[name]
+            corners.append(measure.Corner(c.name, c.section, c.vdd, c.temp, c.vctrl))
+        cells = []
+        for name in args.cells:
+            if name not in CELLS:
+                raise CharError(f"no cell {name}")
+            cells.append(CELLS[name])
+        netlists = {cell.name: read_netlist(args.netlists, cell) for cell in cells}
+        models = {}
+        for cell in cells:
+            source = args.models / f"{cell.name}.v"
+            try:
+                models[cell.name] = source.read_text()
+            except OSError as error:
+                raise CharError(f"{source}: {error.strerror}") from None
+    except (CharError, corner_file.CornerError, spec_module.SpecError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    todo = []
+    for corner in corners:
+        for cell in cells:
+            for key, run in plan(cell, corner, netlists[cell.name], args.out):
+                todo.append(((corner.name, cell.name) + key, run))
+    found, errors = {}, []
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = [(key, pool.submit(run)) for key, run in todo]
+        for key, future in futures:
+            try:
+                found[key] = future.result()
+            except CharError as error:
+                errors.append(f"{'/'.join(map(str, key))}: {error}")
+    if errors:
+        for error in errors:
+            print(f"characterise: {error}", file=sys.stderr)
+        return 1
+
+    args.lib.mkdir(parents=True, exist_ok=True)
+    typical, libraries = {}, {}
+    for corner in corners:
+        entries = []
+        for cell in cells:
+            mine = {key[2:]: value for key, value in found.items()
+                    if key[0] == corner.name and key[1] == cell.name}
+            result = assemble(cell, corner, mine)
+            entries.append((cell, area(cell, template), result))
+            if corner is corners[0]:
+                typical[cell.name] = result
+        path = args.lib / f"{LIBRARY}_{corner.name}.lib"
+        libraries[path] = liberty.library(f"{LIBRARY}_{corner.name}", corner,
+                                          f"splitdelay.characterise ({command})", entries)
+
+    # Verilog models carry the first corner's delays
+    args.verilog.mkdir(parents=True, exist_ok=True)
+    texts = {}
+    for cell in cells:
+        try:
+            texts[cell.name] = verilog.with_specify(
+                models[cell.name], verilog.specify(cell, typical[cell.name], corners[0].name))
+        except CharError as error:
+            print(f"characterise: {cell.name}.v: {error}", file=sys.stderr)
+            return 1
+    for name, body in libraries.items():
+        name.write_text(body)
+        print(name)
+    for cell in cells:
+        path = args.verilog / f"{cell.name}.v"
+        path.write_text(texts[cell.name])
+        print(path)
+    print(f"characterise: {len(todo)} runs")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

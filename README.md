@@ -33,7 +33,7 @@ The rows are stacked as the sampler architecture's floorplan stacks them, with a
 | 2 | sds_sample_latch, stages 0 to 7 | R0 |
 | 3 | sds_data_delay, stages 0 to 7 and the dummy element | MX |
 
-Each stage is one column of 28 sites, and the four cells of a stage share its x. An sds_tap stands at each end of every row, and seven fill the latch rows under the dummy elements. Every slice ties its own well and substrate across its width, so no diffusion is further than the kit's 20 um (rules LU.a and LU.b) from a tie without them. splitdelay/block.py writes the structural Verilog and the fixed placement, blocks/sampler8_pnr/pnr.tcl makes the rows, joins the Metal1 rails with Metal2 straps over the end taps and routes the signals on Metal2 to Metal5, and blocks/sampler8_pnr/merge_gds.py puts the slices' own GDS into the routed layout. reports/routed_block.md gives the block's size, its wiring and the columns' places. The router does not match the tap wiring between stages (one clock tap is 3.0 um longer than the others in that report's run), and it runs VCTRL on Metal5 without the template's VSS shields. Matched tap wiring and the shields are the macro generator's part, so the block proves only that every row cell routes and passes DRC and LVS.
+Each stage is one column of 28 sites, and the four cells of a stage share its x. An sds_tap stands at each end of every row, and seven fill the latch rows under the dummy elements. Every slice ties its own well and substrate across its width, so no diffusion is further than the kit's 20 um (rules LU.a and LU.b) from a tie without them. splitdelay/block.py writes the structural Verilog and the fixed placement, blocks/sampler8_pnr/pnr.tcl makes the rows, joins the Metal1 rails with Metal2 straps over the end taps and routes the signals on Metal2 to Metal5, and blocks/sampler8_pnr/merge_gds.py puts the slices' own GDS into the routed layout. The block's report (Routed block sampler8_pnr, made by `make routed-report`) gives its size, its wiring and the columns' places. The router does not match the tap wiring between stages (one clock tap is 3.0 um longer than the others in section 4 of that report), and it runs VCTRL on Metal5 without the template's VSS shields. Matched tap wiring and the shields are the macro generator's part, so the block proves only that every row cell routes and passes DRC and LVS.
 
 ## 3 Tools
 
@@ -55,10 +55,10 @@ The limits files signoff/splitdelay.limits.toml and signoff/temperature.limits.t
 
 ## 4 Use
 
-    make          # exports, draws, runs the kit's LVS, writes LEF, runs signoff
+    make          # exports, draws, runs the kit's LVS, writes LEF, routes the block, characterises, runs signoff
     make test     # pytest, then everything above
 
-Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's LVS of every cell and of an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md), `make sample-latch` (the symmetry study of reports/sample_latch.md), `make block` (the routed block in build/block) and `make routed-report` (reports/routed_block.md).
+Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's LVS of every cell and of an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md), `make sample-latch` (the symmetry study of reports/sample_latch.md), `make block` (the routed block in build/block), `make routed-report` (reports/routed_block.md), `make liberty` (Liberty at both corners and the models' specify blocks, in build/lib and build/verilog) and `make models` (copies them over lib/ and verilog/).
 
 Continuous integration runs `.ci/run` from the repository root. It checks that the tools above and the kit are present, installs pytest and the klayout Python module (0.30.12) with pip, prints the open items of signoff/pending, and runs `make test`, which ends with a whole `signoff run`. It needs no HOME of its own, because each xschem export is given a fresh one under build/.
 
@@ -77,12 +77,13 @@ Continuous integration runs `.ci/run` from the repository root. It checks that t
 | splitdelay/bench/      | element and latch benches |
 | splitdelay/block.py    | Verilog and placement of the routed block |
 | splitdelay/routed_report.py | report of the routed block |
+| splitdelay/characterise/ | Liberty characterisation of the row cells |
 | blocks/sampler8_pnr/   | the routed block's netlist, OpenROAD script and GDS merge |
 | sim/prelayout/         | pre-layout sizing benches and their record |
-| lef/, verilog/         | committed views |
+| lef/, lib/, verilog/   | committed views; lib/ and the models' specify blocks are written by splitdelay.characterise |
 | signoff/               | configuration, locked limits and the pending list |
 | tests/                 | pytest; tests/cases/ for inputs written here, tests/faults/ for planted faults |
-| doc/                   | design review |
+| doc/                   | design review and datasheet |
 | reports/               | measured figures, each naming the command that made it |
 | .ci/run                | the continuous integration script |
 | pyproject.toml         | package and pytest settings |
