@@ -91,7 +91,8 @@ sample-latch: extract
 	$(PYTHON) -m splitdelay.bench.latch --netlists build/extracted --out build/bench/latch \
 	    --report reports/sample_latch.md -j $(JOBS)
 
-pytest:
+# Some tests characterise the extracted latches, so the netlists come first
+pytest: extract
 	$(PYTHON) -m pytest -q tests
 
 test: pytest all

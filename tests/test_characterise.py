@@ -43,8 +43,7 @@ SWEEP_POINTS   = 7
 
 
 def corner(name):
-    found = corners.load()[name]
-    return measure.Corner(found.name, found.section, found.vdd, found.temp, found.vctrl)
+    return corners.load()[name]
 
 
 TT = corner("tt")

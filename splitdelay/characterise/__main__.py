@@ -151,8 +151,7 @@ def main(argv=None):
         for name in args.corner:
             if name not in known:
                 raise CharError(f"no corner {name} in the locked limits")
-            c = known[name]
-            corners.append(measure.Corner(c.name, c.section, c.vdd, c.temp, c.vctrl))
+            corners.append(known[name])
         cells = []
         for name in args.cells:
             if name not in CELLS:

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from splitdelay.bench.elements import BenchError, simulate
+from splitdelay.characterise.cells import complement_of
 
 # ------------------------------------------------------------------------------
 # Grid and thresholds
@@ -49,15 +50,6 @@ HIGH_SHARE, LOW_SHARE = 0.6, 0.4
 
 class CharError(Exception):
     pass
-
-
-@dataclass(frozen=True)
-class Corner:
-    name:    str
-    section: str
-    vdd:     float
-    temp:    float
-    vctrl:   float
 
 
 # ------------------------------------------------------------------------------
@@ -159,7 +151,7 @@ def arc_deck(cell, arc, corner, slew_ns, load_pf):
         held = dict(arc.held)
         lines += [f"VH{pin} {node(pin)} 0 {level * supply:g}" for pin, level in held.items()]
         lines.append(pwl("IN", arc.related, edges(0, [first, second], slew_ns, supply)))
-        partner = _complement(cell, arc.related)
+        partner = complement_of(cell, arc.related)
         if partner:
             lines.append(pwl("INN", partner, edges(1, [first, second], slew_ns, supply)))
         trigger_edges = ("rise", "fall")
@@ -179,7 +171,7 @@ def arc_deck(cell, arc, corner, slew_ns, load_pf):
                                             slew_ns, supply)))
         lines.append(pwl("D", latch.data_in, edges(0, [data_1, data_2],
                                                    CONSTRAINT_SLEW_NS, supply)))
-        partner = _complement(cell, latch.data_in)
+        partner = complement_of(cell, latch.data_in)
         if partner:
             lines.append(pwl("DN", partner, edges(1, [data_1, data_2],
                                                   CONSTRAINT_SLEW_NS, supply)))
@@ -196,11 +188,6 @@ def arc_deck(cell, arc, corner, slew_ns, load_pf):
         lines.append(charge(f"q{index}", "VDD", begin, start + ENERGY_NS))
     lines += tail(stop)
     return "\n".join(lines)
-
-
-def _complement(cell, pin):
-    from splitdelay.characterise.cells import complement_of
-    return complement_of(cell, pin)
 
 
 @dataclass(frozen=True)
@@ -261,7 +248,7 @@ def capacitance_deck(cell, pin, corner):
     held = {}
     if cell.latch and pin != cell.latch.clock:
         held[cell.latch.clock] = cell.latch.open_level
-    partner = _complement(cell, pin)
+    partner = complement_of(cell, pin)
     for other in cell.inputs:
         if other in cell.bias or other == pin:
             continue
@@ -363,7 +350,7 @@ def constraint_deck(cell, corner, kind, data_edge, offset_ns):
     lines.append(pwl("CK", latch.clock, edges(latch.open_level, [close],
                                               CONSTRAINT_SLEW_NS, supply)))
     lines.append(pwl("D", latch.data_in, edges(start, [data_time], CONSTRAINT_SLEW_NS, supply)))
-    partner = _complement(cell, latch.data_in)
+    partner = complement_of(cell, latch.data_in)
     if partner:
         lines.append(pwl("DN", partner, edges(1 - start, [data_time],
                                               CONSTRAINT_SLEW_NS, supply)))
