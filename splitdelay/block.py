@@ -65,7 +65,7 @@ def instances():
     return found
 
 
-def verilog():
+def verilog(template):
     lines = [
         f"// Written by splitdelay.block (python3 -m splitdelay.block); do not edit.",
         f"// The 8-stage sampler core of the five central slices, for OpenROAD.",
@@ -81,16 +81,16 @@ def verilog():
         lines.append(f"    {cell} {name} ({ports});")
     lines.append("")
     for row, _, _ in ROWS:
-        for name in tap_names(row):
+        for name in tap_names(row, template):
             lines.append(f"    {TAP} {name} ();")
     lines += ["endmodule", ""]
     return "\n".join(lines)
 
 
-def tap_names(row):
+def tap_names(row, template):
     names = [f"tap_{row}_left", f"tap_{row}_right"]
     if row in ("sample", "deskew"):
-        names += [f"tap_{row}_fill_{k}" for k in range(fill_count())]
+        names += [f"tap_{row}_fill_{k}" for k in range(fill_count(template))]
     return names
 
 
@@ -98,10 +98,7 @@ def tap_names(row):
 # Placement
 # ------------------------------------------------------------------------------
 
-_TEMPLATE = {}
-
-
-def use_template(template):
+def check_template(template):
     for key in ("site_name", "site_width", "height", "track_pitch", "stage_sites", "tap_sites"):
         if key not in template:
             raise BlockError(f"the template has no {key}")
@@ -109,19 +106,17 @@ def use_template(template):
         raise BlockError(f"template.stage_sites = {template['stage_sites']} is no multiple of "
                          f"template.tap_sites = {template['tap_sites']}, so taps can't fill a "
                          f"stage column")
-    _TEMPLATE.clear()
-    _TEMPLATE.update(template)
 
 
-def fill_count():
-    if not _TEMPLATE:
-        raise BlockError("no template is loaded")
-    return _TEMPLATE["stage_sites"] // _TEMPLATE["tap_sites"]
+def fill_count(template):
+    """Taps that fill one stage column of a latch row."""
+    check_template(template)
+    return template["stage_sites"] // template["tap_sites"]
 
 
 def geometry(template):
     """Die, core and the lower left corner of each row and column, in um."""
-    use_template(template)
+    check_template(template)
     site, height = template["site_width"], template["height"]
     stage = template["stage_sites"] * site
     tap = template["tap_sites"] * site
@@ -157,8 +152,8 @@ def placement(template):
         left, right = g["core"][0], g["columns"][-1] + g["stage"]
         spots = [left, right]
         if row in ("sample", "deskew"):
-            spots += [g["columns"][-1] + k * g["tap"] for k in range(fill_count())]
-        for name, x in zip(tap_names(row), spots):
+            spots += [g["columns"][-1] + k * g["tap"] for k in range(fill_count(template))]
+        for name, x in zip(tap_names(row, template), spots):
             lines.append(f"place_inst -name {name} -location {{{_um((x, y))}}} "
                          f"-orientation {orient[row]} -status FIRM")
     lines += ["}", "proc sds_pins {} {"] + pins(template, g) + ["}"]
@@ -209,8 +204,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         spec = spec_module.load(args.spec)
-        use_template(spec.template)
-        text = {args.verilog: verilog(), args.place: placement(spec.template)}
+        text = {args.verilog: verilog(spec.template), args.place: placement(spec.template)}
     except (spec_module.SpecError, BlockError) as error:
         print(f"block: {error}", file=sys.stderr)
         return 1

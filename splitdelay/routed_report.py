@@ -465,11 +465,11 @@ def dbu(value, units):
     return round(value * units)
 
 
-def expected_components():
+def expected_components(template):
     """{name: (cell, row)} of every instance and tap of the block."""
     found = {name: (cell, row) for row, _, name, cell, _ in block.instances()}
     for row, _, _ in block.ROWS:
-        for name in block.tap_names(row):
+        for name in block.tap_names(row, template):
             found[name] = (block.TAP, row)
     return found
 
@@ -530,9 +530,9 @@ def check_core_width(design, template):
     return hand
 
 
-def check_components(design, geometry):
+def check_components(design, geometry, template):
     units, path = design.units, design.path
-    expected = expected_components()
+    expected = expected_components(template)
     found = design.components
     extra = sorted(set(found) - set(expected))
     missing = sorted(set(expected) - set(found))
@@ -557,7 +557,7 @@ def check_components(design, geometry):
                               f"the {row_name} row is at {show(y, units)} um {orient[row_name]}")
 
 
-def columns(design, geometry):
+def columns(design, geometry, template):
     """[(x, names)] for columns 0 to STAGES, after checking each."""
     units, path = design.units, design.path
     stage = dbu(geometry["stage"], units)
@@ -565,11 +565,12 @@ def columns(design, geometry):
     for row, column, name, _, _ in block.instances():
         members.setdefault(column, []).append(name)
     for row in ("sample", "deskew"):
-        members[block.STAGES] += [name for name in block.tap_names(row) if "_fill_" in name]
+        members[block.STAGES] += [name for name in block.tap_names(row, template)
+                                  if "_fill_" in name]
 
     found = []
     for column in range(block.STAGES + 1):
-        names = [name for name, _, _ in expected_rows_order(members[column])]
+        names = [name for name, _, _ in expected_rows_order(members[column], template)]
         stage_names = [name for name in names if not name.startswith("tap_")]
         places = {name: design.components[name].x for name in stage_names}
         if len(set(places.values())) != 1:
@@ -591,9 +592,9 @@ def columns(design, geometry):
     return found
 
 
-def expected_rows_order(names):
+def expected_rows_order(names, template):
     """Names sorted from the top row down, then by name."""
-    rows = expected_components()
+    rows = expected_components(template)
     order = [name for name, _, _ in reversed(block.ROWS)]
     return sorted(((name, *rows[name]) for name in names),
                   key=lambda item: (order.index(item[2]), natural(item[0])))
@@ -896,11 +897,11 @@ def routed_report(def_path, wire_path, spec_path, command):
     if design.name != block.MODULE:
         raise RoutedError(f"{design.path}: DESIGN {design.name}, not {block.MODULE}")
     check_rows(design, geometry, template)
-    check_components(design, geometry)
+    check_components(design, geometry, template)
     check_nets(design, wire)
     checked = {
         "hand":     check_core_width(design, template),
-        "columns":  columns(design, geometry),
+        "columns":  columns(design, geometry, template),
         "totals":   wire_totals(design, wire),
         "extremes": {kind: extremes({name: wire[name][0] for name in tap_nets()
                                      if name.startswith(f"{kind}[")})

@@ -29,7 +29,6 @@ def loads():
 
 def places():
     """(name, x, y, orientation) of every place_inst line."""
-    block.use_template(TEMPLATE)
     found = []
     for line in block.placement(TEMPLATE).splitlines():
         match = re.match(r"place_inst -name (\S+) -location \{(\S+) (\S+)\} -orientation (\S+)", line)
@@ -70,12 +69,11 @@ def test_dummy_elements_drive_nothing():
 
 
 def test_verilog_names_every_instance_once():
-    block.use_template(TEMPLATE)
-    text = block.verilog()
+    text = block.verilog(TEMPLATE)
     names = re.findall(r"^\s+sds_\w+ (\w+) \(", text, re.M)
     assert len(names) == len(set(names))
     expected = [name for _, _, name, _, _ in block.instances()]
-    expected += [name for row, _, _ in block.ROWS for name in block.tap_names(row)]
+    expected += [name for row, _, _ in block.ROWS for name in block.tap_names(row, TEMPLATE)]
     assert sorted(names) == sorted(expected)
 
 
@@ -138,15 +136,13 @@ def test_core_width_is_two_taps_and_nine_stages():
 
 def test_taps_that_cannot_fill_a_stage_column_are_refused():
     with pytest.raises(block.BlockError, match="no multiple"):
-        block.use_template(dict(TEMPLATE, tap_sites=5))
-    block.use_template(TEMPLATE)
+        block.check_template(dict(TEMPLATE, tap_sites=5))
 
 
 def test_a_template_without_a_key_is_refused():
     partial = {key: value for key, value in TEMPLATE.items() if key != "tap_sites"}
     with pytest.raises(block.BlockError, match="tap_sites"):
-        block.use_template(partial)
-    block.use_template(TEMPLATE)
+        block.check_template(partial)
 
 
 def test_main_fails_on_a_missing_spec(tmp_path, capsys):

@@ -114,10 +114,6 @@ def cross(name, signal, level, edge, after_ns):
     return f".meas tran {name} when v({signal})={level:.6g} {edge}=1 td={after_ns:.6g}n"
 
 
-def interval(name, first, second):
-    return f".meas tran {name} param='{second}-{first}'"
-
-
 def charge(name, source, start_ns, stop_ns):
     return f".meas tran {name} integ i({source}) from={start_ns:.6g}n to={stop_ns:.6g}n"
 
@@ -245,19 +241,7 @@ def capacitance_deck(cell, pin, corner):
     supply = corner.vdd
     lines = header(f"{cell.name} {pin} capacitance, {corner.name}", corner, cell)
     lines += [line for line in biases(cell, corner) if not line.startswith(f"VB{pin} ")]
-    held = {}
-    if cell.latch and pin != cell.latch.clock:
-        held[cell.latch.clock] = cell.latch.open_level
-    partner = complement_of(cell, pin)
-    for other in cell.inputs:
-        if other in cell.bias or other == pin:
-            continue
-        if other == partner:
-            held[other] = 1
-        held.setdefault(other, 0)
-    for first, second in cell.partners.items():
-        if first in held and second in held and second != partner and first != partner:
-            held[second] = 1 - held[first]
+    held = held_levels(cell, pin)
     start = 0
     lines += [f"VH{other} {node(other)} 0 {level * supply:g}" for other, level in held.items()]
     first, second = START_NS + SETTLE_NS, START_NS + SETTLE_NS + WINDOW_NS
@@ -270,6 +254,20 @@ def capacitance_deck(cell, pin, corner):
     lines.append(charge("q1", "VP", second - 0.2, second - 0.2 + WINDOW_NS))
     lines += tail(second + WINDOW_NS)
     return "\n".join(lines)
+
+
+def held_levels(cell, pin):
+    """The other inputs' levels while pin ramps up from low: the first legal
+    state with pin low, and with a latch open unless pin is its clock."""
+    latch = cell.latch
+    for state in cell.states:
+        levels = dict(state)
+        if levels.get(pin, 0):
+            continue
+        if latch and pin != latch.clock and levels[latch.clock] != latch.open_level:
+            continue
+        return {other: level for other, level in state if other != pin}
+    raise CharError(f"{cell.name}: no legal state holds {pin} low")
 
 
 BIAS_SWING = 0.4     # a bias pin moves this much about its corner level
