@@ -42,6 +42,13 @@ draws over its swing, and leakage is the mean over the legal input states. Setup
 bisected to 1 ps with both edges at 0.06 ns, and 2 ps plus 5% of the bisected value is added.
 A hold is met only if a held Q never crosses half its swing.
 
+The characterisation has these limits. Setup and hold are given at that one point only. The
+capacitance of D, D_N, A or A_N is taken with its complement held, so both inputs of the pair
+are high in the middle of the swing. The bisection of setup and hold assumes that a later data
+edge always makes the hold and an earlier one the setup, and a second flip would not be seen.
+Loads above 35 fF and transitions above 0.35 ns lie outside the tables, although the library's
+default maximum transition is 1 ns.
+
 2 sds_tap
 ---------
 
