@@ -14,7 +14,7 @@ from pathlib import Path
 
 from splitdelay import block
 from splitdelay import spec as spec_module
-from splitdelay.bench.elements import digest, markdown_table, shown
+from splitdelay.report import digest, markdown_table, shown
 
 
 DEF_PATH    = "build/block/sampler8_pnr.def"

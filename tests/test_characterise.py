@@ -12,12 +12,12 @@ import pytest
 from pytest import approx
 
 from splitdelay import corners
-from splitdelay.bench.elements import simulate
 from splitdelay.characterise import __main__ as characterise
 from splitdelay.characterise import liberty, measure, verilog
 from splitdelay.characterise.cells import CELLS, complement_of
 from splitdelay.characterise.measure import ArcPoint, CharError
 from splitdelay.netlist import ports
+from splitdelay.spice import simulate
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = ROOT / "tests" / "cases" / "characterise"

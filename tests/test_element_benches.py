@@ -11,8 +11,10 @@ from pathlib import Path
 import pytest
 
 from splitdelay.bench import elements
+from splitdelay import spice
+from splitdelay.bench import BenchError
 from splitdelay.bench.elements import (
-    DC_DUTY, DC_RATIO, DD_RF, SIGNOFF_VARIABLES, BenchError, Delay, Setting, check_signoff_netlist,
+    DC_DUTY, DC_RATIO, DD_RF, SIGNOFF_VARIABLES, Delay, Setting, check_signoff_netlist,
     clock_deck, clock_figures, data_deck, data_figures, figure_lines, setting, signoff_jobs,
     signoff_sources,
 )
@@ -229,7 +231,7 @@ def test_path_with_a_space_raises(tmp_path):
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     """Runs main with --signoff against fake_ngspice.py and a stand-in kit."""
-    spiceinit = tmp_path / "pdk" / elements.PDK / "libs.tech" / "ngspice" / ".spiceinit"
+    spiceinit = tmp_path / "pdk" / spice.PDK / "libs.tech" / "ngspice" / ".spiceinit"
     spiceinit.parent.mkdir(parents=True)
     spiceinit.write_text("* stand-in\n")
     binaries = tmp_path / "bin"

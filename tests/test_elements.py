@@ -15,12 +15,14 @@ from splitdelay.bench import elements
 from splitdelay.corners import Corner
 from splitdelay.netlist import NetlistError
 from splitdelay.spec import load as load_spec
+from splitdelay.bench import BenchError
 from splitdelay.bench.elements import (
-    DC_DUTY, DC_RATIO, DD_RF, DD_TYPICAL, BenchError, Delay, Job, Netlist, Results, cell_netlist,
-    clock_deck, data_deck, delay_pair, edge_measures, flattening, in_trim_window, jobs,
-    largest_skew, markdown_table, parse_measures, report, signed, simulate, slope,
-    subcircuit_calls, sweep, table_lines, tran, trim_point, tune_ratio,
+    DC_DUTY, DC_RATIO, DD_RF, DD_TYPICAL, Delay, Job, Results, cell_netlist, clock_deck,
+    data_deck, delay_pair, edge_measures, flattening, in_trim_window, jobs, largest_skew, report,
+    slope, sweep, table_lines, trim_point, tune_ratio,
 )
+from splitdelay.report import markdown_table, signed
+from splitdelay.spice import Netlist, SpiceError, control, parse_measures, simulate, subcircuit_calls, tran
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = ROOT / "tests" / "cases" / "elements"
@@ -56,7 +58,7 @@ def test_good_log_gives_both_delays():
     ("garbled.log",         "dd_rise gave '1.46O308e-10', not a number"),
 ])
 def test_bad_logs_raise_naming_the_run(case, message):
-    with pytest.raises(BenchError, match=re.escape(message)) as caught:
+    with pytest.raises(SpiceError, match=re.escape(message)) as caught:
         parse_measures((CASES / case).read_text(), NAMES, "run/tt/data")
     assert "run/tt/data" in str(caught.value)
 
@@ -71,12 +73,12 @@ def test_bad_logs_raise_naming_the_run(case, message):
     "dd_risen = 1.4e-10\ndd_fall = 1.4e-10\n",
 ])
 def test_garbled_values_raise(lines):
-    with pytest.raises(BenchError):
+    with pytest.raises(SpiceError):
         parse_measures(lines, NAMES, "run")
 
 
 def test_empty_log_raises():
-    with pytest.raises(BenchError, match="no result"):
+    with pytest.raises(SpiceError, match="no result"):
         parse_measures("", NAMES, "run")
 
 
@@ -577,7 +579,7 @@ def test_markdown_table_left_aligns_all_but_the_given_columns():
 def run_rc(tmp_path, lines, after_ps):
     deck = "\n".join(["* rc check", *lines, tran(elements.STEP_PS, 2 * after_ps),
                       *edge_measures("rc", "in", "out", 1.0, after_ps),
-                      *elements.control(), ".end", ""])
+                      *control(), ".end", ""])
     values = simulate(tmp_path / "run", deck, {}, ["rc_rise", "rc_fall"])
     return delay_pair(values, "rc", tmp_path / "run")
 
@@ -616,7 +618,7 @@ def test_rise_is_the_rising_output_edge(tmp_path):
 @needs_ngspice
 def test_ngspice_exiting_non_zero_raises(tmp_path):
     deck = "* bad\n.include absent.spice\nR1 a 0 1k\nV1 a 0 1\n.tran 1p 10p\n.end\n"
-    with pytest.raises(BenchError, match="ngspice exited") as caught:
+    with pytest.raises(SpiceError, match="ngspice exited") as caught:
         simulate(tmp_path / "bad", deck, {}, ["x"])
     assert str(tmp_path / "bad") in str(caught.value)
 
@@ -626,7 +628,7 @@ def test_measure_out_of_the_run_raises(tmp_path):
     deck = "\n".join(["* rc late", "V1 in 0 pulse(0 1 200p 1p 1p 999p 2000p)", "R1 in out 10k",
                       "C1 out 0 10f", tran(elements.STEP_PS, 4000.0),
                       *edge_measures("rc", "in", "out", 1.0, 6000.0), ".end", ""])
-    with pytest.raises(BenchError, match="measure rc_rise failed"):
+    with pytest.raises(SpiceError, match="measure rc_rise failed"):
         simulate(tmp_path / "late", deck, {}, ["rc_rise", "rc_fall"])
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from splitdelay.bench import latch
-from splitdelay.bench.elements import BenchError, Netlist
+from splitdelay.bench import BenchError
 from splitdelay.bench.latch import (
     CLOCK_PS, READ_PS, SETTLE_PS, STEP_MOVE, STOP_PS, SWEEP_MATCH, Bracket, Flip, Point, Run,
     Runner, Study, bench_files, bisect, cell_netlists, checked_flip, checks, deck, find_flip,
@@ -18,6 +18,7 @@ from splitdelay.bench.latch import (
     sweep_flip,
 )
 from splitdelay.corners import Corner
+from splitdelay.spice import Netlist, SpiceError
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests" / "cases" / "latch"
@@ -163,13 +164,13 @@ def test_good_log_gives_a_run():
     ("unsettled.log", "Q is 1.650 V"),
 ])
 def test_bad_logs_raise_naming_the_run(case, message):
-    with pytest.raises(BenchError, match=re.escape(message)) as caught:
+    with pytest.raises(SpiceError, match=re.escape(message)) as caught:
         read_log((CASES / case).read_text(), 100.0, 3.3, "tt/rise_0/step_03")
     assert "tt/rise_0/step_03" in str(caught.value)
 
 
 def test_empty_log_raises():
-    with pytest.raises(BenchError, match="no result for measure ck_cross"):
+    with pytest.raises(SpiceError, match="no result for measure ck_cross"):
         read_log("", 100.0, 3.3, "run")
 
 

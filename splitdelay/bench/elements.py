@@ -6,26 +6,25 @@
 from __future__ import annotations
 
 import argparse
-import hashlib
 import math
 import os
 import re
 import shlex
-import shutil
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from splitdelay import corners as corner_file
+from splitdelay.bench import BenchError, Target, verdict
 from splitdelay.corners import PROCESSES, Corner, CornerError
 from splitdelay.netlist import NetlistError, devices, ports
+from splitdelay.report import ROOT, corner_table, digest, markdown_table, shown, signed
 from splitdelay.spec import SpecError
 from splitdelay.spec import load as load_spec
-
-ROOT = Path(__file__).resolve().parents[2]
-PDK  = "ihp-sg13g2"
+from splitdelay.spice import (
+    KIT_MOS, Netlist, SpiceError, control, kit_spiceinit, run_each, simulate,
+    subcircuit_calls, tran,
+)
 
 # ------------------------------------------------------------------------------
 # Stimulus and sweep
@@ -44,7 +43,6 @@ START_PS     = 200.0
 EDGE_PS      = 50.0
 CHAIN        = 5
 MEASURED     = 3
-JOBS         = 4
 
 PORTS = {
     "sds_data_delay":  ["A", "A_N", "Y", "Y_N", "VDD", "VSS"],
@@ -64,38 +62,9 @@ XMP VDD IN VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1 m=1
 .ends latch_clock_pin
 """
 
-KIT_MOS = re.compile(r"^M(\S+)((?:\s+\S+){4}\s+sg13_hv_[np]mos\b)", re.IGNORECASE | re.MULTILINE)
-ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
-
-
-class BenchError(Exception):
-    pass
-
-
 # ------------------------------------------------------------------------------
 # Targets
 # ------------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Target:
-    name:  str
-    about: str
-    limit: str
-    low:   float | None = None
-    high:  float | None = None
-    below: float | None = None
-
-    def met(self, value):
-        if not math.isfinite(value):
-            raise BenchError(f"{self.name}: {value} is not a finite figure")
-        if self.low is not None and value < self.low:
-            return False
-        if self.high is not None and value > self.high:
-            return False
-        if self.below is not None and value >= self.below:
-            return False
-        return True
-
 
 DD_TYPICAL = Target("dd_typical",    "Dd mean at tt",                        "152 to 168 ps",  low=152.0, high=168.0)
 DD_RF      = Target("dd_rf",         "Dd, magnitude of rise − fall",         "under 1 ps",     below=1.0)
@@ -213,33 +182,6 @@ def sweep(corner, low, high):
 
 
 # ------------------------------------------------------------------------------
-# Parsing
-# ------------------------------------------------------------------------------
-
-def parse_measures(text, names, where):
-    if ABORTED.search(text):
-        raise BenchError(f"{where}: the simulation was aborted, see ngspice.log")
-    values = {}
-    for name in names:
-        key = re.escape(name)
-        if re.search(rf"\bmeasure\s+{key}\b", text, re.IGNORECASE):
-            raise BenchError(f"{where}: measure {name} failed")
-        found = re.findall(rf"^\s*{key}\s*=\s*(\S+)", text, re.IGNORECASE | re.MULTILINE)
-        if not found:
-            raise BenchError(f"{where}: no result for measure {name}")
-        if len(set(found)) > 1:
-            raise BenchError(f"{where}: measure {name} printed different values {found}")
-        try:
-            value = float(found[0])
-        except ValueError:
-            raise BenchError(f"{where}: measure {name} gave {found[0]!r}, not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: measure {name} gave {found[0]!r}")
-        values[name] = value
-    return values
-
-
-# ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
 
@@ -257,14 +199,6 @@ def pulse(name, node, low, high, period_ps=PERIOD_PS):
     width = period_ps / 2 - EDGE_PS
     return (f"{name} {node} vss pulse({low:g} {high:g} {START_PS:g}p {EDGE_PS:g}p {EDGE_PS:g}p "
             f"{width:g}p {period_ps:g}p)")
-
-
-def tran(step_ps, stop_ps):
-    return f".tran {step_ps:g}p {stop_ps:g}p 0 {step_ps:g}p"
-
-
-def control():
-    return [".control", "set num_threads=1", "set rndseed=1", ".endc"]
 
 
 def study_sources(corner):
@@ -330,18 +264,6 @@ def clock_deck(corner, vctrl, step_ps=STEP_PS, sources=None):
 # Netlists and runs
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Netlist:
-    path:      Path
-    text:      str
-    rewritten: int
-
-
-def subcircuit_calls(text):
-    """M lines of sg13_hv_nmos and sg13_hv_pmos as X lines, and how many were rewritten."""
-    return KIT_MOS.subn(r"X\1\2", text)
-
-
 def cell_netlist(folder, cell):
     path = Path(folder) / f"{cell}.spice"
     try:
@@ -352,38 +274,6 @@ def cell_netlist(folder, cell):
         raise BenchError(f"{path}: ports {' '.join(found)}, expected {' '.join(PORTS[cell])}")
     text, rewritten = subcircuit_calls(path.read_text())
     return Netlist(path, text, rewritten)
-
-
-def kit_spiceinit():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    path = Path(pdk_root) / PDK / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise BenchError(f"no .spiceinit at {path}")
-    return path.read_text()
-
-
-def simulate(folder, deck, files, names):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(kit_spiceinit())
-    for name, text in files.items():
-        (folder / name).write_text(text)
-    (folder / "deck.spice").write_text(deck)
-
-    env = dict(os.environ, PDK=PDK)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=folder, env=env,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    (folder / "ngspice.log").write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"{folder}: ngspice exited {result.returncode}, see ngspice.log")
-    return parse_measures(result.stdout, names, folder)
 
 
 @dataclass(frozen=True)
@@ -430,19 +320,6 @@ def run_job(job, out, netlists):
 
 def run_all(todo, out, netlists):
     return run_each(todo, lambda job: run_job(job, out, netlists))
-
-
-def run_each(todo, run):
-    """run(job) for every job, JOBS at a time, as ({job: Delay}, [error])."""
-    with ThreadPoolExecutor(max_workers=min(JOBS, len(todo))) as pool:
-        futures = [pool.submit(run, job) for job in todo]
-    results, errors = {}, []
-    for job, future in zip(todo, futures):
-        try:
-            results[job] = future.result()
-        except BenchError as error:
-            errors.append(str(error))
-    return results, errors
 
 
 # ------------------------------------------------------------------------------
@@ -506,48 +383,6 @@ def table_lines(results, timing):
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
-
-def markdown_table(head, rows, right=None):
-    right = set(range(1, len(head))) if right is None else set(right)
-    cells = [head] + [[str(cell) for cell in row] for row in rows]
-    widths = [max(len(row[column]) for row in cells) for column in range(len(head))]
-
-    def line(row):
-        return "| " + " | ".join(cell.rjust(width) if column in right else cell.ljust(width)
-                                 for column, (cell, width) in enumerate(zip(row, widths))) + " |"
-
-    rule = "|" + "|".join(("-" * (width + 1) + ":") if column in right else ("-" * (width + 2))
-                          for column, width in enumerate(widths)) + "|"
-    return [line(cells[0]), rule] + [line(row) for row in cells[1:]]
-
-
-def corner_table(corners):
-    return markdown_table(
-        ["Corner", "Models", "Supply (V)", "Temperature (C)", "VCTRL (V)"],
-        [[corner.name, corner.section, f"{corner.vdd:.1f}", f"{corner.temp:g}", f"{corner.vctrl:.2f}"]
-         for corner in corners],
-        right=(2, 3, 4))
-
-
-def digest(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()[:12]
-
-
-def shown(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
-
-
-def signed(value, digits):
-    return f"{round(value, digits) + 0.0:+.{digits}f}"
-
-
-def verdict(target, value):
-    return "met" if target.met(value) else "not met"
-
 
 def trim_section(results, timing):
     dt = timing.dt_ps
@@ -988,7 +823,7 @@ def main(argv=None):
             parser.error("--signoff takes its corner from signoff, not from --corner or --report")
         try:
             lines = signoff_bench(args.signoff, os.environ, timing)
-        except (BenchError, OSError) as error:
+        except (SpiceError, OSError) as error:
             print(f"elements: {args.signoff}: {one_line(error)}", file=sys.stderr)
             return 1
         print("\n".join(lines))
@@ -1003,7 +838,7 @@ def main(argv=None):
                     "clock": cell_netlist(args.netlists, "sds_clock_delay")}
         kit_spiceinit()
         todo = jobs([known[name] for name in names], timing.vctrl_min_v, timing.vctrl_max_v)
-    except BenchError as error:
+    except SpiceError as error:
         print(f"elements: {error}", file=sys.stderr)
         return 1
 
@@ -1025,7 +860,7 @@ def main(argv=None):
             args.report.parent.mkdir(parents=True, exist_ok=True)
             args.report.write_text(text)
             print(args.report)
-    except BenchError as error:
+    except SpiceError as error:
         print(f"elements: {error}", file=sys.stderr)
         return 1
     return 0

@@ -16,17 +16,17 @@ from operator import attrgetter
 from pathlib import Path
 
 from splitdelay import corners as corner_file
-from splitdelay.bench import elements
-from splitdelay.bench.elements import (
-    EDGE_PS, BenchError, Netlist, Target, control, digest, header, markdown_table,
-    parse_measures, shown, signed, simulate, subcircuit_calls, tran,
-)
+from splitdelay.bench import BenchError, Target, elements
+from splitdelay.bench.elements import EDGE_PS, header
 from splitdelay.corners import CornerError
 from splitdelay.netlist import NetlistError, ports
+from splitdelay.report import ROOT, corner_table, digest, markdown_table, shown, signed
 from splitdelay.spec import SpecError
 from splitdelay.spec import load as load_spec
-
-ROOT = elements.ROOT
+from splitdelay.spice import (
+    JOBS, Netlist, SpiceError, control, kit_spiceinit, parse_measures, simulate,
+    subcircuit_calls, tran,
+)
 
 # ------------------------------------------------------------------------------
 # Stimulus and search
@@ -58,7 +58,6 @@ FINE_MARGIN_PS = 0.25
 EDGES          = ("rise", "fall")
 EDGE_WORDS     = {"rise": "rising", "fall": "falling"}
 Q_LOADS        = (0, 2)
-JOBS           = 4
 CHECK_POINT    = ("tt", "rise", 0)
 RF_SHARE       = 0.05
 MEASURES       = ["ck_cross", "data_cross", "q_end"]
@@ -398,7 +397,7 @@ def gather(futures):
     for key, future in futures.items():
         try:
             results[key] = future.result()
-        except (BenchError, OSError) as error:
+        except (SpiceError, OSError) as error:
             errors.append(str(error))
     return results, errors
 
@@ -518,7 +517,7 @@ def report(study, command, netlists, out, rf, jobs):
         "own VCTRL.",
         "",
     ]
-    lines += elements.corner_table(study.corners.values())
+    lines += corner_table(study.corners.values())
     lines += [
         "",
         f"The data comes from ideal complementary sources with {EDGE_PS:g} ps edges through two "
@@ -706,8 +705,8 @@ def main(argv=None):
         known = corner_file.load()
         rf = rf_target(load_spec(ROOT / "spec" / "sampler.toml").timing.dt_ps)
         netlists = cell_netlists(args.netlists)
-        elements.kit_spiceinit()
-    except (CornerError, SpecError, BenchError) as error:
+        kit_spiceinit()
+    except (CornerError, SpecError, SpiceError) as error:
         print(f"latch: {error}", file=sys.stderr)
         return 1
 
@@ -729,7 +728,7 @@ def main(argv=None):
             args.report.parent.mkdir(parents=True, exist_ok=True)
             args.report.write_text(text)
             print(args.report)
-    except BenchError as error:
+    except SpiceError as error:
         print(f"latch: {error}", file=sys.stderr)
         return 1
     return 1 if missed else 0

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from splitdelay import corners as corner_file
 from splitdelay import spec as spec_module
-from splitdelay.bench.elements import subcircuit_calls
+from splitdelay.spice import subcircuit_calls
 from splitdelay.characterise import liberty, measure, verilog
 from splitdelay.characterise.cells import CELLS
 from splitdelay.characterise.measure import CharError

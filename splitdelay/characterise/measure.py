@@ -8,7 +8,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from splitdelay.bench.elements import BenchError, simulate
+from splitdelay.spice import SpiceError, simulate
 from splitdelay.characterise.cells import complement_of
 
 # ------------------------------------------------------------------------------
@@ -224,7 +224,7 @@ def run_arc(folder, cell, arc, corner, slew_ns, load_pf, netlist):
     try:
         values = simulate(folder, deck, {"cell.spice": netlist}, ARC_MEASURES)
         return arc_point(values, corner.vdd)
-    except (BenchError, CharError) as error:
+    except (SpiceError, CharError) as error:
         raise CharError(f"{folder}: {error}") from None
 
 
@@ -286,7 +286,7 @@ def run_capacitance(folder, cell, pin, corner, netlist):
     deck = capacitance_deck(cell, pin, corner)
     try:
         values = simulate(folder, deck, {"cell.spice": netlist}, ["q0", "q1"])
-    except BenchError as error:
+    except SpiceError as error:
         raise CharError(str(error)) from None
     return capacitances(values, cap_swing(cell, pin, corner)[1])
 
@@ -324,7 +324,7 @@ def run_leakage(folder, cell, corner, netlist, states):
         try:
             values = simulate(Path(folder) / f"state{index}", deck, {"cell.spice": netlist},
                               ["i(VDD)"])
-        except BenchError as error:
+        except SpiceError as error:
             raise CharError(str(error)) from None
         found.append(abs(values["i(VDD)"]) * corner.vdd * 1e9)
     return found
@@ -421,7 +421,7 @@ def run_constraint(folder, cell, corner, kind, data_edge, netlist):
         try:
             values = simulate(where, deck, {"cell.spice": netlist},
                               ["qread", "qmax", "qmin", "tck", "tdata"])
-        except BenchError as error:
+        except SpiceError as error:
             raise CharError(str(error)) from None
         high = captured(values, corner.vdd, where)
         new = (data_edge == "rise")
