@@ -4,14 +4,15 @@
 # ==============================================================================
 
 PYTHON ?= python3
-JOBS   ?= 4
+JOBS   ?= $(shell nproc)
 CELLS  := sds_tap sds_data_delay sds_clock_delay sds_sample_latch sds_deskew_latch
 ARRAY  := sds_abut
 BLOCK  := sampler8_pnr
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout array kit lef views block routed-report liberty models signoff extract \
+.PHONY: all netlists layout array kit lef views block routed-report simulator liberty models signoff \
+        extract \
         first-elements sample-latch test pytest clean
 
 all: signoff
@@ -41,9 +42,13 @@ views: lef
 # Timing views
 # ------------------------------------------------------------------------------
 
+# Checked ahead of the export, layout and extraction that the Liberty waits on
+simulator:
+	@command -v ngspice > /dev/null || { echo "make: ngspice is not on PATH" >&2; exit 1; }
+
 # Liberty at both corners and the Verilog models' specify blocks, from the
 # netlists that signoff extracts
-liberty: extract
+liberty: simulator extract
 	$(PYTHON) -m splitdelay.characterise --out build/char --lib build/lib --verilog build/verilog \
 	    -j $(JOBS)
 
