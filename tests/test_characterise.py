@@ -4,7 +4,12 @@
 # ==============================================================================
 
 import math
+import os
+import random
 import re
+import shutil
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -24,6 +29,7 @@ CASES     = ROOT / "tests" / "cases" / "characterise"
 EXTRACTED = ROOT / "build" / "extracted"
 MODELS    = ROOT / "verilog"
 SPEC      = ROOT / "spec" / "sampler.toml"
+OUTPUTS   = CASES / "outputs"
 
 SLEWS     = measure.SLEWS_NS
 LOADS     = measure.LOADS_PF
@@ -168,6 +174,14 @@ def one_line(text):
     return text
 
 
+def random_bytes():
+    return random.Random(14).randbytes(512)
+
+
+def snapshot(folder):
+    return {path: path.read_bytes() for path in Path(folder).rglob("*") if path.is_file()}
+
+
 # ------------------------------------------------------------------------------
 # Arc figures
 # ------------------------------------------------------------------------------
@@ -300,6 +314,13 @@ def test_bisection_closes_on_the_step(kind, bracket, share):
     assert run.calls[:2] == list(bracket)
 
 
+@pytest.mark.parametrize("kind, bracket", [("setup", [-0.4, 0.6]), ("hold", [-0.6, 0.4])])
+def test_default_brackets(kind, bracket):
+    run = StandIn((0.0, math.inf))
+    measure.bisect_constraint(run, kind, "rise")
+    assert run.calls[:2] == bracket
+
+
 @pytest.mark.parametrize("ranges, message", [
     (((-math.inf, math.inf),), "works at -0.4 ns already"),
     ((),                       "fails at 0.6 ns"),
@@ -348,9 +369,11 @@ class FakeLatch:
     def __init__(self, kind, edge, boundary, glitch_ns=0.0):
         self.kind, self.edge, self.boundary, self.glitch = kind, edge, boundary, glitch_ns
         self.calls = 0
+        self.folders = []
 
     def __call__(self, folder, deck, files, names):
         self.calls += 1
+        self.folders.append(Path(folder))
         offset = float(re.search(r"offset (\S+) ns", deck).group(1))
         supply = TT.vdd
         new = 1 if self.edge == "rise" else 0
@@ -376,6 +399,13 @@ def test_run_constraint_verdicts(monkeypatch, tmp_path, kind, edge, glitch):
     found, runs = measure.run_constraint(tmp_path, CELLS["sds_deskew_latch"], TT, kind, edge, "")
     assert boundary + glitch <= found <= boundary + glitch + measure.RESOLUTION_NS + 1e-6
     assert runs == fake.calls
+
+
+def test_constraint_run_folders_count_from_one_without_gaps(monkeypatch, tmp_path):
+    fake = FakeLatch("setup", "rise", 0.0437)
+    monkeypatch.setattr(measure, "simulate", fake)
+    _, runs = measure.run_constraint(tmp_path, CELLS["sds_deskew_latch"], TT, "setup", "rise", "")
+    assert fake.folders == [tmp_path / f"{number:02d}" for number in range(1, runs + 1)]
 
 
 # ------------------------------------------------------------------------------
@@ -575,6 +605,17 @@ def test_liberty_header():
     assert f"voltage : {TT.vdd:g};" in text and f"temperature : {TT.temp:g};" in text
 
 
+@pytest.mark.parametrize("name", ["splitdelay_tt", "splitdelay_ss"])
+def test_grid_of_the_committed_library(name):
+    text = (ROOT / "lib" / f"{name}.lib").read_text()
+    for opening in ("lu_table_template (delay_template)", "power_lut_template (energy_template)"):
+        body = group(text, opening)
+        slews, loads = (re.search(rf'index_{axis} \("([^"]*)"\);', body).group(1).split(",")
+                        for axis in (1, 2))
+        assert [float(slew) for slew in slews] == list(SLEWS)
+        assert [float(load) for load in loads] == list(LOADS)
+
+
 @pytest.mark.parametrize("name", list(CELLS))
 def test_liberty_cell(name):
     cell = CELLS[name]
@@ -691,6 +732,52 @@ def test_latch_clock_arc_windows_see_only_the_opening_edge(name):
     assert not crowded
 
 
+def test_sample_latch_d_n_mirrors_d_at_every_point():
+    mirrored = 0
+    for label, deck in stimulus_decks(CELLS["sds_sample_latch"]):
+        found = sources(deck)
+        if "d" not in found or "d_n" not in found:
+            continue
+        assert [time for time, _ in found["d_n"]] == [time for time, _ in found["d"]], label
+        total = [d + d_n for (_, d), (_, d_n) in zip(found["d"], found["d_n"])]
+        assert total == approx([TT.vdd] * len(total)), label
+        mirrored += 1
+    # both arcs at every slew and the eight constraint decks
+    assert mirrored == 2 * len(SLEWS) + 8
+
+
+# Deck edge times in ns
+def test_combinational_deck_times():
+    cell = CELLS["sds_clock_delay"]
+    deck = measure.arc_deck(cell, cell.arcs[0], TT, 0.06, LOADS[0])
+    assert sources(deck)["a"] == [(0, 0), (0.75, 0), (0.85, 3.3), (3.75, 3.3), (3.85, 0)]
+    assert ".tran 1p 6.8n 0 1p" in deck
+
+
+def test_latch_clock_arc_deck_times():
+    cell = CELLS["sds_deskew_latch"]
+    deck = measure.arc_deck(cell, cell.arcs[1], TT, 0.06, LOADS[0])
+    found = sources(deck)
+    assert found["ck"] == [(0, 3.3), (0.3, 3.3), (0.4, 0), (2.9, 0), (3, 3.3),
+                           (4.55, 3.3), (4.65, 0), (7.15, 0), (7.25, 3.3)]
+    assert found["d"] == [(0, 0), (1.6, 0), (1.7, 3.3), (5.85, 3.3), (5.95, 0)]
+    assert ".tran 1p 10.2n 0 1p" in deck
+
+
+@pytest.mark.parametrize("kind, edge, data, watch", [
+    ("setup", "rise", [(0, 0), (1.55, 0), (1.65, 3.3)], 1.5),
+    ("hold",  "fall", [(0, 3.3), (1.95, 3.3), (2.05, 0)], 1.7),
+])
+def test_constraint_deck_times(kind, edge, data, watch):
+    deck = measure.constraint_deck(CELLS["sds_deskew_latch"], TT, kind, edge, 0.2)
+    found = sources(deck)
+    assert found["ck"] == [(0, 3.3), (1.75, 3.3), (1.85, 0)]
+    assert found["d"] == data
+    assert ".meas tran qread find v(q) at=3.8n" in deck
+    assert f".meas tran qmax max v(q) from={watch:g}n to=3.8n" in deck
+    assert ".tran 1p 3.85037n 0 1p" in deck
+
+
 def test_bias_pin_moves_about_its_level():
     deck = measure.capacitance_deck(CELLS["sds_clock_delay"], "VCTRL", TT)
     levels = [volts for _, volts in sources(deck)["vctrl"]]
@@ -729,6 +816,8 @@ def test_capacitance_deck_starts_from_a_legal_state(name, pin):
     (["--netlists", CASES / "wrong_ports", "--cells", "sds_clock_delay"],
      "ports A Y VCTRL VDD VSS, expected A VCTRL Y VDD VSS"),
     (["--netlists", CASES / "garbled", "--cells", "sds_clock_delay"], "no .subckt line"),
+    (["--netlists", CASES / "renamed", "--cells", "sds_clock_delay"],
+     "renamed/sds_clock_delay.spice: .subckt sds_clock_dly, expected sds_clock_delay"),
 ])
 def test_main_refuses(tmp_path, capsys, extra, message):
     extra = [str(word).format(absent=tmp_path / "absent") for word in extra]
@@ -738,6 +827,65 @@ def test_main_refuses(tmp_path, capsys, extra, message):
     assert error.startswith("characterise: ") and message in error
     assert not list(tmp_path.rglob("*.lib"))
     assert not (tmp_path / "runs").exists()
+
+
+def test_main_refuses_a_netlist_of_random_bytes(tmp_path, capsys):
+    netlist = tmp_path / "random" / "sds_clock_delay.spice"
+    netlist.parent.mkdir()
+    netlist.write_bytes(random_bytes())
+    code = characterise.main(command(tmp_path, "--netlists", netlist.parent,
+                                     "--cells", "sds_clock_delay"))
+    error = one_line(capsys.readouterr().err)
+    assert code != 0
+    assert error.startswith(f"characterise: {netlist}: not a text netlist, byte ")
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("jobs", ["0", "-3"])
+def test_main_refuses_fewer_than_one_worker(tmp_path, capsys, jobs):
+    with pytest.raises(SystemExit) as stop:
+        characterise.main(command(tmp_path, "--cells", "sds_tap", "--corner", "tt",
+                                  "--netlists", CASES / "tap", "-j", jobs))
+    assert stop.value.code == 2
+    assert capsys.readouterr().err.endswith(": error: -j needs at least one worker\n")
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("target, source, message", [
+    ("lib/splitdelay_tt.lib", None,                        "not text, byte "),
+    ("verilog/sds_tap.v",     OUTPUTS / "tap_and_spare.v", "also holds module spare"),
+])
+def test_main_keeps_outputs_it_cannot_account_for(tmp_path, capsys, target, source, message):
+    path = tmp_path / target
+    path.parent.mkdir()
+    path.write_bytes(source.read_bytes() if source else random_bytes())
+    before = snapshot(tmp_path)
+    code = characterise.main(command(tmp_path, "--cells", "sds_tap", "--corner", "tt",
+                                     "--netlists", CASES / "tap"))
+    error = one_line(capsys.readouterr().err)
+    assert code != 0
+    assert error.startswith(f"characterise: {path}") and message in error
+    assert snapshot(tmp_path) == before
+
+
+def test_partial_run_leaves_the_committed_views(tmp_path):
+    for folder in ("lib", "verilog"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    (tmp_path / "spec").mkdir()
+    shutil.copy(SPEC, tmp_path / "spec")
+    (tmp_path / "build" / "extracted").mkdir(parents=True)
+    shutil.copy(CASES / "tap" / "sds_tap.spice", tmp_path / "build" / "extracted")
+    before = snapshot(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "splitdelay.characterise", "--cells", "sds_tap",
+                             "--corner", "tt", "--lib", "lib", "--verilog", "verilog"],
+                            cwd=tmp_path, env=dict(os.environ, PYTHONPATH=str(ROOT)),
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1
+    assert one_line(result.stderr) == (
+        "characterise: lib/splitdelay_tt.lib also holds sds_data_delay sds_clock_delay "
+        "sds_sample_latch sds_deskew_latch, which --cells leaves out. "
+        "Name them too or give another --lib.\n")
+    assert snapshot(tmp_path) == before
 
 
 # ------------------------------------------------------------------------------
@@ -755,13 +903,34 @@ def test_main_writes_the_tap(tmp_path, capsys):
     assert (tmp_path / "verilog" / "sds_tap.v").read_text() == (MODELS / "sds_tap.v").read_text()
 
 
-def test_main_fails_when_ngspice_fails(tmp_path, capsys):
-    code = characterise.main(command(tmp_path, "--cells", "sds_tap", "--corner", "tt",
+@pytest.mark.parametrize("name, runs", [
+    ("sds_tap",         1),
+    ("sds_clock_delay", 1 + 2 + len(SLEWS) * len(LOADS)),
+])
+def test_main_reports_the_first_failure_and_a_count(tmp_path, capsys, name, runs):
+    code = characterise.main(command(tmp_path, "--cells", name, "--corner", "tt",
                                      "--netlists", CASES / "broken"))
-    error = one_line(capsys.readouterr().err)
+    summary, detail = capsys.readouterr().err.splitlines()
+    first = tmp_path / "runs" / "tt" / name / "leakage" / "state0"
     assert code != 0
-    assert "tt/sds_tap/leakage" in error and "ngspice exited" in error
+    assert summary.startswith(f"characterise: {runs} of {runs} runs failed, the first "
+                              f"tt/{name}/leakage: {first}: ngspice exited ")
+    assert detail.startswith(f"characterise: {first / 'ngspice.log'}: Error: unknown subckt: ")
     assert not list(tmp_path.rglob("*.lib"))
+
+
+def test_main_replaces_only_a_library_of_its_own_cells(tmp_path, capsys):
+    library = tmp_path / "lib" / "splitdelay_tt.lib"
+    library.parent.mkdir()
+    for source, error in ((OUTPUTS / "tap_and_latch.lib", "also holds sds_deskew_latch, "),
+                          (OUTPUTS / "tap_only.lib",      "")):
+        shutil.copy(source, library)
+        code = characterise.main(command(tmp_path, "--cells", "sds_tap", "--corner", "tt",
+                                         "--netlists", CASES / "tap"))
+        found = capsys.readouterr().err
+        assert (code != 0) is bool(error) and error in found, found
+        assert (library.read_bytes() == source.read_bytes()) is bool(error)
+    assert "cell (sds_deskew_latch)" not in library.read_text()
 
 
 def test_main_without_a_model_writes_no_liberty(tmp_path, capsys):

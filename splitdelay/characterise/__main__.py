@@ -14,13 +14,17 @@ from pathlib import Path
 
 from splitdelay import corners as corner_file
 from splitdelay import spec as spec_module
-from splitdelay.spice import subcircuit_calls
+from splitdelay.spice import JOBS, subcircuit_calls
 from splitdelay.characterise import liberty, measure, verilog
 from splitdelay.characterise.cells import CELLS
 from splitdelay.characterise.measure import CharError
-from splitdelay.netlist import NetlistError, ports
+from splitdelay.netlist import NetlistError, logical_lines
 
 LIBRARY = "splitdelay"
+
+LIBRARY_CELL  = re.compile(r'^\s*cell\s*\(\s*"?([^\s")]+)"?\s*\)', re.MULTILINE)
+MODULE        = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
+NGSPICE_ERROR = re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE)
 
 # Added to a bisected setup or hold boundary, so that the latch works at the
 # value given with room for the simulator's step
@@ -34,13 +38,31 @@ def margin(boundary_ns):
 
 def read_netlist(folder, cell):
     path = Path(folder) / f"{cell.name}.spice"
+    if not path.is_file():
+        raise CharError(f"no netlist {path}")
     try:
-        found = ports(path)
+        text = path.read_text()
+        lines = logical_lines(text)
+    except UnicodeDecodeError as error:
+        raise CharError(f"{path}: not a text netlist, byte {error.start} is not UTF-8") from None
+    except OSError as error:
+        raise CharError(f"{path}: cannot read ({error.strerror})") from None
     except NetlistError as error:
-        raise CharError(str(error)) from None
+        raise CharError(f"{path}: {error}") from None
+
+    # ngspice matches names without case
+    heads = [line.split() for line in lines if line.split()[0].lower() == ".subckt"]
+    if not heads:
+        raise CharError(f"no .subckt line in {path}")
+    names = [head[1] if len(head) > 1 else "without a name" for head in heads]
+    lowered = [name.lower() for name in names]
+    if cell.name not in lowered:
+        raise CharError(f"{path}: .subckt {' '.join(names)}, expected {cell.name}")
+    head = heads[lowered.index(cell.name)]
+    found = [token for token in head[2:] if "=" not in token]
     if tuple(found) != cell.ports:
         raise CharError(f"{path}: ports {' '.join(found)}, expected {' '.join(cell.ports)}")
-    text, _ = subcircuit_calls(path.read_text())
+    text, _ = subcircuit_calls(text)
     return text
 
 
@@ -51,6 +73,53 @@ def area(cell, template):
 
 def when(levels):
     return " & ".join(pin if level else f"!{pin}" for pin, level in levels)
+
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+
+def held_names(path, pattern):
+    """Names that an existing output file holds, none when there is no file."""
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        return []
+    except UnicodeDecodeError as error:
+        raise CharError(f"{path}: not text, byte {error.start} is not UTF-8, "
+                        "so it is left as it is") from None
+    except OSError as error:
+        raise CharError(f"{path}: cannot read ({error.strerror}), so it is left as it is") from None
+    return pattern.findall(text)
+
+
+def check_outputs(lib_dir, model_dir, corners, cells):
+    """Refuses a run that would replace a library or a model holding cells
+    that it does not characterise."""
+    names = [cell.name for cell in cells]
+    for corner in corners:
+        path = lib_dir / f"{LIBRARY}_{corner.name}.lib"
+        left = [name for name in held_names(path, LIBRARY_CELL) if name not in names]
+        if left:
+            raise CharError(f"{path} also holds {' '.join(dict.fromkeys(left))}, which --cells "
+                            "leaves out. Name them too or give another --lib.")
+    for name in names:
+        path = model_dir / f"{name}.v"
+        left = [module for module in held_names(path, MODULE) if module != name]
+        if left:
+            raise CharError(f"{path} also holds module {' '.join(dict.fromkeys(left))}, which "
+                            "this run does not characterise. Give another --verilog.")
+
+
+def ngspice_error(folder):
+    """The first error line of a run's ngspice.log, or None."""
+    if folder is None:
+        return None
+    try:
+        found = NGSPICE_ERROR.search((folder / "ngspice.log").read_text(errors="replace"))
+    except OSError:
+        return None
+    return found.group(0).strip() if found else None
 
 
 # ------------------------------------------------------------------------------
@@ -131,8 +200,10 @@ def main(argv=None):
                         help="the Verilog models whose specify blocks are rewritten")
     parser.add_argument("--verilog", type=Path, default=Path("build/verilog"),
                         help="where the models with new specify blocks go")
-    parser.add_argument("-j", "--jobs", type=int, default=4)
+    parser.add_argument("-j", "--jobs", type=int, default=JOBS)
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("-j needs at least one worker")
     # The worker count is left out, so that the files do not change with it
     words, skip = [], False
     for word in (argv if argv is not None else sys.argv[1:]):
@@ -157,6 +228,7 @@ def main(argv=None):
             if name not in CELLS:
                 raise CharError(f"no cell {name}")
             cells.append(CELLS[name])
+        check_outputs(args.lib, args.verilog, corners, cells)
         netlists = {cell.name: read_netlist(args.netlists, cell) for cell in cells}
         models = {}
         for cell in cells:
@@ -174,17 +246,23 @@ def main(argv=None):
         for cell in cells:
             for key, run in plan(cell, corner, netlists[cell.name], args.out):
                 todo.append(((corner.name, cell.name) + key, run))
-    found, errors = {}, []
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+    found, failed = {}, []
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         futures = [(key, pool.submit(run)) for key, run in todo]
         for key, future in futures:
             try:
                 found[key] = future.result()
             except CharError as error:
-                errors.append(f"{'/'.join(map(str, key))}: {error}")
-    if errors:
-        for error in errors:
-            print(f"characterise: {error}", file=sys.stderr)
+                failed.append((key, error))
+
+    # The first failure in plan order and its ngspice error stand for the rest
+    if failed:
+        key, error = failed[0]
+        print(f"characterise: {len(failed)} of {len(todo)} runs failed, the first "
+              f"{'/'.join(map(str, key))}: {error}", file=sys.stderr)
+        line = ngspice_error(error.folder)
+        if line:
+            print(f"characterise: {error.folder / 'ngspice.log'}: {line}", file=sys.stderr)
         return 1
 
     args.lib.mkdir(parents=True, exist_ok=True)

@@ -49,7 +49,11 @@ HIGH_SHARE, LOW_SHARE = 0.6, 0.4
 
 
 class CharError(Exception):
-    pass
+    """A refused input or a failed run, with the run's folder when there is one."""
+
+    def __init__(self, message, folder=None):
+        super().__init__(message)
+        self.folder = None if folder is None else Path(folder)
 
 
 # ------------------------------------------------------------------------------
@@ -223,9 +227,12 @@ def run_arc(folder, cell, arc, corner, slew_ns, load_pf, netlist):
     deck = arc_deck(cell, arc, corner, slew_ns, load_pf)
     try:
         values = simulate(folder, deck, {"cell.spice": netlist}, ARC_MEASURES)
+    except SpiceError as error:
+        raise CharError(str(error), folder) from None
+    try:
         return arc_point(values, corner.vdd)
-    except (SpiceError, CharError) as error:
-        raise CharError(f"{folder}: {error}") from None
+    except CharError as error:
+        raise CharError(f"{folder}: {error}", folder) from None
 
 
 # ------------------------------------------------------------------------------
@@ -287,7 +294,7 @@ def run_capacitance(folder, cell, pin, corner, netlist):
     try:
         values = simulate(folder, deck, {"cell.spice": netlist}, ["q0", "q1"])
     except SpiceError as error:
-        raise CharError(str(error)) from None
+        raise CharError(str(error), folder) from None
     return capacitances(values, cap_swing(cell, pin, corner)[1])
 
 
@@ -321,11 +328,11 @@ def run_leakage(folder, cell, corner, netlist, states):
     found = []
     for index, state in enumerate(states):
         deck = leakage_deck(cell, corner, state)
+        where = Path(folder) / f"state{index}"
         try:
-            values = simulate(Path(folder) / f"state{index}", deck, {"cell.spice": netlist},
-                              ["i(VDD)"])
+            values = simulate(where, deck, {"cell.spice": netlist}, ["i(VDD)"])
         except SpiceError as error:
-            raise CharError(str(error)) from None
+            raise CharError(str(error), where) from None
         found.append(abs(values["i(VDD)"]) * corner.vdd * 1e9)
     return found
 
@@ -371,7 +378,7 @@ def captured(values, supply, where):
         return True
     if level < LOW_SHARE * supply:
         return False
-    raise CharError(f"{where}: Q is {level:.3g} V, neither high nor low")
+    raise CharError(f"{where}: Q is {level:.3g} V, neither high nor low", where)
 
 
 def held_still(values, supply, high):
@@ -422,7 +429,7 @@ def run_constraint(folder, cell, corner, kind, data_edge, netlist):
             values = simulate(where, deck, {"cell.spice": netlist},
                               ["qread", "qmax", "qmin", "tck", "tdata"])
         except SpiceError as error:
-            raise CharError(str(error)) from None
+            raise CharError(str(error), where) from None
         high = captured(values, corner.vdd, where)
         new = (data_edge == "rise")
         if kind == "setup":

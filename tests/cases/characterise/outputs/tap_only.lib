@@ -1,0 +1,10 @@
+/* ==============================================================================
+ * tap_only.lib
+ * Stand-in library holding sds_tap alone
+ * ============================================================================== */
+
+library (splitdelay_tt) {
+  cell (sds_tap) {
+    area : 1.0000;
+  }
+}
