@@ -66,7 +66,8 @@ models: liberty
 # not change with the machine.
 block: layout
 	$(PYTHON) -m splitdelay.block --verilog build/block/netlist/$(BLOCK).v --place build/block/place.tcl
-	openroad -exit -no_init -threads 4 blocks/$(BLOCK)/pnr.tcl > build/block/pnr.log 2>&1 \
+	SDS_BLOCK_NETLIST=build/block/netlist/$(BLOCK).v \
+	    openroad -exit -no_init -threads 4 blocks/$(BLOCK)/pnr.tcl > build/block/pnr.log 2>&1 \
 	    || { tail -20 build/block/pnr.log; exit 1; }
 	$(PYTHON) blocks/$(BLOCK)/merge_gds.py
 	$(PYTHON) -m splitdelay.routed_report --report build/block/routed_block.md

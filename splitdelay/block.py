@@ -102,6 +102,10 @@ def check_template(template):
     for key in ("site_name", "site_width", "height", "track_pitch", "stage_sites", "tap_sites"):
         if key not in template:
             raise BlockError(f"the template has no {key}")
+    for key in ("stage_sites", "tap_sites"):
+        count = template[key]
+        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+            raise BlockError(f"template.{key} = {count!r} is not a whole number of 1 or more sites")
     if template["stage_sites"] % template["tap_sites"]:
         raise BlockError(f"template.stage_sites = {template['stage_sites']} is no multiple of "
                          f"template.tap_sites = {template['tap_sites']}, so taps can't fill a "
@@ -197,17 +201,25 @@ def _um(values):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m splitdelay.block")
-    parser.add_argument("--spec", default="spec/sampler.toml")
-    parser.add_argument("--verilog", help="write the structural Verilog here")
-    parser.add_argument("--place", help="write the OpenROAD placement script here")
+    parser = argparse.ArgumentParser(prog="python3 -m splitdelay.block",
+                                     description="Write the routed block's netlist and placement.")
+    parser.add_argument("--spec",    metavar="PATH", default="spec/sampler.toml")
+    parser.add_argument("--verilog", metavar="PATH", help="write the structural Verilog here")
+    parser.add_argument("--place",   metavar="PATH", help="write the OpenROAD placement script here")
     args = parser.parse_args(argv)
+    if not (args.verilog or args.place):
+        parser.error("give --verilog, --place or both")
+
     try:
         spec = spec_module.load(args.spec)
         text = {args.verilog: verilog(spec.template), args.place: placement(spec.template)}
-    except (spec_module.SpecError, BlockError) as error:
+    except spec_module.SpecError as error:
         print(f"block: {error}", file=sys.stderr)
         return 1
+    except BlockError as error:
+        print(f"block: {args.spec}: {error}", file=sys.stderr)
+        return 1
+
     for path, body in text.items():
         if path:
             Path(path).parent.mkdir(parents=True, exist_ok=True)

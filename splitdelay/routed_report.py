@@ -17,15 +17,16 @@ from splitdelay import spec as spec_module
 from splitdelay.report import digest, markdown_table, shown
 
 
-DEF_PATH    = "build/block/sampler8_pnr.def"
-WIRE_PATH   = "build/block/wire_length.rpt"
-SPEC_PATH   = "spec/sampler.toml"
-REPORT_PATH = "reports/routed_block.md"
+DEF_PATH     = "build/block/sampler8_pnr.def"
+WIRE_PATH    = "build/block/wire_length.rpt"
+SPEC_PATH    = "spec/sampler.toml"
+REPORT_PATH  = "reports/routed_block.md"
+NETLIST_PATH = "build/block/netlist/sampler8_pnr.v"
 
 BUILD_COMMANDS = [
-    "python3 -m splitdelay.block --verilog build/block/netlist/sampler8_pnr.v "
-    "--place build/block/place.tcl",
-    "openroad -exit -no_init -threads 4 blocks/sampler8_pnr/pnr.tcl > build/block/pnr.log 2>&1",
+    f"python3 -m splitdelay.block --verilog {NETLIST_PATH} --place build/block/place.tcl",
+    f"SDS_BLOCK_NETLIST={NETLIST_PATH} openroad -exit -no_init -threads 4 "
+    "blocks/sampler8_pnr/pnr.tcl > build/block/pnr.log 2>&1",
     "python3 blocks/sampler8_pnr/merge_gds.py",
 ]
 
@@ -866,9 +867,9 @@ def report(design, wire, template, checked, command, paths):
         "## 5 Run",
         "",
         "The block was built and this report written by the commands below, run in turn from "
-        "the project's root (make routed-report). OpenROAD reads the committed netlist "
-        "blocks/sampler8_pnr/sampler8_pnr.v, which signoff's rebuilt check compares with the "
-        "one that the first command writes.",
+        f"the project's root (make routed-report). OpenROAD routes the netlist {NETLIST_PATH} "
+        "that the first command writes, and signoff's rebuilt check compares it with the "
+        "committed blocks/sampler8_pnr/sampler8_pnr.v.",
         "",
         "```",
         *BUILD_COMMANDS,

@@ -236,7 +236,8 @@ def _template(document):
     _positive(height, "template.height", " um")
     _positive(pitch, "template.track_pitch", " um")
     _positive(numbers["site_width"], "template.site_width", " um")
-    _positive(counts["stage_sites"], "template.stage_sites", "")
+    for name in TEMPLATE_COUNTS:
+        _positive(counts[name], f"template.{name}", "")
     if not _whole_multiple(height, pitch):
         raise SpecError(f"template.height: {_show(height)} um is not an "
                         f"integral multiple of template.track_pitch "

@@ -4,6 +4,7 @@
 # ==============================================================================
 
 import hashlib
+import shutil
 from pathlib import Path
 
 import pytest
@@ -82,6 +83,37 @@ def test_good_case_writes_every_section(capsys, tmp_path):
         assert title in text
     assert "```\npython3 -m splitdelay.block --verilog" in text
     assert "openroad -exit -no_init -threads 4 blocks/sampler8_pnr/pnr.tcl" in text
+
+
+def test_good_case_says_which_netlist_was_routed(capsys, tmp_path):
+    text = good_report(capsys, tmp_path)
+    netlist = "build/block/netlist/sampler8_pnr.v"
+    assert f"python3 -m splitdelay.block --verilog {netlist} --place" in text
+    assert f"\nSDS_BLOCK_NETLIST={netlist} openroad -exit" in text
+    assert f"OpenROAD routes the netlist {netlist} that the first command writes" in text
+    assert "OpenROAD reads the committed netlist" not in text
+
+
+def test_success_prints_the_report_path(capsys, tmp_path):
+    report = tmp_path / "out" / "routed_block.md"
+    assert routed_report.main(["--def", str(GOOD_DEF), "--wire", str(GOOD_WIRE),
+                               "--spec", str(SPEC), "--report", str(report)]) == 0
+    assert capsys.readouterr().out == f"{report}\n"
+
+
+def test_defaults_read_the_build_and_write_the_report(capsys, tmp_path, monkeypatch):
+    (tmp_path / "build" / "block").mkdir(parents=True)
+    (tmp_path / "spec").mkdir()
+    shutil.copy(GOOD_DEF, tmp_path / "build" / "block" / "sampler8_pnr.def")
+    shutil.copy(GOOD_WIRE, tmp_path / "build" / "block" / "wire_length.rpt")
+    shutil.copy(SPEC, tmp_path / "spec" / "sampler.toml")
+    monkeypatch.chdir(tmp_path)
+    assert routed_report.main([]) == 0
+    assert capsys.readouterr() == ("reports/routed_block.md\n", "")
+    first = (tmp_path / "reports" / "routed_block.md").read_text().splitlines()[0]
+    assert ("`python3 -m splitdelay.routed_report --def build/block/sampler8_pnr.def --wire "
+            "build/block/wire_length.rpt --spec spec/sampler.toml --report "
+            "reports/routed_block.md`") in first
 
 
 def test_good_case_block_figures(capsys, tmp_path):
@@ -202,6 +234,15 @@ def test_missing_statement(capsys, tmp_path, line, message):
     fails(capsys, tmp_path, message, def_path=variant(tmp_path, GOOD_DEF, (line, "")))
 
 
+@pytest.mark.parametrize("name", ["DESIGN", "UNITS", "DIEAREA"])
+def test_second_head_statement(capsys, tmp_path, name):
+    lines = GOOD_DEF.read_text().splitlines(keepends=True)
+    number, line = next((number, line) for number, line in enumerate(lines, 1)
+                        if line.startswith(f"{name} "))
+    path = variant(tmp_path, GOOD_DEF, (line, line * 2))
+    fails(capsys, tmp_path, f"{path}:{number + 1}: a second {name}\n", def_path=path)
+
+
 def test_no_rows(capsys, tmp_path):
     text = "".join(line for line in GOOD_DEF.read_text().splitlines(keepends=True)
                    if not line.startswith("ROW "))
@@ -282,6 +323,20 @@ def test_def_cut_short(capsys, tmp_path):
     path = tmp_path / "short.def"
     path.write_text(text[:text.index(CLK_PATH) + 20])
     fails(capsys, tmp_path, "the file ends inside a statement", def_path=path)
+
+
+@pytest.mark.parametrize("line, owner", [
+    pytest.param(CLK_PATH, "net CLK",            id="net"),
+    pytest.param(SAMPLE_3, "component sample_3", id="component"),
+])
+def test_weight_needs_its_value(capsys, tmp_path, line, owner):
+    weighted, bare = tmp_path / "weighted", tmp_path / "bare"
+    weighted.mkdir()
+    bare.mkdir()
+    path = variant(weighted, GOOD_DEF, (line, line[:-1] + "+ WEIGHT 2 ;"))
+    good_report(capsys, weighted, def_path=path)
+    path = variant(bare, GOOD_DEF, (line, line[:-1] + "+ WEIGHT ;"))
+    fails(capsys, bare, f"{owner}: cannot read + WEIGHT\n", def_path=path)
 
 
 def test_garbled_net_connection(capsys, tmp_path):

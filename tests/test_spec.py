@@ -335,6 +335,17 @@ def test_template(tmp_path, values, message):
     check(tmp_path, values, message)
 
 
+def test_tap_of_one_site_loads_and_of_none_is_refused(tmp_path):
+    assert load(variant(tmp_path, tap_sites=1)).template["tap_sites"] == 1
+    path = variant(tmp_path, tap_sites=0)
+    assert refused(path) == f"{path}: template.tap_sites: 0 is not positive"
+
+
+def test_negative_tap_sites_are_refused(tmp_path):
+    path = variant(tmp_path, tap_sites=-4)
+    assert refused(path) == f"{path}: template.tap_sites: -4 is not positive"
+
+
 @pytest.mark.parametrize("field", TEMPLATE_FIELDS)
 def test_missing_template_field(tmp_path, field):
     path = variant(tmp_path, **{field.rpartition(".")[2]: None})
@@ -406,6 +417,13 @@ def test_cli_refuses_bad_spec(tmp_path):
     assert result.stdout == ""
     assert result.stderr == (f"spec error: {tmp_path / 'sampler.toml'}: timing.dc_ps: 190 ps "
                              "is not an integral multiple of timing.dt_ps (20 ps)\n")
+
+
+def test_cli_refuses_a_tap_of_no_sites(tmp_path):
+    path = variant(tmp_path, tap_sites=0)
+    result = run_cli(str(path))
+    assert (result.returncode, result.stdout) == (1, "")
+    assert result.stderr == f"spec error: {path}: template.tap_sites: 0 is not positive\n"
 
 
 def test_cli_names_the_file_of_a_missing_key(tmp_path):

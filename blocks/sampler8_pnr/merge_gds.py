@@ -37,7 +37,7 @@ def main():
         print("merge_gds: PDK_ROOT is not set", file=sys.stderr)
         return 1
     tech_lef = Path(root) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
-    lefs = [tech_lef, Path("lef/sds_site.lef")] + [Path(f"lef/{cell}.lef") for cell in CELLS]
+    lefs = [tech_lef, Path("lef/splitdelay.lef")]
     gds = [Path(f"build/gds/{cell}.gds") for cell in CELLS]
     def_path = OUT / f"{DESIGN}.def"
     missing = [str(path) for path in lefs + gds + [def_path] if not path.exists()]

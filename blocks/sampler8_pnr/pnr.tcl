@@ -5,14 +5,22 @@
 
 set out    build/block
 set design sampler8_pnr
-set cells  {sds_tap sds_data_delay sds_clock_delay sds_sample_latch sds_deskew_latch}
 
 if {![info exists ::env(PDK_ROOT)]} {
     puts stderr "pnr: PDK_ROOT is not set"
     exit 1
 }
+
+# Route the netlist that splitdelay.block has just written, which the Makefile
+# names. The committed copy lags a spec change until it is copied over.
+if {![info exists ::env(SDS_BLOCK_NETLIST)] || $::env(SDS_BLOCK_NETLIST) eq ""} {
+    puts stderr "pnr: SDS_BLOCK_NETLIST is not set, give it the netlist that splitdelay.block writes"
+    exit 1
+}
+
 set tech_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
-foreach path [list $tech_lef lef/sds_site.lef $out/place.tcl blocks/sampler8_pnr/$design.v] {
+set netlist  $::env(SDS_BLOCK_NETLIST)
+foreach path [list $tech_lef lef/splitdelay.lef $out/place.tcl $netlist] {
     if {![file exists $path]} {
         puts stderr "pnr: $path is missing"
         exit 1
@@ -24,11 +32,8 @@ foreach path [list $tech_lef lef/sds_site.lef $out/place.tcl blocks/sampler8_pnr
 # ------------------------------------------------------------------------------
 
 read_lef $tech_lef
-read_lef lef/sds_site.lef
-foreach cell $cells {
-    read_lef lef/$cell.lef
-}
-read_verilog blocks/sampler8_pnr/$design.v
+read_lef lef/splitdelay.lef
+read_verilog $netlist
 link_design $design
 
 # ------------------------------------------------------------------------------

@@ -106,11 +106,11 @@ Unequal tap wiring moves the sample spacing, because the wiring of each tap net 
 
 ## 5 Run
 
-The block was built and this report written by the commands below, run in turn from the project's root (make routed-report). OpenROAD reads the committed netlist blocks/sampler8_pnr/sampler8_pnr.v, which signoff's rebuilt check compares with the one that the first command writes.
+The block was built and this report written by the commands below, run in turn from the project's root (make routed-report). OpenROAD routes the netlist build/block/netlist/sampler8_pnr.v that the first command writes, and signoff's rebuilt check compares it with the committed blocks/sampler8_pnr/sampler8_pnr.v.
 
 ```
 python3 -m splitdelay.block --verilog build/block/netlist/sampler8_pnr.v --place build/block/place.tcl
-openroad -exit -no_init -threads 4 blocks/sampler8_pnr/pnr.tcl > build/block/pnr.log 2>&1
+SDS_BLOCK_NETLIST=build/block/netlist/sampler8_pnr.v openroad -exit -no_init -threads 4 blocks/sampler8_pnr/pnr.tcl > build/block/pnr.log 2>&1
 python3 blocks/sampler8_pnr/merge_gds.py
 python3 -m splitdelay.routed_report --def build/block/sampler8_pnr.def --wire build/block/wire_length.rpt --spec spec/sampler.toml --report reports/routed_block.md
 ```
