@@ -14,6 +14,7 @@ from splitdelay import spec as spec_module
 from splitdelay.layout import tech
 
 CELLS      = netlist.CELLS
+LIBRARY    = "splitdelay"
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES   = {"VDD": "POWER", "VSS": "GROUND"}
 RAIL_EDGE  = {"VSS": "bottom", "VDD": "top"}
@@ -234,21 +235,38 @@ def header(source):
             ""]
 
 
-def site_text(template, source):
+def document(source, *blocks):
+    lines = header(source)
+    for block in blocks:
+        lines += [*block, ""]
+    return "\n".join(lines + ["END LIBRARY"]) + "\n"
+
+
+def site_block(template):
     name = template["site_name"]
-    lines = header(source) + [
+    return [
         f"SITE {name}",
         "  CLASS CORE ;",
         "  SYMMETRY Y ;",
         f"  SIZE {template['site_width']:.3f} BY {template['height']:.3f} ;",
         f"END {name}",
-        "",
-        "END LIBRARY",
     ]
-    return "\n".join(lines) + "\n"
+
+
+def site_text(template, source):
+    return document(source, site_block(template))
+
+
+def library_text(template, source, blocks):
+    """The site, then every cell's MACRO in name order."""
+    return document(source, site_block(template), *(blocks[cell] for cell in sorted(blocks)))
 
 
 def macro_text(cell, gds, spice, template):
+    return document(gds, macro_block(cell, gds, spice, template))
+
+
+def macro_block(cell, gds, spice, template):
     drawing = Drawing(gds, cell)
     box = boundary(drawing, template["site_width"], template["height"])
     ports = subckt_ports(spice, cell)
@@ -256,7 +274,7 @@ def macro_text(cell, gds, spice, template):
     shapes = pin_shapes(drawing, ports)
     check_rails(drawing, shapes, box)
 
-    lines = header(gds) + [
+    lines = [
         f"MACRO {cell}",
         "  CLASS CORE ;",
         "  ORIGIN 0 0 ;",
@@ -279,8 +297,7 @@ def macro_text(cell, gds, spice, template):
     if blocked:
         lines += ["  OBS", *geometry(blocked, "    "), "  END"]
 
-    lines += [f"END {cell}", "", "END LIBRARY"]
-    return "\n".join(lines) + "\n"
+    return lines + [f"END {cell}"]
 
 
 # ------------------------------------------------------------------------------
@@ -294,8 +311,9 @@ def write(cell, gds_dir, netlist_dir, out_dir, template):
 
     # Drop the old abstract first, so that a failed run leaves none to be used.
     target.unlink(missing_ok=True)
-    target.write_text(macro_text(cell, gds, spice, template))
-    return target
+    block = macro_block(cell, gds, spice, template)
+    target.write_text(document(gds, block))
+    return target, block
 
 
 def main(argv=None):
@@ -320,15 +338,27 @@ def main(argv=None):
     site.write_text(site_text(template, args.spec))
     print(site)
 
+    library = out / f"{LIBRARY}.lef"
+    library.unlink(missing_ok=True)
+
     # Write every cell that can be written before reporting the failures.
+    blocks = {}
     failed = 0
     for cell in args.cells:
         try:
-            print(write(cell, args.gds, args.netlists, out, template))
+            target, blocks[cell] = write(cell, args.gds, args.netlists, out, template)
+            print(target)
         except LefError as error:
             print(f"lef: {cell}: {error}", file=sys.stderr)
             failed += 1
-    return 1 if failed else 0
+
+    # A library missing a cell would hide it from the flow, so write none then.
+    if failed:
+        print(f"lef: {library} not written, as {failed} of the cells failed", file=sys.stderr)
+        return 1
+    library.write_text(library_text(template, f"{args.spec} and {args.gds}", blocks))
+    print(library)
+    return 0
 
 
 if __name__ == "__main__":

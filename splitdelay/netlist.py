@@ -71,6 +71,7 @@ def source(cell, schematic):
 
 def export(cell=None, out_dir=ROOT / "build" / "xschem", lvs=True, schematic=None):
     schematic, cell = source(cell, schematic)
+    check_properties(schematic)
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     target = out_dir / f"{cell}.spice"
@@ -121,6 +122,84 @@ def check(path, cell, prefix, schematic):
         raise NetlistError(f"{schematic}: {path} has no '.subckt {cell}' line")
     if not any(line[0].upper() == prefix for line in lines):
         raise NetlistError(f"{schematic}: {path} has no {prefix} line")
+
+
+# ------------------------------------------------------------------------------
+# Device properties
+# ------------------------------------------------------------------------------
+
+MOS_SYMBOL     = re.compile(r"(^|/)sg13_[hl]v_[np]mos\.sym$")
+MOS_PROPERTIES = ("name", "l", "w", "ng", "m", "model", "spiceprefix")
+SIZES          = ("l", "w")
+COUNTS         = ("ng", "m")
+
+INSTANCE = re.compile(r"^C \{(?P<symbol>[^}]*)\} \S+ \S+ \S+ \S+ \{", re.MULTILINE)
+PROPERTY = re.compile(r'(?P<key>[^\s=]+)=(?P<value>"(?:[^"\\]|\\.)*"|[^\s"]*)|(?P<stray>\S+)')
+
+
+def check_properties(schematic):
+    """Refuse a MOS instance whose properties xschem would netlist garbled or drop."""
+    text = Path(schematic).read_text(errors="replace")
+    for instance in INSTANCE.finditer(text):
+        symbol = instance["symbol"]
+        if MOS_SYMBOL.search(symbol):
+            check_instance(schematic, text, symbol, instance.start(), instance.end())
+
+
+def check_instance(schematic, text, symbol, begin, start):
+    # Properties run to the first brace that is not escaped
+    end = start
+    while end < len(text) and (text[end] != "}" or text[end - 1] == "\\"):
+        end += 1
+    if end == len(text):
+        raise NetlistError(f"{schematic}: line {line_of(text, begin)}: "
+                           f"{Path(symbol).stem} has no closing brace")
+
+    tokens = list(PROPERTY.finditer(text, start, end))
+    names = [token["value"] for token in tokens if token["key"] == "name" and token["value"]]
+    device = names[0] if names else f"unnamed {Path(symbol).stem}"
+
+    def fail(position, problem):
+        raise NetlistError(f"{schematic}: line {line_of(text, position)}: {device}: {problem}")
+
+    found = {}
+    for token in tokens:
+        key = token["key"]
+        if token["stray"]:
+            fail(token.start(), f"stray text {token['stray']!r} is no name=value property")
+        if key not in MOS_PROPERTIES:
+            fail(token.start(), f"unknown property {key} in {token[0]!r}")
+        if key in found:
+            fail(token.start(), f"property {key} is given twice")
+        found[key] = token
+
+    missing = [key for key in MOS_PROPERTIES if key not in found]
+    if missing:
+        fail(begin, f"no {', '.join(missing)} property")
+
+    for key in MOS_PROPERTIES:
+        value = found[key]["value"]
+        if not value:
+            fail(found[key].start(), f"property {key} is empty")
+        problem = value_problem(key, value) if key in SIZES + COUNTS else None
+        if problem:
+            fail(found[key].start(), f"property {key} is {value!r}, {problem}")
+
+
+def value_problem(key, text):
+    try:
+        value = number(text)
+    except NetlistError:
+        return "not a number"
+    if key in COUNTS and (value != int(value) or value < 1):
+        return "not a positive integer"
+    if value <= 0:
+        return "not positive"
+    return None
+
+
+def line_of(text, position):
+    return text.count("\n", 0, position) + 1
 
 
 # ------------------------------------------------------------------------------
@@ -249,7 +328,12 @@ def read_lines(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist {path}")
-    return logical_lines(path.read_text())
+    try:
+        return logical_lines(path.read_text())
+    except UnicodeDecodeError as error:
+        raise NetlistError(f"{path}: not a text netlist, byte {error.start} is not UTF-8") from None
+    except NetlistError as error:
+        raise NetlistError(f"{path}: {error}") from None
 
 
 def number(text):
@@ -295,11 +379,18 @@ def device(line):
         "g":     gate,
         "s":     source,
         "b":     bulk,
-        "w":     round(number(params["w"]) * 1e6, 6),
-        "l":     round(number(params["l"]) * 1e6, 6),
+        "w":     microns(params, "w"),
+        "l":     microns(params, "l"),
         "ng":    integer(params.get("ng", "1"), line),
         "m":     integer(params.get("m", "1"), line),
     }
+
+
+def microns(params, key):
+    try:
+        return round(number(params[key]) * 1e6, 6)
+    except NetlistError:
+        raise NetlistError(f"parameter {key}={params[key]} is not a number") from None
 
 
 def devices(path):
@@ -308,11 +399,14 @@ def devices(path):
         if line.startswith("."):
             continue
         if line[0].upper() not in "MX" or len(line.split()[0]) < 2:
-            raise NetlistError(f"not a MOS device line: {line!r}")
+            raise NetlistError(f"{path}: not a MOS device line: {line!r}")
         name = line.split()[0][1:]
         if name in found:
-            raise NetlistError(f"instance {name} appears twice in {path}")
-        found[name] = device(line)
+            raise NetlistError(f"{path}: instance {name} appears twice")
+        try:
+            found[name] = device(line)
+        except NetlistError as error:
+            raise NetlistError(f"{path}: {name}: {error}") from None
     return found
 
 
@@ -321,7 +415,7 @@ def ports(path):
         tokens = line.split()
         if tokens[0].lower() == ".subckt":
             if len(tokens) < 2:
-                raise NetlistError(f"subckt without a name: {line!r}")
+                raise NetlistError(f"{path}: subckt without a name: {line!r}")
             return [token for token in tokens[2:] if "=" not in token]
     raise NetlistError(f"no .subckt line in {path}")
 

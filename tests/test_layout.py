@@ -7,18 +7,21 @@ import dataclasses
 import importlib
 import os
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
-db = pytest.importorskip("klayout.db")
+import klayout.db as db
 
 from splitdelay.layout import __main__ as generator  # noqa: E402
 from splitdelay.layout import tech  # noqa: E402
 from splitdelay.layout.template import LayoutError, Slice  # noqa: E402
 from splitdelay.spec import load  # noqa: E402
 
-pytestmark = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit's PCells")
 
+ROOT = Path(__file__).resolve().parent.parent
 SPEC = load("spec/sampler.toml")
 T = SPEC.template
 CELLS = generator.CELLS
@@ -189,3 +192,57 @@ def test_fit_check_limit(kind, clearance):
         cell.hold("M1", kind, clearance - tech.DBU, middle)
     with pytest.raises(LayoutError, match="right edge"):
         cell.hold("M1", kind, middle, width - clearance + tech.DBU)
+
+
+# ------------------------------------------------------------------------------
+# Command lines that must fail
+# ------------------------------------------------------------------------------
+
+def one_line(text):
+    return text.count("\n") == 1 and "Traceback" not in text
+
+
+@pytest.mark.parametrize("cells, unknown", [
+    (["sds_tap", "sds_foo", "sds_data_delay"], "sds_foo"),
+    (["sds_tap", "sds_data_delay", "sds_tapp"], "sds_tapp"),
+])
+def test_unknown_cell_is_refused_before_any_build(tmp_path, capsys, cells, unknown):
+    out = tmp_path / "gds"
+    status = generator.main(["--netlists", str(tmp_path / "no-netlists"), "--out", str(out), *cells])
+    assert status == 1
+    assert not out.exists()
+    err = capsys.readouterr().err
+    assert one_line(err) and f"unknown cell {unknown}," in err
+
+
+@pytest.mark.parametrize("name, text, problem", [
+    ("absent.toml",  None,                     "no such file"),
+    ("garbled.toml", "[template\n",            "not valid TOML"),
+    ("partial.toml", "[timing]\ndt_ps = 1\n", "missing"),
+])
+def test_bad_spec_is_one_line(tmp_path, name, text, problem):
+    path = tmp_path / name
+    if text is not None:
+        path.write_text(text)
+    result = subprocess.run([sys.executable, "-m", "splitdelay.layout", "--spec", str(path),
+                             "--out", str(tmp_path / "gds"), "sds_tap"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert one_line(result.stderr) and result.stderr.startswith(f"layout: {path}: ")
+    assert problem in result.stderr
+    assert not (tmp_path / "gds").exists()
+
+
+def test_garbled_netlist_is_one_line(tmp_path, capsys):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    netlist = netlists / "sds_tap.spice"
+    netlist.write_text(".subckt sds_tap VDD VSS\n"
+                       "MMDC VSS VDD VSS VSS sg13_hv_nmos w==0.6u l=0.6u ng=1 m=1\n.ends\n")
+    out = tmp_path / "gds"
+    status = generator.main(["--netlists", str(netlists), "--out", str(out), "sds_tap", "sds_data_delay"])
+    assert status == 1
+    err = capsys.readouterr().err
+    assert one_line(err)
+    assert err == f"layout: sds_tap: {netlist}: MDC: parameter w==0.6u is not a number\n"
+    assert sorted(os.listdir(out)) == ["sds_data_delay.gds"]

@@ -3,7 +3,10 @@
 # Tests for the LEF abstract writer
 # ==============================================================================
 
+import os
 import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import klayout.db as db
@@ -16,6 +19,7 @@ from splitdelay.spec import load
 ROOT     = Path(__file__).resolve().parents[1]
 TEMPLATE = load(ROOT / "spec" / "sampler.toml").template
 CELL     = "sds_test"
+OTHER    = "sds_other"
 
 NETLIST = f"""\
 ** test cell
@@ -58,10 +62,10 @@ def box(values):
     return db.Box(*(lef.units(value) for value in values))
 
 
-def draw(folder, boundary=(0.0, 0.0, 1.92, 8.40), skip=(), labels=None):
+def draw(folder, boundary=(0.0, 0.0, 1.92, 8.40), skip=(), labels=None, name=CELL):
     layout = db.Layout()
     layout.dbu = tech.DBU
-    cell = layout.create_cell(CELL)
+    cell = layout.create_cell(name)
 
     def shapes(spec):
         return cell.shapes(layout.layer(*spec))
@@ -82,14 +86,14 @@ def draw(folder, boundary=(0.0, 0.0, 1.92, 8.40), skip=(), labels=None):
         text = db.Text(net, db.Trans(lef.units(x), lef.units(y)))
         shapes(tech.METALS[metal][2]).insert(text)
 
-    gds = Path(folder) / f"{CELL}.gds"
+    gds = Path(folder) / f"{name}.gds"
     layout.write(str(gds))
     return gds
 
 
-def netlist(folder, text=NETLIST):
-    path = Path(folder) / f"{CELL}.spice"
-    path.write_text(text)
+def netlist(folder, text=NETLIST, name=CELL):
+    path = Path(folder) / f"{name}.spice"
+    path.write_text(text.replace(f".subckt {CELL} ", f".subckt {name} "))
     return path
 
 
@@ -120,6 +124,66 @@ def rectangles(text):
 
 def section(text, start, end):
     return text[text.index(start):text.index(end, text.index(start))]
+
+
+def statements(text):
+    """(keyword, name, text) of each SITE and MACRO, and the lines outside them."""
+    found, outside, current = [], [], None
+    for line in text.splitlines():
+        words = line.split()
+        if current is None and not line[:1].isspace() and words[:1] in (["SITE"], ["MACRO"]):
+            current = [words[0], words[1], [line]]
+        elif current is None:
+            outside.append(line)
+        else:
+            current[2].append(line)
+            if line == f"END {current[1]}":
+                found.append((current[0], current[1], "\n".join(current[2])))
+                current = None
+    assert current is None, f"{current[0]} {current[1]} has no END"
+    return found, outside
+
+
+def check_library(library, singles):
+    """The library holds the site and then each cell, as in its own file."""
+    text = library.read_text()
+    found, outside = statements(text)
+    site, _ = statements((singles / "sds_site.lef").read_text())
+    assert found[0] == site[0]
+
+    cells = [name for keyword, name, _ in found[1:]]
+    assert [keyword for keyword, _, _ in found[1:]] == ["MACRO"] * len(cells)
+    assert cells == sorted(cells)
+    for keyword, name, block in found[1:]:
+        single, _ = statements((singles / f"{name}.lef").read_text())
+        assert single == [(keyword, name, block)]
+
+    header = (singles / "sds_site.lef").read_text().splitlines()[1:4]
+    assert outside[0].startswith("# Written by splitdelay.lef from ")
+    assert outside[1:4] == header
+    assert [line for line in outside[4:] if line] == ["END LIBRARY"]
+    assert text.endswith("\nEND LIBRARY\n")
+    return cells
+
+
+def read_in_openroad(folder, library):
+    """OpenROAD's log of reading the kit's technology LEF and then the library."""
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
+    assert shutil.which("openroad"), "openroad is not on PATH"
+    technology = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    script = Path(folder) / "read.tcl"
+    script.write_text(f"read_lef {technology}\nread_lef {library}\n")
+    result = subprocess.run(["openroad", "-exit", "-no_init", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log
+    return log
+
+
+def check_openroad_log(log, library, count):
+    complaints = [line for line in log.splitlines() if line.startswith(("[ERROR", "[WARNING"))]
+    assert complaints == []
+    assert f"LEF file: {library}, created {count} library cells" in log
 
 
 # ------------------------------------------------------------------------------
@@ -180,6 +244,69 @@ def test_command_line(tmp_path):
     assert status == 0
     assert pins_of((out / f"{CELL}.lef").read_text()) == ["Y", "A", "VDD", "VSS"]
     assert "SIZE 0.480 BY 8.400 ;" in (out / "sds_site.lef").read_text()
+
+
+# ------------------------------------------------------------------------------
+# One library
+# ------------------------------------------------------------------------------
+
+def write_library(folder, cells):
+    Path(folder).mkdir(exist_ok=True)
+    for name in (CELL, OTHER):
+        draw(folder, name=name)
+        netlist(folder, name=name)
+    out = Path(folder) / "lef"
+    status = lef.main([*cells, "--gds", str(folder), "--netlists", str(folder),
+                       "--out", str(out), "--spec", str(ROOT / "spec" / "sampler.toml")])
+    assert status == 0
+    return out
+
+
+@pytest.mark.parametrize("cells", [[CELL, OTHER], [OTHER, CELL]])
+def test_library_holds_the_site_then_each_cell(tmp_path, cells):
+    out = write_library(tmp_path, cells)
+    assert check_library(out / "splitdelay.lef", out) == [OTHER, CELL]
+
+
+def test_library_is_the_same_in_either_order(tmp_path):
+    first = write_library(tmp_path / "first", [CELL, OTHER])
+    second = write_library(tmp_path / "second", [OTHER, CELL, OTHER])
+    first, second = ((out / "splitdelay.lef").read_text().split("\n", 1) for out in (first, second))
+    spec = ROOT / "spec" / "sampler.toml"
+    assert first[0] == f"# Written by splitdelay.lef from {spec} and {tmp_path / 'first'}; do not edit"
+    assert first[1] == second[1]
+
+
+def test_committed_library_matches_the_cell_files():
+    assert check_library(ROOT / "lef" / "splitdelay.lef", ROOT / "lef") == sorted(lef.CELLS)
+
+
+def test_openroad_reads_the_committed_library(tmp_path):
+    library = ROOT / "lef" / "splitdelay.lef"
+    check_openroad_log(read_in_openroad(tmp_path, library), library, len(lef.CELLS))
+
+
+def test_openroad_reads_a_written_library(tmp_path):
+    library = write_library(tmp_path, [CELL, OTHER]) / "splitdelay.lef"
+    check_openroad_log(read_in_openroad(tmp_path, library), library, 2)
+
+
+# A library short of a cell must not outlive the run that refused the cell
+@pytest.mark.parametrize("fault", ["missing", "garbled"])
+def test_failed_cell_leaves_no_library(tmp_path, fault):
+    draw(tmp_path)
+    netlist(tmp_path)
+    netlist(tmp_path, name=OTHER)
+    if fault == "garbled":
+        (tmp_path / f"{OTHER}.gds").write_text("not a layout\n")
+    out = tmp_path / "lef"
+    out.mkdir()
+    (out / "splitdelay.lef").write_text("older\n")
+    status = lef.main([CELL, OTHER, "--gds", str(tmp_path), "--netlists", str(tmp_path),
+                       "--out", str(out), "--spec", str(ROOT / "spec" / "sampler.toml")])
+    assert status == 1
+    assert not (out / "splitdelay.lef").exists()
+    assert (out / f"{CELL}.lef").exists()
 
 
 # ------------------------------------------------------------------------------

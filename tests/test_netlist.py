@@ -3,20 +3,17 @@
 # Tests for schematic export and the netlist parser
 # ==============================================================================
 
-import os
-import shutil
+import re
 from pathlib import Path
 
 import pytest
 
-from splitdelay.netlist import NetlistError, check, devices, export, ports, scan
+from splitdelay.netlist import NetlistError, check, check_properties, devices, export, ports, scan
 from splitdelay.spec import load
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "netlist"
 
-XSCHEM = pytest.mark.skipif(not shutil.which("xschem") or not os.environ.get("PDK_ROOT"),
-                            reason="needs xschem and PDK_ROOT")
 
 # the tap's gate capacitor is the one device off the 0.45 um length
 LENGTHS = {"MDC": 0.60}
@@ -86,6 +83,27 @@ def test_missing_counts_default_to_one():
     assert found["MDP"]["m"] == 1
 
 
+def test_ports_of_random_bytes_name_the_file(tmp_path):
+    path = tmp_path / "noise.spice"
+    path.write_bytes(bytes(range(128, 256)) * 4)
+    with pytest.raises(NetlistError, match=rf"^{re.escape(str(path))}: not a text netlist, byte 0 "):
+        ports(path)
+
+
+def test_unnamed_subckt_names_the_file(tmp_path):
+    path = tmp_path / "bare.spice"
+    path.write_text(".subckt\n.ends\n")
+    with pytest.raises(NetlistError, match=rf"^{re.escape(str(path))}: subckt without a name"):
+        ports(path)
+
+
+def test_lone_continuation_names_the_file(tmp_path):
+    path = tmp_path / "cont.spice"
+    path.write_text("+ A Y VDD VSS\n")
+    with pytest.raises(NetlistError, match=rf"^{re.escape(str(path))}: continuation with nothing"):
+        ports(path)
+
+
 def test_tap_has_ports_and_no_devices():
     assert ports(CASES / "tap.spice") == ["VDD", "VSS"]
     assert devices(CASES / "tap.spice") == {}
@@ -134,6 +152,14 @@ def test_file_without_subckt_raises(tmp_path):
         ports(path)
 
 
+def test_garbled_parameter_names_netlist_device_and_parameter(tmp_path):
+    path = tmp_path / "tap.spice"
+    path.write_text(".subckt tap VDD VSS\nMMDC VSS VDD VSS VSS sg13_hv_nmos w==0.6u l=0.6u ng=1 m=1\n.ends\n")
+    with pytest.raises(NetlistError) as error:
+        devices(path)
+    assert str(error.value) == f"{path}: MDC: parameter w==0.6u is not a number"
+
+
 def test_missing_symbol_placeholder_raises():
     schematic = CASES / "missing_symbol.sch"
     with pytest.raises(NetlistError, match="IS MISSING") as error:
@@ -144,6 +170,46 @@ def test_missing_symbol_placeholder_raises():
 def test_cell_and_schematic_must_agree(tmp_path):
     with pytest.raises(NetlistError, match=r"\.subckt good_tap, not sds_tap"):
         export("sds_tap", tmp_path, schematic=CASES / "good_tap.sch")
+
+
+# ------------------------------------------------------------------------------
+# Device properties in the schematic
+# ------------------------------------------------------------------------------
+
+def edited_tap(folder, old, new):
+    text = (CASES / "good_tap.sch").read_text()
+    assert text.count(old) == 1
+    path = folder / "good_tap.sch"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# The MDC instance starts on line 14 and its w= sits on line 16
+@pytest.mark.parametrize("old, new, problem", [
+    ("w=1.9u",             "w==1.9u",        "line 16: MDC: property w is '=1.9u', not a number"),
+    ("w=1.9u",             "w=1.9uX",        "line 16: MDC: property w is '1.9uX', not a number"),
+    ("w=1.9u",             "w=1.9u wide",    "line 16: MDC: stray text 'wide' is no name=value property"),
+    ("name=MDC",           "nmae=MDC",       "line 14: unnamed sg13_hv_nmos: unknown property nmae in 'nmae=MDC'"),
+    ("w=1.9u",             "w=0",            "line 16: MDC: property w is '0', not positive"),
+    ("ng=1",               "ng=0",           "line 17: MDC: property ng is '0', not a positive integer"),
+    ("m=1",                "m=1.5",          "line 18: MDC: property m is '1.5', not a positive integer"),
+    ("l=0.6u",             "l=0.6u l=0.45u", "line 15: MDC: property l is given twice"),
+    ("w=1.9u\n",           "",               "line 14: MDC: no w property"),
+    ("model=sg13_hv_nmos", "model=",         "line 19: MDC: property model is empty"),
+])
+def test_garbled_property_names_schematic_device_and_property(tmp_path, old, new, problem):
+    schematic = edited_tap(tmp_path, old, new)
+    out = tmp_path / "out"
+    with pytest.raises(NetlistError) as error:
+        export(schematic=schematic, out_dir=out)
+    assert str(error.value) == f"{schematic}: {problem}"
+    assert not (out / "good_tap.spice").exists()
+
+
+@pytest.mark.parametrize("path", sorted((ROOT / "xschem").glob("*.sch")) + [CASES / "good_tap.sch"],
+                         ids=lambda path: path.name)
+def test_shipped_schematics_pass_the_property_check(path):
+    check_properties(path)
 
 
 # ------------------------------------------------------------------------------
@@ -198,6 +264,13 @@ def test_undecided_logs_are_findings(name, kind):
     assert kind in [item.kind for item in findings(name)]
 
 
+# A slash that follows no word starts an absolute path
+def test_captured_logs_hold_no_machine_path():
+    for log in sorted(CASES.glob("*.log")):
+        for number, line in enumerate(log.read_text().splitlines(), 1):
+            assert not re.search(r"(?<![\w.])/", line), f"{log.name}:{number}: {line}"
+
+
 def test_unterminated_skip_record_is_a_finding():
     text = (CASES / "stray_line.log").read_text().split("END SKIP RECORD")[0]
     found = scan(text)
@@ -209,7 +282,6 @@ def test_unterminated_skip_record_is_a_finding():
 # Schematics through xschem
 # ------------------------------------------------------------------------------
 
-@XSCHEM
 @pytest.mark.parametrize("cell", sorted(PORTS))
 def test_exported_cell_matches_plan(tmp_path, cell):
     path = export(cell, tmp_path)
@@ -229,7 +301,6 @@ def test_exported_cell_matches_plan(tmp_path, cell):
         assert finger <= high - low + 1e-9
 
 
-@XSCHEM
 def test_schematic_outside_xschem_exports(tmp_path):
     path = export(schematic=CASES / "good_tap.sch", out_dir=tmp_path)
     assert path == tmp_path / "good_tap.spice"
@@ -239,7 +310,6 @@ def test_schematic_outside_xschem_exports(tmp_path):
     }
 
 
-@XSCHEM
 def test_missing_symbol_names_schematic_and_symbol(tmp_path):
     schematic = CASES / "missing_symbol.sch"
     with pytest.raises(NetlistError) as error:
@@ -250,7 +320,6 @@ def test_missing_symbol_names_schematic_and_symbol(tmp_path):
 
 
 # xschem quotes the line after an open brace, so that case points at line 23
-@XSCHEM
 @pytest.mark.parametrize("name, quote, line", [
     ("garbled",        "SKIPPING |zero 0 0 {name=l1",        22),
     ("unclosed_brace", "SKIPPING | 20 -30 2 0 {name=l2",     23),

@@ -12,6 +12,8 @@ import klayout.db as db
 
 from splitdelay import spec as spec_module
 from splitdelay.layout import tech
+from splitdelay.netlist import NetlistError
+from splitdelay.netlist import devices as read_devices
 from splitdelay.layout.template import LayoutError
 
 CELLS = ["sds_tap", "sds_data_delay", "sds_clock_delay", "sds_sample_latch", "sds_deskew_latch"]
@@ -30,7 +32,6 @@ def write(cell_name, spec, netlists, out):
     devices = None
     netlist = os.path.join(netlists, f"{cell_name}.spice")
     if os.path.exists(netlist):
-        from splitdelay.netlist import devices as read_devices
         devices = read_devices(netlist)
     result = generator.build(layout, spec, devices)
     for index in list(layout.each_top_cell()):
@@ -48,16 +49,26 @@ def main(argv=None):
     parser.add_argument("--netlists", default="build/xschem")
     parser.add_argument("--out", default="build/gds")
     args = parser.parse_args(argv)
-    spec = spec_module.load(args.spec)
+
+    unknown = [cell_name for cell_name in args.cells if cell_name not in CELLS]
+    if unknown:
+        print(f"layout: unknown cell {', '.join(unknown)}, expected one of {', '.join(CELLS)}", file=sys.stderr)
+        return 1
+    try:
+        spec = spec_module.load(args.spec)
+    except spec_module.SpecError as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+
     status = 0
     for cell_name in args.cells:
-        if cell_name not in CELLS:
-            print(f"layout: unknown cell {cell_name}", file=sys.stderr)
-            return 1
         try:
             print(write(cell_name, spec, args.netlists, args.out))
         except LayoutError as error:
             print(f"layout error: {error}", file=sys.stderr)
+            status = 1
+        except NetlistError as error:
+            print(f"layout: {cell_name}: {error}", file=sys.stderr)
             status = 1
     return status
 
