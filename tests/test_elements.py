@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import math
-import os
 import re
 import shutil
 from pathlib import Path
@@ -32,8 +31,6 @@ TIMING = load_spec(ROOT / "spec" / "sampler.toml").timing
 TT = Corner("tt", "tt", 3.3, 27, 1.82)
 SS = Corner("ss", "ss", 3.0, 125, 1.84)
 
-needs_ngspice = pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-                                   reason="needs ngspice and PDK_ROOT")
 
 
 def clock_points(*rows):
@@ -454,6 +451,78 @@ def test_results_sort_the_runs_by_corner_bench_and_step():
     assert results.trim("tt", 20.0)[0] == pytest.approx(120.0)
 
 
+def stand_in_simulate(failures=None):
+    """A simulator that times each run from its folder name, and its call log.
+
+    failures maps CORNER/RUN to aborted, negative or missing."""
+    failures = failures or {}
+    calls = []
+
+    def simulate(folder, deck, files, names):
+        folder = Path(folder)
+        calls.append((folder, deck, files, names))
+        failure = failures.get(f"{folder.parent.name}/{folder.name}")
+        if failure == "aborted":
+            raise SpiceError(f"{folder}: the simulation was aborted, see ngspice.log")
+        if folder.name.startswith("clock_"):
+            mean = 400.0 - 100.0 * float(folder.name.removeprefix("clock_"))
+        else:
+            mean = 149.0 if folder.name == "data" else 150.0
+        rise, fall = names
+        values = {rise: (mean + 1.0) * 1e-12, fall: (mean - 1.0) * 1e-12}
+        if failure == "negative":
+            values[fall] = -values[fall]
+        if failure == "missing":
+            del values[fall]
+        return values
+
+    return simulate, calls
+
+
+def run_netlists(tmp_path):
+    return {"data":  Netlist(tmp_path / "sds_data_delay.spice", "* data cells\n", 0),
+            "clock": Netlist(tmp_path / "sds_clock_delay.spice", "* clock cells\n", 0)}
+
+
+def test_run_all_gives_a_delay_for_every_job(tmp_path, monkeypatch):
+    simulate, calls = stand_in_simulate()
+    monkeypatch.setattr(elements, "simulate", simulate)
+    netlists = run_netlists(tmp_path)
+    todo = jobs([TT, SS], 1.2, 2.5)
+    found, errors = elements.run_all(todo, tmp_path, netlists)
+    assert errors == []
+    assert list(found) == todo
+    edges = {str(job.folder): (delay.rise, delay.fall) for job, delay in found.items()}
+    assert edges["tt/data"] == pytest.approx((150.0, 148.0))
+    assert edges["tt/data_step_1ps"] == pytest.approx((151.0, 149.0))
+    assert edges["ss/clock_1.20"] == pytest.approx((281.0, 279.0))
+    assert edges["ss/clock_2.50"] == pytest.approx((151.0, 149.0))
+
+    # one run per job, in its own folder, with its own cells
+    assert sorted(folder for folder, _, _, _ in calls) == sorted(tmp_path / job.folder for job in todo)
+    for folder, deck, files, names in calls:
+        bench = "clock" if folder.name.startswith("clock_") else "data"
+        assert files == {"cells.spice": netlists[bench].text, "loads.spice": elements.LOADS}
+        assert names == (["dc_rise", "dc_fall"] if bench == "clock" else ["dd_rise", "dd_fall"])
+        assert deck.startswith(f"* {bench} chain, {folder.parent.name}, ")
+
+
+def test_run_all_keeps_the_good_runs_and_names_each_failed_one(tmp_path, monkeypatch):
+    simulate, _ = stand_in_simulate({"ss/clock_1.84": "aborted", "tt/data": "negative",
+                                     "tt/clock_2.50": "missing"})
+    monkeypatch.setattr(elements, "simulate", simulate)
+    todo = jobs([TT, SS], 1.2, 2.5)
+    found, errors = elements.run_all(todo, tmp_path, run_netlists(tmp_path))
+    assert errors == [
+        f"{tmp_path / 'tt' / 'data'}: measure dd_fall gave -148 ps, not a positive delay",
+        f"{tmp_path / 'tt' / 'clock_2.50'}: no result for measure dc_fall",
+        f"{tmp_path / 'ss' / 'clock_1.84'}: the simulation was aborted, see ngspice.log",
+    ]
+    assert sorted(str(job.folder) for job in todo if job not in found) == [
+        "ss/clock_1.84", "tt/clock_2.50", "tt/data"]
+    assert len(found) == len(todo) - 3
+
+
 def write_netlists(folder):
     folder.mkdir()
     for cell, pins in elements.PORTS.items():
@@ -549,6 +618,21 @@ def test_main_with_a_failed_run_fails(tmp_path, monkeypatch, capsys):
     assert "elements: tt/data: boom" in capsys.readouterr().err
 
 
+def test_main_runs_under_the_build_folder_by_default(tmp_path, monkeypatch, capsys):
+    write_netlists(tmp_path / "netlists")
+    (tmp_path / "spec").mkdir()
+    shutil.copy(ROOT / "spec" / "sampler.toml", tmp_path / "spec" / "sampler.toml")
+    simulate, calls = stand_in_simulate()
+    monkeypatch.setattr(elements, "simulate", simulate)
+    monkeypatch.setattr(elements, "kit_spiceinit", lambda: "")
+    monkeypatch.setattr(elements, "ROOT", tmp_path)
+    assert elements.main(["--corner", "ss", "--netlists", str(tmp_path / "netlists")]) == 0
+    out = (tmp_path / "build" / "bench" / "elements").resolve()
+    assert sorted(folder for folder, _, _, _ in calls) == sorted(
+        out / job.folder for job in jobs([SS], TIMING.vctrl_min_v, TIMING.vctrl_max_v))
+    assert "ss: Dc = " in capsys.readouterr().out
+
+
 # ------------------------------------------------------------------------------
 # Report tables
 # ------------------------------------------------------------------------------
@@ -584,7 +668,6 @@ def run_rc(tmp_path, lines, after_ps):
     return delay_pair(values, "rc", tmp_path / "run")
 
 
-@needs_ngspice
 def test_rc_step_delay_is_rc_ln2(tmp_path):
     delay = run_rc(tmp_path, [
         "V1 in 0 pulse(0 1 200p 1p 1p 2999p 6000p)",
@@ -597,7 +680,6 @@ def test_rc_step_delay_is_rc_ln2(tmp_path):
     assert delay.fall == pytest.approx(expected, abs=1.0)
 
 
-@needs_ngspice
 def test_rise_is_the_rising_output_edge(tmp_path):
     # pulls up through 10k and down through 30k, switched at mid-input
     delay = run_rc(tmp_path, [
@@ -615,7 +697,6 @@ def test_rise_is_the_rising_output_edge(tmp_path):
     assert delay.fall == pytest.approx(30e3 * 10e-15 * math.log(2) * 1e12, abs=1.0)
 
 
-@needs_ngspice
 def test_ngspice_exiting_non_zero_raises(tmp_path):
     deck = "* bad\n.include absent.spice\nR1 a 0 1k\nV1 a 0 1\n.tran 1p 10p\n.end\n"
     with pytest.raises(SpiceError, match="ngspice exited") as caught:
@@ -623,7 +704,6 @@ def test_ngspice_exiting_non_zero_raises(tmp_path):
     assert str(tmp_path / "bad") in str(caught.value)
 
 
-@needs_ngspice
 def test_measure_out_of_the_run_raises(tmp_path):
     deck = "\n".join(["* rc late", "V1 in 0 pulse(0 1 200p 1p 1p 999p 2000p)", "R1 in out 10k",
                       "C1 out 0 10f", tran(elements.STEP_PS, 4000.0),

@@ -505,6 +505,162 @@ def test_report_of_met_figures(tmp_path):
     assert "already call the kit's subcircuits and are included unchanged" in text
 
 
+# Pin offsets of the report study, each with a third decimal so that the
+# precision of every figure shows
+REPORT_FLIPS = {("tt", "rise", 0): 23.184, ("tt", "rise", 2): 23.713, ("tt", "fall", 0): 23.262,
+                ("tt", "fall", 2): 23.641, ("ss", "rise", 0): 18.026, ("ss", "rise", 2): 17.853,
+                ("ss", "fall", 0): 18.109, ("ss", "fall", 2): 19.188}
+REPORT_ENDS  = {"tt": (-376.8, 423.2), "ss": (-381.6, 418.4)}
+
+
+def report_study():
+    corners = {"tt": TT, "ss": SS}
+    flips = {}
+    for (name, edge, loads), offset in REPORT_FLIPS.items():
+        point, taken = Point(corners[name], edge, loads), edge == "rise"
+        first, last = REPORT_ENDS[name]
+        flips[point] = Flip(point, Bracket(532.8, 532.9, run(532.8, offset - 0.05, taken),
+                                           run(532.9, offset + 0.05, not taken), 15,
+                                           (run(100.0, first, taken), run(900.0, last, not taken))))
+
+    # Sweep flips between its fifth and sixth runs, 0.427 ps early
+    sweep = [Run(527.613 + step, CK_PS, CK_PS + 18.257 + step, 3.287 if step < 5 else 0.013,
+                 step < 5) for step in range(11)]
+
+    point = Point(TT, "rise", 0)
+    fine = {1.0: Flip(point, Bracket(532.83, 532.84, run(532.83, 23.171, True),
+                                     run(532.84, 23.181, False), 8)),
+            0.5: Flip(point, Bracket(532.83, 532.84, run(532.83, 23.1794, True),
+                                     run(532.84, 23.1894, False), 9))}
+    return Study(corners, flips, sweep, fine, 348.0)
+
+
+def report_text():
+    return report(report_study(), "command", cell_netlists(NETLISTS / "good"),
+                  ROOT / "build" / "bench" / "latch", rf_target(20.0), 8)
+
+
+def section(text, number):
+    """Lines of one numbered section, from its heading to the next heading."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"## {number} "))
+    end = next((index for index in range(start + 1, len(lines)) if lines[index].startswith("## ")),
+               len(lines))
+    return lines[start:end]
+
+
+def test_report_states_the_q_thresholds():
+    assert ("The clock source edge starts at 400 ps in every run, and only the data source edge "
+            "is moved. Q is read at 3400 ps, at least 2000 ps after CK crosses half the supply. "
+            "Q above 60% of the supply is read as high and below 40% as low, and a run whose Q "
+            "lies in between fails. The transient has a maximum step of 1 ps, and every ngspice "
+            "run uses one thread.") in section(report_text(), 1)
+
+
+def test_report_bisection_section():
+    lines = section(report_text(), 2)
+    assert ("Each offset is found by bisection of the data source edge from 300 ps before to 500 "
+            "ps after the clock source edge. Both ends are run first, and a bracket whose ends give "
+            "the same Q fails. The 800 ps bracket is then halved 13 times, to 0.098 ps, within the "
+            "0.1 ps resolution. The offset is the mean of the pin offsets of the two runs that bound "
+            "the final bracket (the early and late runs below), and those two must lie within 0.2 "
+            "ps of each other. The table gives the starting bracket as pin offsets, and the "
+            "transients include both ends.") in lines
+    assert lines[-11:] == [
+        "| Corner | Data edge | Q loads | Bracket (ps) | Early run (ps) | Late run (ps) | Flip offset (ps) | Transients |",
+        "|--------|-----------|--------:|-------------:|---------------:|--------------:|-----------------:|-----------:|",
+        "| tt     | rise      |       0 | -377 to +423 |         +23.13 |        +23.23 |           +23.18 |         15 |",
+        "| tt     | rise      |       2 | -377 to +423 |         +23.66 |        +23.76 |           +23.71 |         15 |",
+        "| tt     | fall      |       0 | -377 to +423 |         +23.21 |        +23.31 |           +23.26 |         15 |",
+        "| tt     | fall      |       2 | -377 to +423 |         +23.59 |        +23.69 |           +23.64 |         15 |",
+        "| ss     | rise      |       0 | -382 to +418 |         +17.98 |        +18.08 |           +18.03 |         15 |",
+        "| ss     | rise      |       2 | -382 to +418 |         +17.80 |        +17.90 |           +17.85 |         15 |",
+        "| ss     | fall      |       0 | -382 to +418 |         +18.06 |        +18.16 |           +18.11 |         15 |",
+        "| ss     | fall      |       2 | -382 to +418 |         +19.14 |        +19.24 |           +19.19 |         15 |",
+        "",
+    ]
+
+
+def test_report_load_section():
+    assert section(report_text(), 4) == [
+        "## 4 Load on Q",
+        "",
+        "The table gives the move of the flip offset from 0 to 2 loads on Q. Like rise − fall, "
+        "each move is known to 0.1 ps.",
+        "",
+        "| Corner | Data edge | 0 loads (ps) | 2 loads (ps) | 2 − 0 (ps) |",
+        "|--------|-----------|-------------:|-------------:|-----------:|",
+        "| tt     | rise      |       +23.18 |       +23.71 |      +0.53 |",
+        "| tt     | fall      |       +23.26 |       +23.64 |      +0.38 |",
+        "| ss     | rise      |       +18.03 |       +17.85 |      -0.17 |",
+        "| ss     | fall      |       +18.11 |       +19.19 |      +1.08 |",
+        "",
+    ]
+
+
+def test_report_sweep_section():
+    assert section(report_text(), 5) == [
+        "## 5 Sweep cross-check",
+        "",
+        "At tt with rising data and 0 loads on Q, the data source edge was also swept in 1 ps "
+        "steps, from 5 ps before to 5 ps after the middle of the final bracket. The runs are listed "
+        "below, with the source edge given from the clock source edge.",
+        "",
+        "| Data source edge (ps) | Pin offset (ps) | Q (V) | Q read as |",
+        "|----------------------:|----------------:|------:|-----------|",
+        "|               +127.61 |          +18.26 |  3.29 | high      |",
+        "|               +128.61 |          +19.26 |  3.29 | high      |",
+        "|               +129.61 |          +20.26 |  3.29 | high      |",
+        "|               +130.61 |          +21.26 |  3.29 | high      |",
+        "|               +131.61 |          +22.26 |  3.29 | high      |",
+        "|               +132.61 |          +23.26 |  0.01 | low       |",
+        "|               +133.61 |          +24.26 |  0.01 | low       |",
+        "|               +134.61 |          +25.26 |  0.01 | low       |",
+        "|               +135.61 |          +26.26 |  0.01 | low       |",
+        "|               +136.61 |          +27.26 |  0.01 | low       |",
+        "|               +137.61 |          +28.26 |  0.01 | low       |",
+        "",
+        "The sweep flips once, and its flip is taken as the mean of the pin offsets of the two runs "
+        "either side, +22.76 ps. The bisection gave +23.18 ps, so the two differ by -0.43 ps "
+        "against a limit of at most 1 ps. The middle run of the sweep lies on the bisected flip, so "
+        "methods that agree differ by about half a sweep step.",
+        "",
+    ]
+
+
+def test_report_time_step_section():
+    assert section(report_text(), 6) == [
+        "## 6 Time step",
+        "",
+        "At the same point the flip was bisected again at 0.01 ps resolution, from 0.25 ps before "
+        "to 0.25 ps after the final bracket of section 2, once with a maximum step of 1 ps and once "
+        "with 0.5 ps.",
+        "",
+        "| Maximum step (ps) | Early run (ps) | Late run (ps) | Flip offset (ps) | Transients |",
+        "|------------------:|---------------:|--------------:|-----------------:|-----------:|",
+        "|                 1 |        +23.171 |       +23.181 |          +23.176 |          8 |",
+        "|               0.5 |        +23.179 |       +23.189 |          +23.184 |          9 |",
+        "",
+        "Halving the step moves the flip by +0.008 ps against a limit of under 0.02 ps.",
+        "",
+    ]
+
+
+def test_report_aligns_each_table_column():
+    rules = [line for line in report_text().splitlines() if line.startswith("|-")]
+    assert rules == [
+        "|--------|--------|-----------:|----------------:|----------:|",
+        "|------------------------|------------:|------------:|",
+        "|--------|-----------|--------:|-------------:|---------------:|--------------:|-----------------:|-----------:|",
+        "|--------|--------:|----------:|----------:|-----------------:|---------|",
+        "|--------|-----------|-------------:|-------------:|-----------:|",
+        "|----------------------:|----------------:|------:|-----------|",
+        "|------------------:|---------------:|--------------:|-----------------:|-----------:|",
+        "|------------------|--------------------------------------------------------|--------------|------------------:|",
+        "|-------------|-------------------------------------------------|---------------|---------------------|---------:|---------|",
+    ]
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
