@@ -6,8 +6,9 @@
 Review Faults and Tests
 =======================
 
-The sampler architecture was examined in two reviews, the first before any row cell was
-drawn and the second after the data and clock elements were. Every fault and case they found
+The sampler architecture was examined in four reviews: the first before any row cell was
+drawn, the second after the data and clock elements were, the third after the latches, the
+Liberty and the routed block, and the last on the plan revised after the third. Every fault and case they found
 is listed here with the fix or rule adopted, the test or signoff row that covers it, and its
 state. A row is closed only when its covering test exists and passes in the current tree, and
 stays open until then.
@@ -199,3 +200,102 @@ gives rise − fall of +0.06 ps at tt and +0.17 ps at ss with no load on Q, and 
 +0.07 ps with two loads; two loads on Q move the decision by 0.1 ps at most. The plate is a
 trim on the extracted netlist: a change of the lanes, of the output stages or of the
 extraction must be followed by the study again, which the study's report names.
+
+4 Cases of the third review
+---------------------------
+
+The third review measured the latches, the Liberty and the routed block again with benches
+written apart from the project's own, read the views in OpenSTA, Yosys and OpenROAD, drew
+seeded mutants of the project's checks and tried bad inputs. Its eight cases are listed
+below.
+
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| Case | Severity | Failing case                       | Fix adopted                        | Row or test that covers it         | State  |
++======+==========+====================================+====================================+====================================+========+
+| T1   | major    | At the elements' trim of 1.82 V,   | The corners' VCTRL is set again    | The stage bench's trim and row     | open   |
+|      |          | six extracted stages with the      | from the trim of the stage array   | vctrl_offset on the macro. Neither |        |
+|      |          | latches as tap loads give Δt =     | sds_stage4, taken in the operating | sds_stage4 nor its bench is built  |        |
+|      |          | 27.7 ps at tt, and the stage trims | phase.                             | yet.                               |        |
+|      |          | near 1.89 V.                       |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| T2   | critical | 30 mismatch samples of six stages  | A sampling latch that decides on D | Rows dt_sigma and rf_sigma on      | open   |
+|      |          | give σ(Δt) = 5.1 ps and σ of its   | − D_N through one input pair, and  | sds_stage4, pending until the      |        |
+|      |          | rise-fall difference 2.7 ps,       | starving devices drawn larger.     | mismatch bench is built            |        |
+|      |          | mostly from the two latches.       |                                    | (plan:bench:mismatch).             |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| T3   | major    | Taken from D's own half-supply     | Offsets are taken from the         | A bench unit case with a skewed    | open   |
+|      |          | crossing, the rise-fall offset is  | crossing of D and D_N, driven by   | pair, written with the stage       |        |
+|      |          | 4.4 ps at tt where the crossing of | complementary ramps of equal slew. | bench, which is not built yet.     |        |
+|      |          | D and D_N gives 0.9 ps.            |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| T4   | major    | The stepped Δt exceeds the tap-    | Tap arrivals are measured in the   | Row dt_tap_diff on sds_stage4 and  | open   |
+|      |          | arrival Δt by 1.5 ps (tt) and 1.9  | operating phase, and the new latch | on the macro, pending with the     |        |
+|      |          | ps (ss), because a data tap's load | keeps its input capacitance nearly | spacing and stage benches.         |        |
+|      |          | follows its latch's phase.         | equal in both phases.              |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| T5   | major    | From the crossing, the rise-fall   | The data element is balanced under | Row dt_offset_rf at every stage of | open   |
+|      |          | offset grows by about 0.17 ps a    | the real latch loads in the stage  | the macro, pending with the        |        |
+|      |          | stage at tt, to about −1.4 ps at   | bench.                             | spacing bench.                     |        |
+|      |          | stage 7.                           |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| T6   | major    | The Liberty's arcs start at A and  | Arcs from the driving pin, D_N     | OpenSTA on five-element chains     | open   |
+|      |          | D although A_N and D_N drive the   | setup and hold, the array's own    | against ngspice within 5%, and the |        |
+|      |          | outputs too, the ss energy is 38   | input edge, energy until settled,  | ss energy against a long window    |        |
+|      |          | to 45% low, and OpenSTA puts the   | capacitance in the legal state,    | within 2%. Not built yet.          |        |
+|      |          | data element about 30 ps under the | max_transition and pulse widths.   |                                    |        |
+|      |          | chain.                             |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| T7   | major    | Characterisation took 77% of a     | Budgets by transient count, short  | Each bench's report gives its      | open   |
+|      |          | 41-minute CI on 2 cores, and a     | trials in parallel, a secant step  | transient count, and each closing  |        |
+|      |          | spacing bench that bisects 16      | with bisection as the second       | note gives CI's time and cores.    |        |
+|      |          | boundaries would take about 25     | method, and the mismatch bench on  |                                    |        |
+|      |          | minutes on 8 cores.                | sds_stage4.                        |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| T8   | major    | A characterisation of sds_tap      | A run that would replace a library | tests/test_characterise.py runs    | closed |
+|      |          | alone, pointed at lib/, wrote a    | or Verilog model holding cells it  | that command on a copy of the      |        |
+|      |          | one-cell lib/splitdelay_tt.lib     | did not characterise is refused    | committed views and finds the copy |        |
+|      |          | over the committed five-cell file. | before any simulation.             | unchanged.                         |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+
+
+5 Cases of the review of the third revision
+-------------------------------------------
+
+The revised plan was read once more against the third review's figures. Its five cases are
+listed below.
+
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| Case | Severity | Failing case                       | Fix adopted                        | Row or test that covers it         | State  |
++======+==========+====================================+====================================+====================================+========+
+| U1   | critical | At the measured rates, spacing     | Short trials in parallel, at most  | Each bench's report gives its      | open   |
+|      |          | with 16 boundaries and 8 steps,    | 4 secant steps a boundary, budgets | transient count and core time. The |        |
+|      |          | three PRBS runs, 30 mismatch       | in core-minutes rewritten from the | benches are not built yet.         |        |
+|      |          | samples and two bench faults come  | first timed macro run, and the KLU |                                    |        |
+|      |          | to 60 to 90 minutes of the signoff | solver.                            |                                    |        |
+|      |          | run on 8 cores.                    |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| U2   | major    | A pair offset cancels in the mean  | σ(Vos/s) at most 0.25 ps for the   | Row rf_sigma on sds_stage4,        | open   |
+|      |          | Δt but enters the rise-fall        | latch, and the mismatch bench      | pending until the mismatch bench   |        |
+|      |          | difference as 2·√2·σ(Vos/s) from   | prints each latch's rise-fall and  | is built (plan:bench:mismatch).    |        |
+|      |          | two latches, so 0.5 ps a latch     | common parts.                      |                                    |        |
+|      |          | gives 1.41 ps against the 1.0 ps   |                                    |                                    |        |
+|      |          | row.                               |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| U3   | major    | The stage array's first trim       | The corners' VCTRL is set from the | Row vctrl_offset on the macro,     | open   |
+|      |          | precedes the redraw of the latch   | trim after the last redraw, at tt  | pending until the spacing bench is |        |
+|      |          | and the clock element, and 3.3 ps  | and at ss, before the macro's      | built.                             |        |
+|      |          | of Dc − Dd moves the trim by 0.03  | Liberty.                           |                                    |        |
+|      |          | V.                                 |                                    |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| U4   | major    | A data edge launched after every   | The data follows the clock by a    | Row dt_tap_diff at ss, pending     | open   |
+|      |          | clock tap has risen reaches the    | fixed lead, arriving at every tap  | until the spacing bench is built.  |        |
+|      |          | first taps near their clock's      | between about 100 ps after its     |                                    |        |
+|      |          | falling edge at ss, where the      | clock and well before the clock    |                                    |        |
+|      |          | latches reopen.                    | falls.                             |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+| U5   | major    | The drawn latch takes data 34 to   | Brackets are centred on the tap    | The stage bench's bracket case and | open   |
+|      |          | 39 ps after its clock, so a ±5 ps  | arrivals plus the latch's own      | row dt_min without a fault. Not    |        |
+|      |          | bracket around equal tap arrivals  | offset for each edge, measured     | built yet.                         |        |
+|      |          | holds no flip.                     | once on sds_stage4.                |                                    |        |
++------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
+

@@ -35,7 +35,20 @@ The rows are stacked as the sampler architecture's floorplan stacks them, with a
 
 Each stage is one column of 28 sites, and the four cells of a stage share its x. An sds_tap stands at each end of every row, and seven fill the latch rows under the dummy elements. Every slice ties its own well and substrate across its width, so no diffusion is further than the kit's 20 um (rules LU.a and LU.b) from a tie without them. splitdelay/block.py writes the structural Verilog and the fixed placement, blocks/sampler8_pnr/pnr.tcl makes the rows, joins the Metal1 rails with Metal2 straps over the end taps and routes the signals on Metal2 to Metal5, and blocks/sampler8_pnr/merge_gds.py puts the slices' own GDS into the routed layout. The block's report (Routed block sampler8_pnr, made by `make routed-report`) gives its size, its wiring and the columns' places. The router does not match the tap wiring between stages (one clock tap is 3.0 um longer than the others in section 4 of that report), and it runs VCTRL on Metal5 without the template's VSS shields. Matched tap wiring and the shields are the macro generator's part, so the block proves only that every row cell routes and passes DRC and LVS.
 
-## 3 Tools
+## 3 Integration
+
+A flow reads the kit's technology LEF and then lef/splitdelay.lef, which holds the site sds_site first and every cell after it. The per-cell files in lef/ carry no site except lef/sds_site.lef, so a flow that reads them in name order meets the cells before their site and stops (OpenROAD ODB-0186).
+
+The Liberty libraries are characterised at the two sign-off corners below. The clock element's tables hold only at the corner's VCTRL, which the block that uses the cells must apply.
+
+| Corner | Library | Models | VDD | Temperature | VCTRL |
+|---|---|---|---|---|---|
+| tt | lib/splitdelay_tt.lib | mos_tt | 3.3 V | 27 C | 1.82 V |
+| ss | lib/splitdelay_ss.lib | mos_ss | 3.0 V | 125 C | 1.84 V |
+
+Every cell's VDD and VSS are the supplies of the 3.3 V domain. The kit's 1.2 V standard cells use the same pin names, so a flow that places both must connect the two sets to separate nets in its global connections (for example by instance pattern `sds_*` in OpenROAD's add_global_connection) and never join them by name.
+
+## 4 Tools
 
 The build needs the tools below on PATH, and the kit in $PDK_ROOT/ihp-sg13g2.
 
@@ -53,16 +66,18 @@ The build needs the tools below on PATH, and the kit in $PDK_ROOT/ihp-sg13g2.
 
 The limits files signoff/splitdelay.limits.toml and signoff/temperature.limits.toml hold the locked specification. They are exact copies of the files in ../shared/lock beside the clone, which only the specification's owners change. `signoff lock` compares them, and every `signoff run` does the same. They are copied again, never edited, with `rsync -rl --exclude pending ../shared/lock/ .`. signoff/pending starts as the locked pending list. A row is dropped once its item is met and narrowed to what is still open, and the only rows added are those whose reason starts with 'tool:'.
 
-## 4 Use
+## 5 Use
 
     make          # exports, draws, runs the kit's LVS, writes LEF, routes the block, characterises, runs signoff
     make test     # pytest, then everything above
+
+Simulations, the kit's LVS and sign-off run as many workers as the machine has cores (`JOBS`, which defaults to what `nproc` prints), and each ngspice run uses one thread.
 
 Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's LVS of every cell and of an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md), `make sample-latch` (the symmetry study of reports/sample_latch.md), `make block` (the routed block in build/block), `make routed-report` (reports/routed_block.md), `make liberty` (Liberty at both corners and the models' specify blocks, in build/lib and build/verilog) and `make models` (copies them over lib/ and verilog/).
 
 Continuous integration runs `.ci/run` from the repository root. It checks that the tools above and the kit are present, installs pytest and the klayout Python module (0.30.12) with pip, prints the open items of signoff/pending, and runs `make test`, which ends with a whole `signoff run`. It needs no HOME of its own, because each xschem export is given a fresh one under build/.
 
-## 5 Repository
+## 6 Repository
 
 | Path | Contents |
 |---|---|
@@ -74,6 +89,8 @@ Continuous integration runs `.ci/run` from the repository root. It checks that t
 | splitdelay/layout/     | template, one generator per cell, abutment array |
 | splitdelay/lef.py      | LEF from the layout |
 | splitdelay/kit.py      | runs the kit's KLayout LVS |
+| splitdelay/spice.py    | the ngspice runner, its run folders and measures, used by every bench and the characteriser |
+| splitdelay/report.py   | tables and file digests of the reports |
 | splitdelay/bench/      | element and latch benches |
 | splitdelay/block.py    | Verilog and placement of the routed block |
 | splitdelay/routed_report.py | report of the routed block |
