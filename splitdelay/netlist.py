@@ -410,14 +410,24 @@ def devices(path):
     return found
 
 
-def ports(path):
+def ports(path, cell=None):
+    """Ports of the first .subckt, or of the one named cell (ngspice ignores case)."""
+    heads = []
     for line in read_lines(path):
         tokens = line.split()
         if tokens[0].lower() == ".subckt":
             if len(tokens) < 2:
                 raise NetlistError(f"{path}: subckt without a name: {line!r}")
-            return [token for token in tokens[2:] if "=" not in token]
-    raise NetlistError(f"no .subckt line in {path}")
+            heads.append(tokens)
+    if not heads:
+        raise NetlistError(f"no .subckt line in {path}")
+    if cell is not None:
+        named = [tokens for tokens in heads if tokens[1].lower() == cell.lower()]
+        if not named:
+            found = " ".join(tokens[1] for tokens in heads)
+            raise NetlistError(f"{path}: .subckt {found}, expected {cell}")
+        heads = named
+    return [token for token in heads[0][2:] if "=" not in token]
 
 
 # ------------------------------------------------------------------------------

@@ -104,6 +104,16 @@ def test_lone_continuation_names_the_file(tmp_path):
         ports(path)
 
 
+def test_ports_of_a_named_subckt(tmp_path):
+    path = tmp_path / "two.spice"
+    path.write_text(".subckt inner A Y\n.ends\n.SUBCKT SDS_CELL D Q VDD VSS\n.ends\n")
+    assert ports(path) == ["A", "Y"]
+    assert ports(path, "sds_cell") == ["D", "Q", "VDD", "VSS"]
+    with pytest.raises(NetlistError, match=rf"^{re.escape(str(path))}: \.subckt inner SDS_CELL, "
+                                           "expected sds_other$"):
+        ports(path, "sds_other")
+
+
 def test_tap_has_ports_and_no_devices():
     assert ports(CASES / "tap.spice") == ["VDD", "VSS"]
     assert devices(CASES / "tap.spice") == {}

@@ -267,7 +267,7 @@ def clock_deck(corner, vctrl, step_ps=STEP_PS, sources=None):
 def cell_netlist(folder, cell):
     path = Path(folder) / f"{cell}.spice"
     try:
-        found = ports(path)
+        found = ports(path, cell)
     except NetlistError as error:
         raise BenchError(f"{cell}: {error}") from None
     if found != PORTS[cell]:

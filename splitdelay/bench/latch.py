@@ -330,7 +330,7 @@ def cell_netlists(folder):
     for cell, expected in PORTS.items():
         path = Path(folder) / f"{cell}.spice"
         try:
-            names = ports(path)
+            names = ports(path, cell)
         except (NetlistError, OSError) as error:
             raise BenchError(f"{cell}: {error}") from None
         if names != expected:

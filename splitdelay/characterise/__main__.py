@@ -18,7 +18,7 @@ from splitdelay.spice import JOBS, subcircuit_calls
 from splitdelay.characterise import liberty, measure, verilog
 from splitdelay.characterise.cells import CELLS
 from splitdelay.characterise.measure import CharError
-from splitdelay.netlist import NetlistError, logical_lines
+from splitdelay.netlist import NetlistError, ports
 
 LIBRARY = "splitdelay"
 
@@ -38,31 +38,13 @@ def margin(boundary_ns):
 
 def read_netlist(folder, cell):
     path = Path(folder) / f"{cell.name}.spice"
-    if not path.is_file():
-        raise CharError(f"no netlist {path}")
     try:
-        text = path.read_text()
-        lines = logical_lines(text)
-    except UnicodeDecodeError as error:
-        raise CharError(f"{path}: not a text netlist, byte {error.start} is not UTF-8") from None
-    except OSError as error:
-        raise CharError(f"{path}: cannot read ({error.strerror})") from None
+        found = ports(path, cell.name)
     except NetlistError as error:
-        raise CharError(f"{path}: {error}") from None
-
-    # ngspice matches names without case
-    heads = [line.split() for line in lines if line.split()[0].lower() == ".subckt"]
-    if not heads:
-        raise CharError(f"no .subckt line in {path}")
-    names = [head[1] if len(head) > 1 else "without a name" for head in heads]
-    lowered = [name.lower() for name in names]
-    if cell.name not in lowered:
-        raise CharError(f"{path}: .subckt {' '.join(names)}, expected {cell.name}")
-    head = heads[lowered.index(cell.name)]
-    found = [token for token in head[2:] if "=" not in token]
+        raise CharError(str(error)) from None
     if tuple(found) != cell.ports:
         raise CharError(f"{path}: ports {' '.join(found)}, expected {' '.join(cell.ports)}")
-    text, _ = subcircuit_calls(text)
+    text, _ = subcircuit_calls(path.read_text())
     return text
 
 
