@@ -19,6 +19,7 @@ JOBS = len(os.sched_getaffinity(0))
 
 KIT_MOS = re.compile(r"^M(\S+)((?:\s+\S+){4}\s+sg13_hv_[np]mos\b)", re.IGNORECASE | re.MULTILINE)
 ABORTED = re.compile(r"timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+ERROR   = re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
 class SpiceError(Exception):
@@ -115,6 +116,15 @@ def simulate(folder, deck, files, names):
     if result.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited {result.returncode}, see ngspice.log")
     return parse_measures(result.stdout, names, folder)
+
+
+def log_error(folder):
+    """The first error line of a run folder's ngspice.log, or None."""
+    try:
+        found = ERROR.search((Path(folder) / "ngspice.log").read_text(errors="replace"))
+    except OSError:
+        return None
+    return found.group(0).strip() if found else None
 
 
 def run_each(todo, run, jobs=None):

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from splitdelay import corners as corner_file
 from splitdelay import spec as spec_module
-from splitdelay.spice import JOBS, subcircuit_calls
+from splitdelay.spice import JOBS, log_error, subcircuit_calls
 from splitdelay.characterise import liberty, measure, verilog
 from splitdelay.characterise.cells import CELLS
 from splitdelay.characterise.measure import CharError
@@ -22,9 +22,8 @@ from splitdelay.netlist import NetlistError, ports
 
 LIBRARY = "splitdelay"
 
-LIBRARY_CELL  = re.compile(r'^\s*cell\s*\(\s*"?([^\s")]+)"?\s*\)', re.MULTILINE)
-MODULE        = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
-NGSPICE_ERROR = re.compile(r"^\s*error\b.*$", re.IGNORECASE | re.MULTILINE)
+LIBRARY_CELL = re.compile(r'^\s*cell\s*\(\s*"?([^\s")]+)"?\s*\)', re.MULTILINE)
+MODULE       = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
 
 # Added to a bisected setup or hold boundary, so that the latch works at the
 # value given with room for the simulator's step
@@ -91,17 +90,6 @@ def check_outputs(lib_dir, model_dir, corners, cells):
         if left:
             raise CharError(f"{path} also holds module {' '.join(dict.fromkeys(left))}, which "
                             "this run does not characterise. Give another --verilog.")
-
-
-def ngspice_error(folder):
-    """The first error line of a run's ngspice.log, or None."""
-    if folder is None:
-        return None
-    try:
-        found = NGSPICE_ERROR.search((folder / "ngspice.log").read_text(errors="replace"))
-    except OSError:
-        return None
-    return found.group(0).strip() if found else None
 
 
 # ------------------------------------------------------------------------------
@@ -242,7 +230,7 @@ def main(argv=None):
         key, error = failed[0]
         print(f"characterise: {len(failed)} of {len(todo)} runs failed, the first "
               f"{'/'.join(map(str, key))}: {error}", file=sys.stderr)
-        line = ngspice_error(error.folder)
+        line = None if error.folder is None else log_error(error.folder)
         if line:
             print(f"characterise: {error.folder / 'ngspice.log'}: {line}", file=sys.stderr)
         return 1
