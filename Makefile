@@ -11,8 +11,8 @@ BLOCK  := sampler8_pnr
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists layout array kit lef views block routed-report simulator liberty models signoff \
-        extract \
+.PHONY: all netlists layout array kit lef views block routed-report simulator shape waveform \
+        liberty models sta-chains signoff extract \
         first-elements sample-latch test pytest clean
 
 all: signoff
@@ -46,6 +46,20 @@ views: lef
 simulator:
 	@command -v ngspice > /dev/null || { echo "make: ngspice is not on PATH" >&2; exit 1; }
 
+# The input edge of the characterisation, a data element's output in the
+# array, written into a copy of the configuration that signoff compares
+shape: simulator extract
+	mkdir -p build/shape
+	cp signoff/splitdelay.toml build/shape/splitdelay.toml
+	$(PYTHON) -m splitdelay.characterise.shape --out build/shape/runs \
+	    --write build/shape/splitdelay.toml --report build/shape/input_edge_shape.md
+
+# Writes the rebuilt input edge into the configuration; the Liberty is then
+# characterised again
+waveform: simulator extract
+	$(PYTHON) -m splitdelay.characterise.shape --out build/shape/runs \
+	    --write signoff/splitdelay.toml --report reports/input_edge_shape.md
+
 # Liberty at both corners and the Verilog models' specify blocks, from the
 # netlists that signoff extracts
 liberty: simulator extract
@@ -57,6 +71,11 @@ models: liberty
 	mkdir -p lib
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# Chains of the extracted elements timed in OpenSTA with the committed Liberty
+# and in ngspice
+sta-chains: simulator extract
+	$(PYTHON) -m splitdelay.sta --out build/sta --report reports/sta_chains.md -j $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Routed block
@@ -84,7 +103,7 @@ kit: array
 	    $(foreach cell,$(CELLS),$(cell)=build/gds/$(cell).gds:build/xschem/$(cell).spice) \
 	    $(ARRAY)=build/kit/array/$(ARRAY).gds:build/kit/array/$(ARRAY).spice
 
-signoff: kit lef block liberty
+signoff: kit lef block shape liberty
 	signoff run signoff/splitdelay.toml -j $(JOBS)
 
 extract: layout

@@ -24,7 +24,7 @@ Every figure below comes from one run of ``make models`` (``python3 -m splitdela
 splitdelay_tt and splitdelay_ss. It simulates with ngspice the netlists that ``signoff extract``
 writes, wire resistance included where the cell's sign-off entry asks for it, at the two
 sign-off corners given below. The clock element is characterised at each corner's own VCTRL,
-which is the trim point of the sampler architecture.
+which is the trim point of the sampler architecture, and each library's header states it.
 
 ========  ========  =========  ================  =========
 Corner    Models    VDD (V)    Temperature (C)   VCTRL (V)
@@ -34,20 +34,38 @@ ss        mos_ss    3.0        125               1.84
 ========  ========  =========  ================  =========
 
 Delays are taken from 50% of the input to 50% of the output, and transitions from 20% to 80%
-of the swing. The input is a straight ramp whose 20% to 80% time is the table's transition.
-The Liberty tables hold four input transitions (0.02, 0.06, 0.15 and 0.35 ns) and four loads
-(2, 6, 15 and 35 fF). The figures in the tables of this datasheet are at 0.06 ns and 6 fF, the
-point that the Verilog models' specify blocks carry. Pin capacitance is the charge that the pin
-draws over its swing, and leakage is the mean over the legal input states. Setup and hold are
-bisected to 1 ps with both edges at 0.06 ns, and 2 ps plus 5% of the bisected value is added.
-A hold is met only if a held Q never crosses half its swing.
+of the swing. Every input edge has the shape that the array gives its pins: the output of a
+data element at its tap load at tt, normalised to its 20% to 80% time and scaled to the table's
+transition. The shape is the ``waveform`` of signoff's ``[models]`` table, so signoff's arcs
+check drives the same edge. It takes 3.17 times its 20% to 80% time from start to end, and a
+clock element's output differs from it by up to 0.15 of the swing at equal time (Library Input
+Edge Shape, made by ``make waveform``).
 
-The characterisation has these limits. Setup and hold are given at that one point only. The
-capacitance of D, D_N, A or A_N is taken with its complement held, so both inputs of the pair
-are high in the middle of the swing. The bisection of setup and hold assumes that a later data
-edge always makes the hold and an earlier one the setup, and a second flip would not be seen.
-Loads above 35 fF and transitions above 0.35 ns lie outside the tables, although the library's
-default maximum transition is 1 ns.
+The Liberty tables hold four input transitions (0.02, 0.06, 0.15 and 0.35 ns) and four loads
+(2, 6, 15 and 35 fF). Every input carries max_transition at 0.35 ns, which is also the
+library's default, and every output max_capacitance at 35 fF. The figures in the tables of
+this datasheet are at 0.06 ns and 6 fF, the point that the Verilog models' specify blocks
+carry. The transients run at a 5 ps maximum step with ngspice's KLU solver. Against a 1 ps
+step, with and without KLU, a delay moved by at most 0.06 ps, a transition by 0.14 ps and a
+setup by less than the 1 ps resolution of its bisection (the step test of the
+characterisation, run by ``make test``).
+
+Energy is drawn from VDD from just before the input edge until every output has settled within
+1% of its rail. The load's share is taken off as the charge that the output has put on it, and
+the leakage over the window is taken off too. At ss, with a 0.35 ns edge and 35 fF, a window
+three times as long changes no latch's CK to Q energy by more than 0.5%. Pin capacitance is the
+charge that the pin draws over its swing, with the other pin of a pair moving the other way and
+a latch open. Leakage is the mean over the legal input states.
+
+Setup and hold are bisected to 1 ps with both edges at 0.06 ns, and 2 ps plus 5% of the
+bisected value is added. A hold is met only if a held Q never crosses half its swing. The
+minimum pulse width is the shortest open pulse of CK, between its 50% points, after which Q has
+taken new data of either sense, never falls back through half its swing, and is no more than 1%
+later than after a long pulse. The same margin is added.
+
+The characterisation has these limits. Setup, hold and pulse width are given at one clock
+transition only. The bisections assume that a longer interval always helps, and a second flip
+would not be seen. Loads above 35 fF and transitions above 0.35 ns lie outside the tables.
 
 2 sds_tap
 ---------
@@ -59,10 +77,10 @@ VSS only, and no timing. Its leakage is below 1 pW at both corners.
 3 sds_data_delay
 ----------------
 
-sds_data_delay is the differential data element, Y = A and Y_N = A_N. Its keeper-coupled
-inverters give rising and falling data the same circuit with the halves exchanged. A and A_N
-must be complementary. The cell is 28 sites wide (13.44 um, 112.90 um²), and its ports are
-given below.
+sds_data_delay is the differential data element, Y = A and Y_N = A_N. Y is driven by the
+inverter on A_N and Y_N by the one on A, and a keeper couples the two outputs, so rising and
+falling data see the same circuit with the halves exchanged. A and A_N must be complementary.
+The cell is 28 sites wide (13.44 um, 112.90 um²), and its ports are given below.
 
 =====  =========  ==============================
 Port   Direction  Use
@@ -75,19 +93,19 @@ VDD    supply     3.3 V
 VSS    supply     ground
 =====  =========  ==============================
 
-Its figures are given below.
+Its figures are given below, with both outputs loaded.
 
 =====================================  ======  ======  =====
 Figure                                 tt      ss      Unit
 =====================================  ======  ======  =====
-A to Y delay, Y rising                 97.7    133.9   ps
-A to Y delay, Y falling                100.0   135.8   ps
-A_N to Y_N delay, Y_N rising           98.1    134.4   ps
-A_N to Y_N delay, Y_N falling          100.3   136.3   ps
-Y transition, rising                   71.7    105.6   ps
-Y transition, falling                  68.2    101.2   ps
-A capacitance                          6.01    5.79    fF
-A_N capacitance                        6.17    5.95    fF
+A_N to Y delay, Y rising               105.3   146.8   ps
+A_N to Y delay, Y falling              109.7   149.0   ps
+A to Y_N delay, Y_N rising             106.1   147.9   ps
+A to Y_N delay, Y_N falling            110.4   150.2   ps
+Y transition, rising                   89.8    130.8   ps
+Y transition, falling                  85.4    125.2   ps
+A capacitance                          6.26    6.03    fF
+A_N capacitance                        6.34    6.11    fF
 Leakage                                2.2     241     pW
 =====================================  ======  ======  =====
 
@@ -117,12 +135,12 @@ Its figures at each corner's VCTRL are given below.
 =====================================  ======  ======  =====
 Figure                                 tt      ss      Unit
 =====================================  ======  ======  =====
-A to Y delay, Y rising                 153.9   210.8   ps
-A to Y delay, Y falling                118.5   167.2   ps
-Y transition, rising                   43.2    62.3    ps
-Y transition, falling                  56.6    77.3    ps
+A to Y delay, Y rising                 152.3   209.3   ps
+A to Y delay, Y falling                117.2   166.7   ps
+Y transition, rising                   43.5    62.4    ps
+Y transition, falling                  56.8    77.5    ps
 A capacitance                          15.11   14.45   fF
-VCTRL capacitance                      14.38   13.81   fF
+VCTRL capacitance                      14.38   13.82   fF
 Leakage                                3.1     321     pW
 =====================================  ======  ======  =====
 
@@ -150,23 +168,25 @@ VSS    supply     ground
 =====  =========  ==============================================
 
 Its figures are given below. A negative setup means that data arriving after the rising edge
-of CK is still taken.
+of CK is still taken. D_N has the same arcs, setup and hold as D with its edges exchanged, so a
+rising D_N has the figures of a falling D.
 
 =====================================  ======  ======  =====
 Figure                                 tt      ss      Unit
 =====================================  ======  ======  =====
-D to Q delay (CK low), Q rising        377.5   569.1   ps
-D to Q delay (CK low), Q falling       307.4   467.4   ps
+D to Q delay (CK low), Q rising        377.7   569.3   ps
+D to Q delay (CK low), Q falling       306.9   467.2   ps
 CK falling to Q, Q rising              644.8   983.8   ps
-CK falling to Q, Q falling             474.6   731.9   ps
-Q transition, rising                   85.0    132.9   ps
-Q transition, falling                  76.7    116.5   ps
-Setup to CK rising, D rising           −29.2   −30.1   ps
-Setup to CK rising, D falling          −29.2   −29.2   ps
-Hold from CK rising, D rising          64.1    88.8    ps
-Hold from CK rising, D falling         37.5    37.5    ps
-D capacitance                          6.31    6.06    fF
-D_N capacitance                        6.36    6.11    fF
+CK falling to Q, Q falling             474.6   731.8   ps
+Q transition, rising                   85.1    133.0   ps
+Q transition, falling                  76.9    116.6   ps
+Setup to CK rising, D rising           −30.1   −30.1   ps
+Setup to CK rising, D falling          −29.2   −30.1   ps
+Hold from CK rising, D rising          64.1    87.7    ps
+Hold from CK rising, D falling         37.5    38.5    ps
+Minimum CK low pulse                   301.0   467.1   ps
+D capacitance                          6.18    5.94    fF
+D_N capacitance                        6.26    6.01    fF
 CK capacitance                         2.85    2.78    fF
 Leakage                                4.3     494     pW
 =====================================  ======  ======  =====
@@ -197,17 +217,48 @@ Its figures are given below.
 =====================================  ======  ======  =====
 Figure                                 tt      ss      Unit
 =====================================  ======  ======  =====
-D to Q delay (CK high), Q rising       224.5   339.8   ps
-D to Q delay (CK high), Q falling      260.0   397.3   ps
-CK rising to Q, Q rising               412.7   623.1   ps
-CK rising to Q, Q falling              325.7   486.2   ps
-Q transition, rising                   114.6   177.8   ps
-Q transition, falling                  103.4   153.8   ps
-Setup to CK falling, D rising          −38.4   −60.7   ps
-Setup to CK falling, D falling         110.1   169.6   ps
-Hold from CK falling, D rising         47.7    72.3    ps
-Hold from CK falling, D falling        −88.4   −141.2  ps
+D to Q delay (CK high), Q rising       223.3   338.7   ps
+D to Q delay (CK high), Q falling      259.0   396.0   ps
+CK rising to Q, Q rising               412.2   622.8   ps
+CK rising to Q, Q falling              325.2   485.9   ps
+Q transition, rising                   114.7   177.8   ps
+Q transition, falling                  103.5   153.8   ps
+Setup to CK falling, D rising          −39.4   −61.6   ps
+Setup to CK falling, D falling         110.1   168.5   ps
+Hold from CK falling, D rising         48.8    73.4    ps
+Hold from CK falling, D falling        −88.4   −140.3  ps
+Minimum CK high pulse                  219.5   316.3   ps
 D capacitance                          3.65    3.52    fF
 CK capacitance                         2.68    2.61    fF
 Leakage                                1.3     170     pW
 =====================================  ======  ======  =====
+
+
+7 Timing with OpenSTA
+---------------------
+
+Each output's arcs start at the pins whose transistors drive it. In sds_data_delay that is A_N
+for Y and A for Y_N, both negative unate, and in sds_sample_latch both D (positive unate) and
+D_N (negative unate) reach Q while CK is low. The tables are taken with both pins of a pair
+switching together, as they do in the array, and the Verilog models carry the same paths. Each
+pin of a pair carries the whole energy of the pair's switching, because it is drawn once
+whichever pin is named, so a power tool that toggles both pins of a pair counts it twice.
+
+A chain of five extracted elements, timed in OpenSTA with these libraries and in ngspice, gives
+the delays below, from the first element's input to the fifth one's output (OpenSTA against
+ngspice on the row cells, section 1, made by ``make sta-chains``).
+
+=====================  ==========  ==========  ==========  ==========
+Chain and edge of A    tt ngspice  tt OpenSTA  ss ngspice  ss OpenSTA
+=====================  ==========  ==========  ==========  ==========
+data, rise, to Y       581.7 ps    604.8 ps    855.3 ps    881.9 ps
+data, fall, to Y       580.9 ps    605.2 ps    856.0 ps    885.4 ps
+clock, rise            850.5 ps    881.7 ps    1191.0 ps   1230.9 ps
+clock, fall            813.7 ps    806.2 ps    1153.5 ps   1142.8 ps
+=====================  ==========  ==========  ==========  ==========
+
+Every chain figure is within 4.2% of ngspice. A Liberty arc cannot describe skew between the
+pins of a pair. With A_N 40 ps after A, the keeper pulls Y forward and holds Y_N back, so at tt
+Y arrives 11 to 15 ps earlier and Y_N 12 to 17 ps later than OpenSTA gives, and the error
+changes sign with the skew (section 2 of the same report). A driver that gives A and A_N skew
+must be timed with that error in mind.

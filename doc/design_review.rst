@@ -238,12 +238,14 @@ below.
 |      |          | stage at tt, to about −1.4 ps at   | bench.                             | spacing bench.                     |        |
 |      |          | stage 7.                           |                                    |                                    |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
-| T6   | major    | The Liberty's arcs start at A and  | Arcs from the driving pin, D_N     | OpenSTA on five-element chains     | open   |
-|      |          | D although A_N and D_N drive the   | setup and hold, the array's own    | against ngspice within 5%, and the |        |
-|      |          | outputs too, the ss energy is 38   | input edge, energy until settled,  | ss energy against a long window    |        |
-|      |          | to 45% low, and OpenSTA puts the   | capacitance in the legal state,    | within 2%. Not built yet.          |        |
-|      |          | data element about 30 ps under the | max_transition and pulse widths.   |                                    |        |
-|      |          | chain.                             |                                    |                                    |        |
+| T6   | major    | The Liberty's arcs start at A and  | Arcs from the driving pin, D_N     | tests/test_sta.py times five-      | closed |
+|      |          | D although A_N and D_N drive the   | setup and hold, the array's own    | element chains in OpenSTA and      |        |
+|      |          | outputs too, the ss energy is 38   | input edge, energy until settled,  | ngspice (within 4.2%), and         |        |
+|      |          | to 45% low, and OpenSTA puts the   | capacitance in the legal state,    | tests/test_char_accuracy.py the ss |        |
+|      |          | data element about 30 ps under the | max_transition and pulse widths.   | energy against a window three      |        |
+|      |          | chain.                             |                                    | times as long (within 0.5%). Skew  |        |
+|      |          |                                    |                                    | of 40 ps between A and A_N is off  |        |
+|      |          |                                    |                                    | by 11 to 17 ps, a listed miss.     |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
 | T7   | major    | Characterisation took 77% of a     | Budgets by transient count, short  | Each bench's report gives its      | open   |
 |      |          | 41-minute CI on 2 cores, and a     | trials in parallel, a secant step  | transient count, and each closing  |        |

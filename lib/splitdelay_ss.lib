@@ -1,5 +1,7 @@
 /* Written by splitdelay.characterise (python3 -m splitdelay.characterise --out build/char --lib build/lib --verilog build/verilog); do not edit. */
+/* The sds_clock_delay tables hold with VCTRL at 1.84 V. */
 library (splitdelay_ss) {
+  comment : "sds_clock_delay tables hold with VCTRL at 1.84 V";
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -17,7 +19,7 @@ library (splitdelay_ss) {
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
-  default_max_transition : 1;
+  default_max_transition : 0.35;
   default_fanout_load : 1;
   default_inout_pin_cap : 0.002;
   default_input_pin_cap : 0.002;
@@ -46,6 +48,10 @@ library (splitdelay_ss) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.06, 0.15, 0.35");
     index_2 ("0.002, 0.006, 0.015, 0.035");
+  }
+  lu_table_template (pulse_template) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.06");
   }
   lu_table_template (constraint_template) {
     variable_1 : related_pin_transition;
@@ -91,72 +97,74 @@ library (splitdelay_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.005790;
-      rise_capacitance : 0.005789;
-      fall_capacitance : 0.005790;
+      capacitance : 0.006034;
+      rise_capacitance : 0.006033;
+      fall_capacitance : 0.006036;
+      max_transition : 0.35;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.005949;
-      rise_capacitance : 0.005948;
-      fall_capacitance : 0.005949;
+      capacitance : 0.006112;
+      rise_capacitance : 0.006111;
+      fall_capacitance : 0.006114;
+      max_transition : 0.35;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "A";
+      function : "!A_N";
       max_capacitance : 0.035;
       timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
+        related_pin : "A_N";
+        timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.10001, 0.12099, 0.16164, 0.24156", \
-          "0.11325, 0.13387, 0.17430, 0.25420", \
-          "0.15159, 0.17115, 0.21031, 0.28900", \
-          "0.23333, 0.25612, 0.29784, 0.37570" );
+          "0.10331, 0.13335, 0.20029, 0.34777", \
+          "0.11723, 0.14676, 0.21309, 0.36023", \
+          "0.15042, 0.18079, 0.24758, 0.39292", \
+          "0.21988, 0.25287, 0.32220, 0.47143" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.08957, 0.10587, 0.14340, 0.23424", \
-          "0.08880, 0.10563, 0.14343, 0.23429", \
-          "0.09391, 0.10848, 0.14533, 0.23552", \
-          "0.12480, 0.13715, 0.16583, 0.24376" );
+          "0.09759, 0.13074, 0.20547, 0.37166", \
+          "0.09853, 0.13084, 0.20467, 0.37095", \
+          "0.10539, 0.13749, 0.20987, 0.37188", \
+          "0.12712, 0.15777, 0.22738, 0.38663" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.10190, 0.12330, 0.16549, 0.24970", \
-          "0.11466, 0.13578, 0.17784, 0.26212", \
-          "0.15224, 0.17231, 0.21301, 0.29598", \
-          "0.23369, 0.25624, 0.29850, 0.37992" );
+          "0.10552, 0.13636, 0.20483, 0.35537", \
+          "0.11873, 0.14905, 0.21694, 0.36720", \
+          "0.15146, 0.18237, 0.25043, 0.39873", \
+          "0.22067, 0.25402, 0.32428, 0.47586" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.08290, 0.09983, 0.13891, 0.23220", \
-          "0.08425, 0.10119, 0.13987, 0.23258", \
-          "0.09100, 0.10598, 0.14320, 0.23421", \
-          "0.12230, 0.13456, 0.16345, 0.24229" );
+          "0.09065, 0.12322, 0.19662, 0.35991", \
+          "0.09338, 0.12516, 0.19762, 0.36068", \
+          "0.10211, 0.13377, 0.20490, 0.36400", \
+          "0.12507, 0.15596, 0.22523, 0.38222" );
         }
       }
       internal_power () {
-        related_pin : "A";
+        related_pin : "A_N";
         rise_power (energy_template) {
           values ( \
-          "0.12529, 0.13131, 0.14406, 0.17082", \
-          "0.12645, 0.13208, 0.14452, 0.17124", \
-          "0.14331, 0.14763, 0.15799, 0.18241", \
-          "0.18885, 0.19348, 0.20300, 0.22398" );
+          "0.12780, 0.14041, 0.16772, 0.22643", \
+          "0.12957, 0.14134, 0.16774, 0.22596", \
+          "0.14373, 0.15405, 0.17800, 0.23264", \
+          "0.18284, 0.19249, 0.21373, 0.26307" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.12472, 0.13135, 0.14501, 0.17286", \
-          "0.12580, 0.13196, 0.14528, 0.17314", \
-          "0.14250, 0.14713, 0.15814, 0.18362", \
-          "0.18779, 0.19226, 0.20174, 0.22316" );
+          "0.12686, 0.13947, 0.16678, 0.22548", \
+          "0.12862, 0.14040, 0.16679, 0.22503", \
+          "0.14279, 0.15310, 0.17706, 0.23179", \
+          "0.18200, 0.19161, 0.21280, 0.26578" );
         }
       }
     }
@@ -164,56 +172,56 @@ library (splitdelay_ss) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "A_N";
+      function : "!A";
       max_capacitance : 0.035;
       timing () {
-        related_pin : "A_N";
-        timing_sense : positive_unate;
+        related_pin : "A";
+        timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.10100, 0.12143, 0.16142, 0.24077", \
-          "0.11423, 0.13436, 0.17415, 0.25347", \
-          "0.15248, 0.17168, 0.21032, 0.28847", \
-          "0.23421, 0.25657, 0.29780, 0.37524" );
+          "0.10460, 0.13452, 0.20132, 0.34869", \
+          "0.11844, 0.14790, 0.21414, 0.36118", \
+          "0.15158, 0.18188, 0.24860, 0.39387", \
+          "0.22098, 0.25394, 0.32320, 0.47237" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.08998, 0.10607, 0.14359, 0.23482", \
-          "0.08932, 0.10587, 0.14363, 0.23486", \
-          "0.09442, 0.10887, 0.14565, 0.23608", \
-          "0.12491, 0.13713, 0.16592, 0.24426" );
+          "0.09840, 0.13175, 0.20665, 0.37295", \
+          "0.09931, 0.13179, 0.20578, 0.37215", \
+          "0.10617, 0.13838, 0.21086, 0.37298", \
+          "0.12764, 0.15848, 0.22822, 0.38761" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.10280, 0.12372, 0.16533, 0.24906", \
-          "0.11559, 0.13627, 0.17777, 0.26156", \
-          "0.15313, 0.17287, 0.21310, 0.29560", \
-          "0.23450, 0.25667, 0.29848, 0.37956" );
+          "0.10669, 0.13742, 0.20579, 0.35625", \
+          "0.11991, 0.15015, 0.21793, 0.36811", \
+          "0.15260, 0.18345, 0.25141, 0.39967", \
+          "0.22174, 0.25504, 0.32528, 0.47683" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.08339, 0.10019, 0.13932, 0.23297", \
-          "0.08482, 0.10155, 0.14024, 0.23334", \
-          "0.09159, 0.10648, 0.14361, 0.23490", \
-          "0.12237, 0.13453, 0.16355, 0.24288" );
+          "0.09152, 0.12427, 0.19784, 0.36122", \
+          "0.09415, 0.12610, 0.19874, 0.36193", \
+          "0.10297, 0.13466, 0.20593, 0.36514", \
+          "0.12562, 0.15665, 0.22609, 0.38324" );
         }
       }
       internal_power () {
-        related_pin : "A_N";
+        related_pin : "A";
         rise_power (energy_template) {
           values ( \
-          "0.12423, 0.13009, 0.14261, 0.16915", \
-          "0.12544, 0.13095, 0.14320, 0.16969", \
-          "0.14234, 0.14662, 0.15689, 0.18115", \
-          "0.18788, 0.19247, 0.20194, 0.22289" );
+          "0.12686, 0.13947, 0.16678, 0.22548", \
+          "0.12862, 0.14040, 0.16679, 0.22503", \
+          "0.14279, 0.15310, 0.17706, 0.23179", \
+          "0.18200, 0.19161, 0.21280, 0.26578" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.12558, 0.13204, 0.14548, 0.17312", \
-          "0.12671, 0.13275, 0.14588, 0.17352", \
-          "0.14345, 0.14805, 0.15895, 0.18428", \
-          "0.18868, 0.19312, 0.20256, 0.22395" );
+          "0.12780, 0.14041, 0.16772, 0.22643", \
+          "0.12957, 0.14134, 0.16774, 0.22596", \
+          "0.14373, 0.15405, 0.17800, 0.23264", \
+          "0.18284, 0.19249, 0.21373, 0.26307" );
         }
       }
     }
@@ -244,14 +252,15 @@ library (splitdelay_ss) {
       capacitance : 0.014447;
       rise_capacitance : 0.014446;
       fall_capacitance : 0.014448;
+      max_transition : 0.35;
     }
     pin (VCTRL) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.013814;
-      rise_capacitance : 0.013813;
-      fall_capacitance : 0.013815;
+      capacitance : 0.013817;
+      rise_capacitance : 0.013816;
+      fall_capacitance : 0.013818;
     }
     pin (Y) {
       direction : output;
@@ -265,48 +274,48 @@ library (splitdelay_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.19069, 0.21048, 0.24640, 0.31136", \
-          "0.19114, 0.21081, 0.24659, 0.31147", \
-          "0.20397, 0.22352, 0.25905, 0.32368", \
-          "0.23446, 0.25404, 0.29016, 0.35590" );
+          "0.18997, 0.20976, 0.24568, 0.31064", \
+          "0.18959, 0.20926, 0.24504, 0.30991", \
+          "0.19882, 0.21849, 0.25424, 0.31919", \
+          "0.22577, 0.24529, 0.28100, 0.34600" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.04548, 0.06231, 0.09591, 0.16791", \
-          "0.04547, 0.06230, 0.09592, 0.16792", \
-          "0.04546, 0.06235, 0.09603, 0.16802", \
-          "0.04657, 0.06421, 0.09936, 0.17099" );
+          "0.04576, 0.06246, 0.09597, 0.16797", \
+          "0.04574, 0.06245, 0.09600, 0.16798", \
+          "0.04589, 0.06271, 0.09657, 0.16850", \
+          "0.04645, 0.06365, 0.09790, 0.16988" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.13410, 0.15621, 0.20382, 0.30512", \
-          "0.14524, 0.16724, 0.21469, 0.31598", \
-          "0.17360, 0.19505, 0.24163, 0.34243", \
-          "0.22171, 0.24318, 0.28844, 0.38778" );
+          "0.13411, 0.15619, 0.20379, 0.30507", \
+          "0.14474, 0.16666, 0.21398, 0.31520", \
+          "0.16773, 0.18935, 0.23604, 0.33690", \
+          "0.21049, 0.23199, 0.27742, 0.37693" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.05102, 0.07730, 0.13490, 0.26194", \
-          "0.05103, 0.07731, 0.13490, 0.26195", \
-          "0.05131, 0.07753, 0.13495, 0.26194", \
-          "0.05405, 0.07990, 0.13633, 0.26221" );
+          "0.05111, 0.07738, 0.13494, 0.26196", \
+          "0.05120, 0.07745, 0.13496, 0.26196", \
+          "0.05175, 0.07785, 0.13516, 0.26201", \
+          "0.05376, 0.07960, 0.13581, 0.26211" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-          "0.08471, 0.08422, 0.08519, 0.08805", \
-          "0.08165, 0.08105, 0.08188, 0.08466", \
-          "0.08522, 0.08446, 0.08499, 0.08745", \
-          "0.10670, 0.10539, 0.10502, 0.10648" );
+          "0.07829, 0.07965, 0.08314, 0.08701", \
+          "0.07507, 0.07631, 0.07966, 0.08344", \
+          "0.07857, 0.07964, 0.08274, 0.08625", \
+          "0.09980, 0.10032, 0.10242, 0.10474" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.20257, 0.20382, 0.20647, 0.20971", \
-          "0.19945, 0.20053, 0.20299, 0.20620", \
-          "0.20188, 0.20239, 0.20406, 0.20686", \
-          "0.22269, 0.22208, 0.22213, 0.22342" );
+          "0.20006, 0.20187, 0.20508, 0.20864", \
+          "0.19670, 0.19826, 0.20122, 0.20471", \
+          "0.19873, 0.19984, 0.20212, 0.20524", \
+          "0.21484, 0.21576, 0.21794, 0.22065" );
         }
       }
     }
@@ -346,9 +355,10 @@ library (splitdelay_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.006064;
-      rise_capacitance : 0.006064;
-      fall_capacitance : 0.006064;
+      capacitance : 0.005936;
+      rise_capacitance : 0.005935;
+      fall_capacitance : 0.005936;
+      max_transition : 0.35;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
@@ -358,7 +368,7 @@ library (splitdelay_ss) {
         }
         fall_constraint (constraint_template) {
           values ( \
-          "-0.02917" );
+          "-0.03010" );
         }
       }
       timing () {
@@ -366,11 +376,11 @@ library (splitdelay_ss) {
         timing_type : hold_rising;
         rise_constraint (constraint_template) {
           values ( \
-          "0.08875" );
+          "0.08772" );
         }
         fall_constraint (constraint_template) {
           values ( \
-          "0.03748" );
+          "0.03850" );
         }
       }
     }
@@ -378,18 +388,51 @@ library (splitdelay_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.006114;
-      rise_capacitance : 0.006114;
-      fall_capacitance : 0.006114;
+      capacitance : 0.006014;
+      rise_capacitance : 0.006014;
+      fall_capacitance : 0.006015;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+          "-0.03010" );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+          "-0.03010" );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+          "0.03850" );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+          "0.08772" );
+        }
+      }
     }
     pin (CK) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.002778;
-      rise_capacitance : 0.002777;
-      fall_capacitance : 0.002778;
+      rise_capacitance : 0.002778;
+      fall_capacitance : 0.002779;
+      max_transition : 0.35;
       clock : true;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        fall_constraint (pulse_template) {
+          values ("0.46714");
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -403,48 +446,98 @@ library (splitdelay_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.51084, 0.56083, 0.65958, 0.87074", \
-          "0.51913, 0.56913, 0.66789, 0.87905", \
-          "0.53911, 0.58912, 0.68788, 0.89904", \
-          "0.59466, 0.64462, 0.74333, 0.95448" );
+          "0.51122, 0.56122, 0.65997, 0.87112", \
+          "0.51928, 0.56928, 0.66803, 0.87919", \
+          "0.53939, 0.58939, 0.68812, 0.89928", \
+          "0.58652, 0.63648, 0.73517, 0.94630" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.07947, 0.13291, 0.25997, 0.55550", \
-          "0.07948, 0.13292, 0.25998, 0.55550", \
-          "0.07949, 0.13294, 0.25999, 0.55551", \
-          "0.07950, 0.13289, 0.25994, 0.55548" );
+          "0.07962, 0.13298, 0.25999, 0.55551", \
+          "0.07955, 0.13297, 0.26000, 0.55550", \
+          "0.07965, 0.13298, 0.26000, 0.55551", \
+          "0.07975, 0.13302, 0.25999, 0.55550" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.41179, 0.45827, 0.54132, 0.70197", \
-          "0.42090, 0.46739, 0.55041, 0.71104", \
-          "0.44197, 0.48847, 0.57146, 0.73206", \
-          "0.48930, 0.53576, 0.61891, 0.77971" );
+          "0.41186, 0.45835, 0.54140, 0.70206", \
+          "0.42069, 0.46718, 0.55021, 0.71084", \
+          "0.43996, 0.48645, 0.56949, 0.73015", \
+          "0.47647, 0.52295, 0.60619, 0.76711" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.07587, 0.11652, 0.20213, 0.39827", \
-          "0.07588, 0.11651, 0.20210, 0.39824", \
-          "0.07589, 0.11649, 0.20206, 0.39819", \
-          "0.07590, 0.11665, 0.20236, 0.39848" );
+          "0.07601, 0.11660, 0.20218, 0.39829", \
+          "0.07597, 0.11660, 0.20216, 0.39825", \
+          "0.07606, 0.11661, 0.20219, 0.39829", \
+          "0.07602, 0.11675, 0.20256, 0.39869" );
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-          "0.25693, 0.25684, 0.25723, 0.23695", \
-          "0.25484, 0.25475, 0.25513, 0.23416", \
-          "0.25203, 0.25194, 0.25230, 0.22963", \
-          "0.25314, 0.25304, 0.25333, 0.22523" );
+          "0.24750, 0.25283, 0.25671, 0.25802", \
+          "0.24525, 0.25058, 0.25446, 0.25577", \
+          "0.24248, 0.24781, 0.25170, 0.25301", \
+          "0.24314, 0.24851, 0.25247, 0.25379" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.25596, 0.25549, 0.25564, 0.25594", \
-          "0.25381, 0.25334, 0.25349, 0.25379", \
-          "0.25094, 0.25047, 0.25062, 0.25095", \
-          "0.25197, 0.25148, 0.25162, 0.25209" );
+          "0.22983, 0.24329, 0.25242, 0.25581", \
+          "0.22766, 0.24104, 0.25013, 0.25352", \
+          "0.22471, 0.23814, 0.24727, 0.25075", \
+          "0.22320, 0.23785, 0.24776, 0.25193" );
+        }
+      }
+      timing () {
+        related_pin : "D_N";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+          "0.51122, 0.56122, 0.65997, 0.87112", \
+          "0.51928, 0.56928, 0.66803, 0.87919", \
+          "0.53939, 0.58939, 0.68812, 0.89928", \
+          "0.58652, 0.63648, 0.73517, 0.94630" );
+        }
+        rise_transition (delay_template) {
+          values ( \
+          "0.07962, 0.13298, 0.25999, 0.55551", \
+          "0.07955, 0.13297, 0.26000, 0.55550", \
+          "0.07965, 0.13298, 0.26000, 0.55551", \
+          "0.07975, 0.13302, 0.25999, 0.55550" );
+        }
+        cell_fall (delay_template) {
+          values ( \
+          "0.41186, 0.45835, 0.54140, 0.70206", \
+          "0.42069, 0.46718, 0.55021, 0.71084", \
+          "0.43996, 0.48645, 0.56949, 0.73015", \
+          "0.47647, 0.52295, 0.60619, 0.76711" );
+        }
+        fall_transition (delay_template) {
+          values ( \
+          "0.07601, 0.11660, 0.20218, 0.39829", \
+          "0.07597, 0.11660, 0.20216, 0.39825", \
+          "0.07606, 0.11661, 0.20219, 0.39829", \
+          "0.07602, 0.11675, 0.20256, 0.39869" );
+        }
+      }
+      internal_power () {
+        related_pin : "D_N";
+        rise_power (energy_template) {
+          values ( \
+          "0.24750, 0.25283, 0.25671, 0.25802", \
+          "0.24525, 0.25058, 0.25446, 0.25577", \
+          "0.24248, 0.24781, 0.25170, 0.25301", \
+          "0.24314, 0.24851, 0.25247, 0.25379" );
+        }
+        fall_power (energy_template) {
+          values ( \
+          "0.22983, 0.24329, 0.25242, 0.25581", \
+          "0.22766, 0.24104, 0.25013, 0.25352", \
+          "0.22471, 0.23814, 0.24727, 0.25075", \
+          "0.22320, 0.23785, 0.24776, 0.25193" );
         }
       }
       timing () {
@@ -453,48 +546,48 @@ library (splitdelay_ss) {
         timing_type : falling_edge;
         cell_rise (delay_template) {
           values ( \
-          "0.92389, 0.97346, 1.07188, 1.28300", \
-          "0.93418, 0.98375, 1.08216, 1.29328", \
-          "0.96147, 1.01104, 1.10945, 1.32058", \
-          "1.02924, 1.07882, 1.17723, 1.38835" );
+          "0.92396, 0.97354, 1.07195, 1.28306", \
+          "0.93420, 0.98378, 1.08219, 1.29330", \
+          "0.96108, 1.01066, 1.10907, 1.32018", \
+          "1.02064, 1.07022, 1.16863, 1.37974" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.07867, 0.13208, 0.25940, 0.55531", \
-          "0.07867, 0.13208, 0.25940, 0.55531", \
-          "0.07867, 0.13208, 0.25940, 0.55531", \
-          "0.07866, 0.13208, 0.25940, 0.55531" );
+          "0.07877, 0.13215, 0.25944, 0.55532", \
+          "0.07877, 0.13214, 0.25943, 0.55532", \
+          "0.07877, 0.13215, 0.25944, 0.55532", \
+          "0.07882, 0.13216, 0.25943, 0.55533" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.67667, 0.72158, 0.80356, 0.96759", \
-          "0.68695, 0.73185, 0.81384, 0.97786", \
-          "0.71427, 0.75917, 0.84116, 1.00519", \
-          "0.78207, 0.82697, 0.90896, 1.07298" );
+          "0.67666, 0.72157, 0.80356, 0.96758", \
+          "0.68690, 0.73181, 0.81379, 0.97781", \
+          "0.71377, 0.75868, 0.84067, 1.00469", \
+          "0.77333, 0.81824, 0.90023, 1.06425" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.07185, 0.11226, 0.20171, 0.40352", \
-          "0.07184, 0.11226, 0.20171, 0.40352", \
-          "0.07184, 0.11226, 0.20171, 0.40351", \
-          "0.07185, 0.11226, 0.20171, 0.40352" );
+          "0.07196, 0.11234, 0.20174, 0.40353", \
+          "0.07196, 0.11234, 0.20174, 0.40353", \
+          "0.07196, 0.11234, 0.20174, 0.40353", \
+          "0.07202, 0.11234, 0.20175, 0.40354" );
         }
       }
       internal_power () {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-          "0.33997, 0.33987, 0.33721, 0.24979", \
-          "0.33931, 0.33921, 0.33628, 0.24622", \
-          "0.33880, 0.33869, 0.33488, 0.23765", \
-          "0.33975, 0.33961, 0.33256, 0.21694" );
+          "0.33142, 0.33655, 0.34049, 0.34185", \
+          "0.33077, 0.33590, 0.33984, 0.34120", \
+          "0.33047, 0.33561, 0.33954, 0.34090", \
+          "0.33220, 0.33733, 0.34127, 0.34263" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.33922, 0.33877, 0.33894, 0.33890", \
-          "0.33856, 0.33812, 0.33829, 0.33821", \
-          "0.33805, 0.33761, 0.33777, 0.33759", \
-          "0.33899, 0.33855, 0.33871, 0.33820" );
+          "0.26760, 0.30298, 0.33275, 0.33969", \
+          "0.26694, 0.30232, 0.33210, 0.33904", \
+          "0.26665, 0.30203, 0.33180, 0.33874", \
+          "0.26834, 0.30373, 0.33352, 0.34046" );
         }
       }
     }
@@ -534,19 +627,20 @@ library (splitdelay_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003523;
-      rise_capacitance : 0.003532;
-      fall_capacitance : 0.003514;
+      capacitance : 0.003521;
+      rise_capacitance : 0.003529;
+      fall_capacitance : 0.003513;
+      max_transition : 0.35;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-          "-0.06072" );
+          "-0.06164" );
         }
         fall_constraint (constraint_template) {
           values ( \
-          "0.16955" );
+          "0.16852" );
         }
       }
       timing () {
@@ -554,11 +648,11 @@ library (splitdelay_ss) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-          "0.07234" );
+          "0.07337" );
         }
         fall_constraint (constraint_template) {
           values ( \
-          "-0.14124" );
+          "-0.14031" );
         }
       }
     }
@@ -567,9 +661,17 @@ library (splitdelay_ss) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       capacitance : 0.002612;
-      rise_capacitance : 0.002611;
-      fall_capacitance : 0.002613;
+      rise_capacitance : 0.002612;
+      fall_capacitance : 0.002612;
+      max_transition : 0.35;
       clock : true;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          values ("0.31629");
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -583,48 +685,48 @@ library (splitdelay_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.28591, 0.33357, 0.43248, 0.64367", \
-          "0.29212, 0.33978, 0.43869, 0.64989", \
-          "0.30445, 0.35204, 0.45088, 0.66210", \
-          "0.33648, 0.38382, 0.48230, 0.69331" );
+          "0.28555, 0.33322, 0.43212, 0.64331", \
+          "0.29104, 0.33870, 0.43760, 0.64880", \
+          "0.30137, 0.34897, 0.44781, 0.65902", \
+          "0.32643, 0.37396, 0.47270, 0.68391" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.12236, 0.17775, 0.30614, 0.60035", \
-          "0.12236, 0.17775, 0.30614, 0.60035", \
-          "0.12237, 0.17777, 0.30616, 0.60036", \
-          "0.12416, 0.17898, 0.30670, 0.60049" );
+          "0.12242, 0.17778, 0.30616, 0.60036", \
+          "0.12242, 0.17777, 0.30616, 0.60036", \
+          "0.12270, 0.17799, 0.30625, 0.60038", \
+          "0.12410, 0.17917, 0.30702, 0.60072" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.34689, 0.39038, 0.47319, 0.63533", \
-          "0.35385, 0.39733, 0.48015, 0.64230", \
-          "0.36538, 0.40880, 0.49158, 0.65374", \
-          "0.39876, 0.44196, 0.52455, 0.68663" );
+          "0.34657, 0.39007, 0.47289, 0.63490", \
+          "0.35255, 0.39604, 0.47886, 0.64088", \
+          "0.36250, 0.40592, 0.48871, 0.65073", \
+          "0.38810, 0.43166, 0.51469, 0.67703" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.11518, 0.15375, 0.23874, 0.43276", \
-          "0.11519, 0.15376, 0.23874, 0.43276", \
-          "0.11521, 0.15380, 0.23878, 0.43277", \
-          "0.11641, 0.15480, 0.23945, 0.43307" );
+          "0.11523, 0.15379, 0.23876, 0.43279", \
+          "0.11528, 0.15382, 0.23877, 0.43280", \
+          "0.11548, 0.15401, 0.23891, 0.43285", \
+          "0.11712, 0.15566, 0.24032, 0.43374" );
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-          "0.04925, 0.04929, 0.04960, 0.03890", \
-          "0.04854, 0.04858, 0.04889, 0.03793", \
-          "0.04830, 0.04831, 0.04858, 0.03711", \
-          "0.05096, 0.05075, 0.05076, 0.03773" );
+          "0.04827, 0.04869, 0.04924, 0.04981", \
+          "0.04758, 0.04800, 0.04855, 0.04912", \
+          "0.04728, 0.04766, 0.04817, 0.04874", \
+          "0.04961, 0.04977, 0.05011, 0.05060" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.07927, 0.07887, 0.07867, 0.07850", \
-          "0.07862, 0.07822, 0.07802, 0.07785", \
-          "0.07817, 0.07774, 0.07752, 0.07737", \
-          "0.08053, 0.07992, 0.07952, 0.07933" );
+          "0.07604, 0.07717, 0.07797, 0.07839", \
+          "0.07539, 0.07652, 0.07732, 0.07780", \
+          "0.07497, 0.07606, 0.07683, 0.07750", \
+          "0.07669, 0.07783, 0.07851, 0.08017" );
         }
       }
       timing () {
@@ -633,48 +735,48 @@ library (splitdelay_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-          "0.56516, 0.61315, 0.71217, 0.92337", \
-          "0.57508, 0.62306, 0.72208, 0.93329", \
-          "0.60043, 0.64841, 0.74743, 0.95862", \
-          "0.65432, 0.70230, 0.80132, 1.01251" );
+          "0.56512, 0.61309, 0.71212, 0.92332", \
+          "0.57482, 0.62279, 0.72181, 0.93301", \
+          "0.59773, 0.64570, 0.74473, 0.95592", \
+          "0.64229, 0.69025, 0.78928, 1.00047" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.12393, 0.17914, 0.30733, 0.60134", \
-          "0.12392, 0.17915, 0.30733, 0.60135", \
-          "0.12393, 0.17914, 0.30733, 0.60134", \
-          "0.12393, 0.17915, 0.30733, 0.60135" );
+          "0.12398, 0.17917, 0.30735, 0.60135", \
+          "0.12398, 0.17917, 0.30735, 0.60135", \
+          "0.12400, 0.17918, 0.30735, 0.60135", \
+          "0.12398, 0.17918, 0.30735, 0.60136" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.43308, 0.47623, 0.55897, 0.72148", \
-          "0.44307, 0.48622, 0.56896, 0.73147", \
-          "0.46824, 0.51137, 0.59410, 0.75661", \
-          "0.52282, 0.56590, 0.64860, 0.81113" );
+          "0.43298, 0.47613, 0.55888, 0.72139", \
+          "0.44278, 0.48593, 0.56867, 0.73118", \
+          "0.46585, 0.50898, 0.59170, 0.75422", \
+          "0.51079, 0.55390, 0.63662, 0.79917" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.11305, 0.15211, 0.23786, 0.43250", \
-          "0.11304, 0.15211, 0.23787, 0.43251", \
-          "0.11305, 0.15212, 0.23787, 0.43251", \
-          "0.11314, 0.15222, 0.23795, 0.43254" );
+          "0.11313, 0.15217, 0.23790, 0.43252", \
+          "0.11313, 0.15217, 0.23790, 0.43252", \
+          "0.11315, 0.15220, 0.23792, 0.43252", \
+          "0.11336, 0.15237, 0.23806, 0.43261" );
         }
       }
       internal_power () {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-          "0.10260, 0.10255, 0.10241, 0.07225", \
-          "0.10208, 0.10204, 0.10187, 0.07063", \
-          "0.10205, 0.10200, 0.10175, 0.06759", \
-          "0.10421, 0.10416, 0.10367, 0.06251" );
+          "0.10165, 0.10197, 0.10240, 0.10299", \
+          "0.10107, 0.10139, 0.10182, 0.10241", \
+          "0.10100, 0.10132, 0.10175, 0.10234", \
+          "0.10309, 0.10341, 0.10384, 0.10443" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.09441, 0.09416, 0.09405, 0.09371", \
-          "0.09393, 0.09367, 0.09356, 0.09321", \
-          "0.09383, 0.09357, 0.09346, 0.09306", \
-          "0.09628, 0.09600, 0.09587, 0.09536" );
+          "0.09121, 0.09246, 0.09333, 0.09356", \
+          "0.09066, 0.09190, 0.09278, 0.09301", \
+          "0.09059, 0.09183, 0.09270, 0.09293", \
+          "0.09279, 0.09402, 0.09488, 0.09512" );
         }
       }
     }

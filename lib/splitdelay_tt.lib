@@ -1,5 +1,7 @@
 /* Written by splitdelay.characterise (python3 -m splitdelay.characterise --out build/char --lib build/lib --verilog build/verilog); do not edit. */
+/* The sds_clock_delay tables hold with VCTRL at 1.82 V. */
 library (splitdelay_tt) {
+  comment : "sds_clock_delay tables hold with VCTRL at 1.82 V";
   technology (cmos);
   delay_model : table_lookup;
   time_unit : "1ns";
@@ -17,7 +19,7 @@ library (splitdelay_tt) {
   slew_lower_threshold_pct_fall : 20;
   slew_upper_threshold_pct_fall : 80;
   slew_derate_from_library : 1;
-  default_max_transition : 1;
+  default_max_transition : 0.35;
   default_fanout_load : 1;
   default_inout_pin_cap : 0.002;
   default_input_pin_cap : 0.002;
@@ -46,6 +48,10 @@ library (splitdelay_tt) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.02, 0.06, 0.15, 0.35");
     index_2 ("0.002, 0.006, 0.015, 0.035");
+  }
+  lu_table_template (pulse_template) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.06");
   }
   lu_table_template (constraint_template) {
     variable_1 : related_pin_transition;
@@ -91,72 +97,74 @@ library (splitdelay_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.006012;
-      rise_capacitance : 0.006012;
-      fall_capacitance : 0.006013;
+      capacitance : 0.006264;
+      rise_capacitance : 0.006263;
+      fall_capacitance : 0.006265;
+      max_transition : 0.35;
     }
     pin (A_N) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.006171;
-      rise_capacitance : 0.006170;
-      fall_capacitance : 0.006172;
+      capacitance : 0.006342;
+      rise_capacitance : 0.006341;
+      fall_capacitance : 0.006343;
+      max_transition : 0.35;
     }
     pin (Y) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "A";
+      function : "!A_N";
       max_capacitance : 0.035;
       timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
+        related_pin : "A_N";
+        timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.06905, 0.08344, 0.11084, 0.16343", \
-          "0.08387, 0.09767, 0.12455, 0.17687", \
-          "0.12385, 0.13690, 0.16278, 0.21384", \
-          "0.19695, 0.21417, 0.24573, 0.30082" );
+          "0.07099, 0.09078, 0.13498, 0.23244", \
+          "0.08568, 0.10532, 0.14867, 0.24527", \
+          "0.11865, 0.13875, 0.18334, 0.27975", \
+          "0.18349, 0.20766, 0.25640, 0.35630" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.06137, 0.07208, 0.09584, 0.15250", \
-          "0.06018, 0.07168, 0.09598, 0.15269", \
-          "0.07038, 0.07884, 0.09950, 0.15434", \
-          "0.09449, 0.10432, 0.12420, 0.16982" );
+          "0.06654, 0.08867, 0.13868, 0.24976", \
+          "0.06829, 0.08979, 0.13835, 0.24833", \
+          "0.07608, 0.09672, 0.14435, 0.25152", \
+          "0.09491, 0.11639, 0.16292, 0.26675" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.07210, 0.08629, 0.11461, 0.17184", \
-          "0.08629, 0.09996, 0.12775, 0.18458", \
-          "0.12459, 0.13775, 0.16443, 0.21946", \
-          "0.19597, 0.21239, 0.24349, 0.30076" );
+          "0.07506, 0.09633, 0.14360, 0.24759", \
+          "0.08874, 0.10971, 0.15610, 0.25919", \
+          "0.12041, 0.14166, 0.18877, 0.29119", \
+          "0.18370, 0.20854, 0.25927, 0.36432" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.05505, 0.06627, 0.09286, 0.15713", \
-          "0.05699, 0.06823, 0.09430, 0.15773", \
-          "0.06943, 0.07814, 0.10019, 0.16001", \
-          "0.09897, 0.10808, 0.12750, 0.17632" );
+          "0.06045, 0.08198, 0.13042, 0.23819", \
+          "0.06440, 0.08543, 0.13283, 0.23982", \
+          "0.07452, 0.09514, 0.14215, 0.24702", \
+          "0.09823, 0.11958, 0.16563, 0.26822" );
         }
       }
       internal_power () {
-        related_pin : "A";
+        related_pin : "A_N";
         rise_power (energy_template) {
           values ( \
-          "0.15625, 0.16418, 0.18055, 0.21374", \
-          "0.16524, 0.17199, 0.18704, 0.21936", \
-          "0.20591, 0.21149, 0.22365, 0.25144", \
-          "0.29556, 0.30285, 0.31678, 0.34357" );
+          "0.15964, 0.17586, 0.21141, 0.28818", \
+          "0.16840, 0.18292, 0.21586, 0.29013", \
+          "0.20228, 0.21491, 0.24389, 0.31164", \
+          "0.28340, 0.29643, 0.32368, 0.38396" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.15524, 0.16343, 0.18058, 0.21605", \
-          "0.16405, 0.17079, 0.18620, 0.22035", \
-          "0.20432, 0.20920, 0.22074, 0.24921", \
-          "0.29349, 0.29896, 0.30999, 0.33384" );
+          "0.15850, 0.17471, 0.21026, 0.28700", \
+          "0.16728, 0.18181, 0.21472, 0.28897", \
+          "0.20126, 0.21383, 0.24278, 0.31050", \
+          "0.28254, 0.29551, 0.32266, 0.38288" );
         }
       }
     }
@@ -164,56 +172,56 @@ library (splitdelay_tt) {
       direction : output;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      function : "A_N";
+      function : "!A";
       max_capacitance : 0.035;
       timing () {
-        related_pin : "A_N";
-        timing_sense : positive_unate;
+        related_pin : "A";
+        timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.06979, 0.08379, 0.11069, 0.16281", \
-          "0.08458, 0.09806, 0.12450, 0.17637", \
-          "0.12442, 0.13726, 0.16281, 0.21349", \
-          "0.19761, 0.21450, 0.24565, 0.30040" );
+          "0.07190, 0.09162, 0.13574, 0.23310", \
+          "0.08656, 0.10612, 0.14942, 0.24596", \
+          "0.11943, 0.13953, 0.18407, 0.28042", \
+          "0.18434, 0.20842, 0.25709, 0.35697" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.06163, 0.07214, 0.09583, 0.15270", \
-          "0.06065, 0.07187, 0.09601, 0.15290", \
-          "0.07060, 0.07897, 0.09963, 0.15457", \
-          "0.09454, 0.10420, 0.12404, 0.16991" );
+          "0.06711, 0.08935, 0.13943, 0.25058", \
+          "0.06887, 0.09040, 0.13905, 0.24909", \
+          "0.07655, 0.09727, 0.14498, 0.25220", \
+          "0.09519, 0.11679, 0.16342, 0.26735" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.07266, 0.08655, 0.11452, 0.17147", \
-          "0.08687, 0.10029, 0.12775, 0.18431", \
-          "0.12505, 0.13804, 0.16448, 0.21927", \
-          "0.19646, 0.21261, 0.24337, 0.30038" );
+          "0.07581, 0.09700, 0.14421, 0.24814", \
+          "0.08945, 0.11036, 0.15672, 0.25977", \
+          "0.12106, 0.14231, 0.18938, 0.29177", \
+          "0.18439, 0.20917, 0.25986, 0.36491" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.05533, 0.06652, 0.09321, 0.15776", \
-          "0.05745, 0.06853, 0.09462, 0.15833", \
-          "0.06967, 0.07835, 0.10049, 0.16055", \
-          "0.09894, 0.10791, 0.12735, 0.17656" );
+          "0.06098, 0.08261, 0.13114, 0.23902", \
+          "0.06493, 0.08603, 0.13351, 0.24061", \
+          "0.07493, 0.09569, 0.14279, 0.24774", \
+          "0.09848, 0.11992, 0.16612, 0.26885" );
         }
       }
       internal_power () {
-        related_pin : "A_N";
+        related_pin : "A";
         rise_power (energy_template) {
           values ( \
-          "0.15499, 0.16271, 0.17875, 0.21160", \
-          "0.16404, 0.17069, 0.18551, 0.21751", \
-          "0.20479, 0.21031, 0.22237, 0.24999", \
-          "0.29448, 0.30165, 0.31544, 0.34214" );
+          "0.15850, 0.17471, 0.21026, 0.28700", \
+          "0.16728, 0.18181, 0.21472, 0.28897", \
+          "0.20126, 0.21383, 0.24278, 0.31050", \
+          "0.28254, 0.29551, 0.32266, 0.38288" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.15627, 0.16429, 0.18118, 0.21641", \
-          "0.16515, 0.17180, 0.18703, 0.22097", \
-          "0.20538, 0.21024, 0.22173, 0.25012", \
-          "0.29442, 0.29982, 0.31077, 0.33460" );
+          "0.15964, 0.17586, 0.21141, 0.28818", \
+          "0.16840, 0.18292, 0.21586, 0.29013", \
+          "0.20228, 0.21491, 0.24389, 0.31164", \
+          "0.28340, 0.29643, 0.32368, 0.38396" );
         }
       }
     }
@@ -241,17 +249,18 @@ library (splitdelay_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.015112;
-      rise_capacitance : 0.015111;
-      fall_capacitance : 0.015113;
+      capacitance : 0.015110;
+      rise_capacitance : 0.015110;
+      fall_capacitance : 0.015111;
+      max_transition : 0.35;
     }
     pin (VCTRL) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.014379;
-      rise_capacitance : 0.014378;
-      fall_capacitance : 0.014380;
+      capacitance : 0.014382;
+      rise_capacitance : 0.014381;
+      fall_capacitance : 0.014383;
     }
     pin (Y) {
       direction : output;
@@ -265,48 +274,48 @@ library (splitdelay_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.14108, 0.15424, 0.17791, 0.22038", \
-          "0.14081, 0.15386, 0.17739, 0.21973", \
-          "0.15006, 0.16312, 0.18652, 0.22865", \
-          "0.16841, 0.18118, 0.20454, 0.24735" );
+          "0.14036, 0.15352, 0.17720, 0.21968", \
+          "0.13923, 0.15230, 0.17583, 0.21817", \
+          "0.14501, 0.15807, 0.18163, 0.22406", \
+          "0.16266, 0.17549, 0.19889, 0.24158" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.03232, 0.04319, 0.06461, 0.10991", \
-          "0.03231, 0.04318, 0.06461, 0.10991", \
-          "0.03302, 0.04375, 0.06507, 0.11022", \
-          "0.03268, 0.04399, 0.06648, 0.11325" );
+          "0.03267, 0.04340, 0.06470, 0.11000", \
+          "0.03268, 0.04346, 0.06483, 0.11003", \
+          "0.03279, 0.04360, 0.06521, 0.11060", \
+          "0.03276, 0.04398, 0.06632, 0.11234" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.09087, 0.10650, 0.14133, 0.21597", \
-          "0.10303, 0.11850, 0.15306, 0.22759", \
-          "0.13071, 0.14562, 0.17885, 0.25231", \
-          "0.17418, 0.18928, 0.22113, 0.29278" );
+          "0.09088, 0.10655, 0.14132, 0.21595", \
+          "0.10178, 0.11720, 0.15155, 0.22597", \
+          "0.12442, 0.13947, 0.17295, 0.24661", \
+          "0.16457, 0.17957, 0.21163, 0.28371" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.03745, 0.05654, 0.09866, 0.19082", \
-          "0.03746, 0.05657, 0.09865, 0.19081", \
-          "0.03867, 0.05738, 0.09860, 0.19072", \
-          "0.04014, 0.05927, 0.09937, 0.19077" );
+          "0.03763, 0.05663, 0.09870, 0.19084", \
+          "0.03780, 0.05681, 0.09869, 0.19082", \
+          "0.03838, 0.05715, 0.09864, 0.19078", \
+          "0.03973, 0.05875, 0.09916, 0.19069" );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_template) {
           values ( \
-          "0.11053, 0.10838, 0.10771, 0.10967", \
-          "0.10999, 0.10767, 0.10676, 0.10849", \
-          "0.12584, 0.12325, 0.12175, 0.12268", \
-          "0.17749, 0.17433, 0.17182, 0.17135" );
+          "0.10219, 0.10221, 0.10494, 0.10833", \
+          "0.10168, 0.10152, 0.10396, 0.10709", \
+          "0.11662, 0.11623, 0.11832, 0.12109", \
+          "0.16971, 0.16848, 0.16972, 0.17042" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.25409, 0.25534, 0.25837, 0.26228", \
-          "0.25172, 0.25267, 0.25523, 0.25898", \
-          "0.26704, 0.26672, 0.26743, 0.26971", \
-          "0.32159, 0.31962, 0.31788, 0.31735" );
+          "0.25094, 0.25274, 0.25641, 0.26071", \
+          "0.24853, 0.24996, 0.25297, 0.25698", \
+          "0.26034, 0.26168, 0.26375, 0.26663", \
+          "0.30548, 0.30585, 0.30703, 0.30992" );
         }
       }
     }
@@ -346,15 +355,16 @@ library (splitdelay_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.006313;
-      rise_capacitance : 0.006313;
-      fall_capacitance : 0.006313;
+      capacitance : 0.006183;
+      rise_capacitance : 0.006183;
+      fall_capacitance : 0.006184;
+      max_transition : 0.35;
       timing () {
         related_pin : "CK";
         timing_type : setup_rising;
         rise_constraint (constraint_template) {
           values ( \
-          "-0.02917" );
+          "-0.03010" );
         }
         fall_constraint (constraint_template) {
           values ( \
@@ -378,18 +388,51 @@ library (splitdelay_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.006363;
-      rise_capacitance : 0.006363;
-      fall_capacitance : 0.006363;
+      capacitance : 0.006262;
+      rise_capacitance : 0.006261;
+      fall_capacitance : 0.006263;
+      max_transition : 0.35;
+      timing () {
+        related_pin : "CK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+          "-0.02917" );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+          "-0.03010" );
+        }
+      }
+      timing () {
+        related_pin : "CK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_template) {
+          values ( \
+          "0.03748" );
+        }
+        fall_constraint (constraint_template) {
+          values ( \
+          "0.06414" );
+        }
+      }
     }
     pin (CK) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.002849;
+      capacitance : 0.002850;
       rise_capacitance : 0.002849;
-      fall_capacitance : 0.002849;
+      fall_capacitance : 0.002850;
+      max_transition : 0.35;
       clock : true;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        fall_constraint (pulse_template) {
+          values ("0.30101");
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -403,48 +446,98 @@ library (splitdelay_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.33836, 0.37021, 0.43326, 0.56843", \
-          "0.34570, 0.37754, 0.44059, 0.57576", \
-          "0.36673, 0.39856, 0.46159, 0.59675", \
-          "0.42088, 0.45257, 0.51546, 0.65057" );
+          "0.33863, 0.37048, 0.43353, 0.56868", \
+          "0.34584, 0.37770, 0.44073, 0.57588", \
+          "0.36576, 0.39757, 0.46057, 0.59571", \
+          "0.40897, 0.44069, 0.50359, 0.63869" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.05109, 0.08495, 0.16536, 0.35289", \
-          "0.05109, 0.08495, 0.16536, 0.35290", \
-          "0.05106, 0.08492, 0.16533, 0.35289", \
-          "0.05091, 0.08474, 0.16519, 0.35284" );
+          "0.05131, 0.08500, 0.16537, 0.35291", \
+          "0.05125, 0.08508, 0.16540, 0.35290", \
+          "0.05130, 0.08495, 0.16533, 0.35289", \
+          "0.05118, 0.08496, 0.16528, 0.35287" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.26916, 0.30026, 0.35664, 0.46783", \
-          "0.27626, 0.30736, 0.36375, 0.47494", \
-          "0.29424, 0.32533, 0.38178, 0.49303", \
-          "0.32101, 0.35210, 0.40878, 0.52068" );
+          "0.26909, 0.30020, 0.35660, 0.46778", \
+          "0.27577, 0.30686, 0.36327, 0.47446", \
+          "0.28970, 0.32082, 0.37733, 0.48864", \
+          "0.31249, 0.34357, 0.40023, 0.51202" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.04943, 0.07674, 0.13505, 0.27050", \
-          "0.04942, 0.07674, 0.13505, 0.27051", \
-          "0.04940, 0.07676, 0.13513, 0.27059", \
-          "0.04928, 0.07661, 0.13572, 0.27161" );
+          "0.04965, 0.07685, 0.13509, 0.27053", \
+          "0.04967, 0.07688, 0.13514, 0.27055", \
+          "0.04960, 0.07688, 0.13531, 0.27072", \
+          "0.04933, 0.07665, 0.13565, 0.27148" );
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-          "0.31988, 0.31943, 0.31978, 0.31979", \
-          "0.31589, 0.31544, 0.31579, 0.31576", \
-          "0.31331, 0.31285, 0.31320, 0.31305", \
-          "0.32125, 0.32076, 0.32107, 0.32052" );
+          "0.30817, 0.31432, 0.31887, 0.32040", \
+          "0.30399, 0.31012, 0.31468, 0.31622", \
+          "0.30140, 0.30752, 0.31209, 0.31362", \
+          "0.30863, 0.31498, 0.31992, 0.32152" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.31897, 0.31809, 0.31806, 0.31832", \
-          "0.31491, 0.31403, 0.31401, 0.31426", \
-          "0.31228, 0.31140, 0.31137, 0.31163", \
-          "0.32026, 0.31924, 0.31921, 0.31950" );
+          "0.28454, 0.30242, 0.31420, 0.31797", \
+          "0.28016, 0.29811, 0.30994, 0.31372", \
+          "0.27537, 0.29449, 0.30709, 0.31107", \
+          "0.27215, 0.29746, 0.31389, 0.31895" );
+        }
+      }
+      timing () {
+        related_pin : "D_N";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          values ( \
+          "0.33863, 0.37048, 0.43353, 0.56868", \
+          "0.34584, 0.37770, 0.44073, 0.57588", \
+          "0.36576, 0.39757, 0.46057, 0.59571", \
+          "0.40897, 0.44069, 0.50359, 0.63869" );
+        }
+        rise_transition (delay_template) {
+          values ( \
+          "0.05131, 0.08500, 0.16537, 0.35291", \
+          "0.05125, 0.08508, 0.16540, 0.35290", \
+          "0.05130, 0.08495, 0.16533, 0.35289", \
+          "0.05118, 0.08496, 0.16528, 0.35287" );
+        }
+        cell_fall (delay_template) {
+          values ( \
+          "0.26909, 0.30020, 0.35660, 0.46778", \
+          "0.27577, 0.30686, 0.36327, 0.47446", \
+          "0.28970, 0.32082, 0.37733, 0.48864", \
+          "0.31249, 0.34357, 0.40023, 0.51202" );
+        }
+        fall_transition (delay_template) {
+          values ( \
+          "0.04965, 0.07685, 0.13509, 0.27053", \
+          "0.04967, 0.07688, 0.13514, 0.27055", \
+          "0.04960, 0.07688, 0.13531, 0.27072", \
+          "0.04933, 0.07665, 0.13565, 0.27148" );
+        }
+      }
+      internal_power () {
+        related_pin : "D_N";
+        rise_power (energy_template) {
+          values ( \
+          "0.30817, 0.31432, 0.31887, 0.32040", \
+          "0.30399, 0.31012, 0.31468, 0.31622", \
+          "0.30140, 0.30752, 0.31209, 0.31362", \
+          "0.30863, 0.31498, 0.31992, 0.32152" );
+        }
+        fall_power (energy_template) {
+          values ( \
+          "0.28454, 0.30242, 0.31420, 0.31797", \
+          "0.28016, 0.29811, 0.30994, 0.31372", \
+          "0.27537, 0.29449, 0.30709, 0.31107", \
+          "0.27215, 0.29746, 0.31389, 0.31895" );
         }
       }
       timing () {
@@ -453,48 +546,48 @@ library (splitdelay_tt) {
         timing_type : falling_edge;
         cell_rise (delay_template) {
           values ( \
-          "0.60226, 0.63387, 0.69673, 0.83189", \
-          "0.61314, 0.64475, 0.70761, 0.84277", \
-          "0.64257, 0.67418, 0.73705, 0.87220", \
-          "0.71172, 0.74333, 0.80620, 0.94135" );
+          "0.60232, 0.63394, 0.69679, 0.83194", \
+          "0.61318, 0.64480, 0.70766, 0.84280", \
+          "0.64090, 0.67251, 0.73538, 0.87052", \
+          "0.69876, 0.73038, 0.79324, 0.92838" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.05048, 0.08436, 0.16498, 0.35278", \
-          "0.05049, 0.08436, 0.16498, 0.35278", \
-          "0.05048, 0.08436, 0.16498, 0.35279", \
-          "0.05048, 0.08436, 0.16498, 0.35278" );
+          "0.05074, 0.08447, 0.16502, 0.35280", \
+          "0.05073, 0.08442, 0.16500, 0.35280", \
+          "0.05071, 0.08441, 0.16499, 0.35280", \
+          "0.05066, 0.08449, 0.16503, 0.35279" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.43359, 0.46374, 0.51938, 0.63250", \
-          "0.44448, 0.47463, 0.53027, 0.64339", \
-          "0.47398, 0.50413, 0.55978, 0.67290", \
-          "0.54267, 0.57282, 0.62845, 0.74157" );
+          "0.43358, 0.46375, 0.51939, 0.63251", \
+          "0.44446, 0.47462, 0.53027, 0.64338", \
+          "0.47212, 0.50228, 0.55792, 0.67104", \
+          "0.52971, 0.55985, 0.61549, 0.72860" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.04690, 0.07396, 0.13448, 0.27337", \
-          "0.04690, 0.07396, 0.13448, 0.27337", \
-          "0.04690, 0.07396, 0.13449, 0.27337", \
-          "0.04690, 0.07395, 0.13447, 0.27338" );
+          "0.04711, 0.07405, 0.13454, 0.27340", \
+          "0.04712, 0.07405, 0.13451, 0.27339", \
+          "0.04713, 0.07407, 0.13450, 0.27339", \
+          "0.04713, 0.07412, 0.13454, 0.27340" );
         }
       }
       internal_power () {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-          "0.42256, 0.42215, 0.42254, 0.41898", \
-          "0.42170, 0.42129, 0.42169, 0.41781", \
-          "0.42211, 0.42170, 0.42209, 0.41722", \
-          "0.42934, 0.42893, 0.42931, 0.42121" );
+          "0.41090, 0.41691, 0.42156, 0.42317", \
+          "0.40999, 0.41600, 0.42065, 0.42225", \
+          "0.41087, 0.41689, 0.42154, 0.42314", \
+          "0.41714, 0.42316, 0.42782, 0.42942" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.42188, 0.42110, 0.42105, 0.42145", \
-          "0.42103, 0.42025, 0.42020, 0.42059", \
-          "0.42144, 0.42066, 0.42060, 0.42100", \
-          "0.42863, 0.42784, 0.42779, 0.42818" );
+          "0.32656, 0.36885, 0.41228, 0.42081", \
+          "0.32559, 0.36788, 0.41136, 0.41990", \
+          "0.32640, 0.36872, 0.41224, 0.42077", \
+          "0.33243, 0.37483, 0.41843, 0.42700" );
         }
       }
     }
@@ -534,15 +627,16 @@ library (splitdelay_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003650;
+      capacitance : 0.003649;
       rise_capacitance : 0.003659;
       fall_capacitance : 0.003640;
+      max_transition : 0.35;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-          "-0.03845" );
+          "-0.03938" );
         }
         fall_constraint (constraint_template) {
           values ( \
@@ -554,7 +648,7 @@ library (splitdelay_tt) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-          "0.04773" );
+          "0.04876" );
         }
         fall_constraint (constraint_template) {
           values ( \
@@ -569,7 +663,15 @@ library (splitdelay_tt) {
       capacitance : 0.002683;
       rise_capacitance : 0.002682;
       fall_capacitance : 0.002684;
+      max_transition : 0.35;
       clock : true;
+      timing () {
+        related_pin : "CK";
+        timing_type : min_pulse_width;
+        rise_constraint (pulse_template) {
+          values ("0.21947");
+        }
+      }
     }
     pin (Q) {
       direction : output;
@@ -583,48 +685,48 @@ library (splitdelay_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.19062, 0.22099, 0.28426, 0.41944", \
-          "0.19411, 0.22446, 0.28771, 0.42290", \
-          "0.20447, 0.23466, 0.29774, 0.43287", \
-          "0.22703, 0.25746, 0.32063, 0.45549" );
+          "0.19021, 0.22057, 0.28383, 0.41901", \
+          "0.19300, 0.22334, 0.28657, 0.42175", \
+          "0.20054, 0.23084, 0.29402, 0.42917", \
+          "0.21962, 0.24992, 0.31291, 0.44783" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.07950, 0.11461, 0.19594, 0.38244", \
-          "0.07950, 0.11462, 0.19594, 0.38244", \
-          "0.07960, 0.11473, 0.19601, 0.38246", \
-          "0.08316, 0.11781, 0.19792, 0.38311" );
+          "0.07962, 0.11469, 0.19597, 0.38244", \
+          "0.07959, 0.11465, 0.19596, 0.38245", \
+          "0.08005, 0.11504, 0.19620, 0.38254", \
+          "0.08239, 0.11703, 0.19741, 0.38303" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.22472, 0.25402, 0.31030, 0.42214", \
-          "0.23070, 0.25998, 0.31625, 0.42810", \
-          "0.24475, 0.27392, 0.33011, 0.44194", \
-          "0.28552, 0.31513, 0.37154, 0.48333" );
+          "0.22436, 0.25367, 0.30996, 0.42180", \
+          "0.22972, 0.25900, 0.31527, 0.42712", \
+          "0.24090, 0.27021, 0.32653, 0.43840", \
+          "0.27430, 0.30381, 0.36034, 0.47242" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.07746, 0.10336, 0.16102, 0.29441", \
-          "0.07747, 0.10337, 0.16102, 0.29442", \
-          "0.07757, 0.10350, 0.16113, 0.29446", \
-          "0.08177, 0.10714, 0.16357, 0.29541" );
+          "0.07756, 0.10344, 0.16105, 0.29444", \
+          "0.07760, 0.10345, 0.16108, 0.29445", \
+          "0.07828, 0.10413, 0.16155, 0.29465", \
+          "0.08093, 0.10653, 0.16345, 0.29574" );
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-          "0.06073, 0.06063, 0.06096, 0.06107", \
-          "0.05994, 0.05982, 0.06013, 0.06023", \
-          "0.06128, 0.06103, 0.06118, 0.06120", \
-          "0.07055, 0.06982, 0.06937, 0.06886" );
+          "0.05948, 0.05986, 0.06044, 0.06112", \
+          "0.05867, 0.05903, 0.05959, 0.06027", \
+          "0.05980, 0.06005, 0.06047, 0.06111", \
+          "0.06890, 0.06861, 0.06836, 0.06863" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.09931, 0.09865, 0.09821, 0.09798", \
-          "0.09837, 0.09769, 0.09724, 0.09702", \
-          "0.09904, 0.09827, 0.09774, 0.09750", \
-          "0.10836, 0.10716, 0.10612, 0.10549" );
+          "0.09536, 0.09665, 0.09740, 0.09750", \
+          "0.09445, 0.09572, 0.09645, 0.09656", \
+          "0.09497, 0.09616, 0.09679, 0.09686", \
+          "0.10207, 0.10329, 0.10398, 0.10391" );
         }
       }
       timing () {
@@ -633,48 +735,48 @@ library (splitdelay_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-          "0.37322, 0.40371, 0.46682, 0.60197", \
-          "0.38222, 0.41271, 0.47581, 0.61096", \
-          "0.40533, 0.43582, 0.49893, 0.63407", \
-          "0.44437, 0.47487, 0.53799, 0.67312" );
+          "0.37313, 0.40362, 0.46673, 0.60187", \
+          "0.38169, 0.41219, 0.47530, 0.61043", \
+          "0.40096, 0.43145, 0.49457, 0.62969", \
+          "0.43508, 0.46557, 0.52869, 0.66381" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.08040, 0.11545, 0.19667, 0.38306", \
-          "0.08041, 0.11544, 0.19667, 0.38306", \
-          "0.08040, 0.11544, 0.19667, 0.38306", \
-          "0.08041, 0.11545, 0.19667, 0.38306" );
+          "0.08049, 0.11548, 0.19669, 0.38308", \
+          "0.08053, 0.11551, 0.19670, 0.38307", \
+          "0.08046, 0.11548, 0.19670, 0.38308", \
+          "0.08053, 0.11552, 0.19670, 0.38308" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.28774, 0.31677, 0.37305, 0.48517", \
-          "0.29671, 0.32574, 0.38202, 0.49413", \
-          "0.31962, 0.34862, 0.40489, 0.51700", \
-          "0.36092, 0.38989, 0.44613, 0.55827" );
+          "0.28761, 0.31665, 0.37293, 0.48504", \
+          "0.29620, 0.32522, 0.38150, 0.49361", \
+          "0.31561, 0.34463, 0.40090, 0.51302", \
+          "0.35081, 0.37978, 0.43603, 0.54818" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.07585, 0.10208, 0.16038, 0.29434", \
-          "0.07585, 0.10209, 0.16038, 0.29434", \
-          "0.07585, 0.10208, 0.16039, 0.29434", \
-          "0.07627, 0.10245, 0.16063, 0.29444" );
+          "0.07599, 0.10217, 0.16042, 0.29435", \
+          "0.07599, 0.10215, 0.16044, 0.29436", \
+          "0.07602, 0.10223, 0.16045, 0.29438", \
+          "0.07629, 0.10243, 0.16064, 0.29446" );
         }
       }
       internal_power () {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-          "0.12663, 0.12642, 0.12659, 0.12571", \
-          "0.12617, 0.12596, 0.12613, 0.12517", \
-          "0.12757, 0.12736, 0.12753, 0.12632", \
-          "0.13455, 0.13433, 0.13451, 0.13282" );
+          "0.12535, 0.12562, 0.12603, 0.12672", \
+          "0.12483, 0.12510, 0.12551, 0.12619", \
+          "0.12620, 0.12647, 0.12689, 0.12756", \
+          "0.13313, 0.13337, 0.13380, 0.13447" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.11693, 0.11646, 0.11618, 0.11596", \
-          "0.11646, 0.11600, 0.11571, 0.11550", \
-          "0.11785, 0.11736, 0.11707, 0.11687", \
-          "0.12613, 0.12556, 0.12520, 0.12499" );
+          "0.11301, 0.11445, 0.11531, 0.11542", \
+          "0.11252, 0.11395, 0.11481, 0.11492", \
+          "0.11393, 0.11534, 0.11619, 0.11631", \
+          "0.12171, 0.12304, 0.12378, 0.12391" );
         }
       }
     }

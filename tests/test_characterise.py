@@ -18,8 +18,8 @@ from pytest import approx
 
 from splitdelay import corners
 from splitdelay.characterise import __main__ as characterise
-from splitdelay.characterise import liberty, measure, verilog
-from splitdelay.characterise.cells import CELLS, complement_of
+from splitdelay.characterise import liberty, measure, verilog, waveform
+from splitdelay.characterise.cells import CELLS, complement_of, deck_groups
 from splitdelay.characterise.measure import ArcPoint, CharError
 from splitdelay.netlist import ports
 from splitdelay.spice import simulate
@@ -42,6 +42,13 @@ LEAK_OHM  = 2e6
 TAP_OHM   = 1e6       # tap/sds_tap.spice
 PIN_A_PF  = 0.010     # pin_cap.spice
 PIN_V_PF  = 0.004
+PAIR_A_PF = 0.010     # pair_cap.spice
+PAIR_N_PF = 0.012
+PAIR_X_PF = 0.002
+
+# An ideal switch turns between time points, so the switched stand-ins run at
+# a finer step than the cells
+SWITCH_STEP_PS = 1.0
 
 STEP_LIMIT     = 40       # bisection steps bisect_constraint allows
 SWEEP_STEP_NS  = 0.005
@@ -69,17 +76,22 @@ def runs_of(cell, constraints=None):
     found = {("leakage",): [10.0 * (index + 1) for index in range(len(cell.states))]}
     for pin in cell.inputs:
         found[("capacitance", pin)] = (0.0021, 0.0023)
-    for arc in cell.arcs:
+    for arcs in deck_groups(cell):
         for i in range(len(SLEWS)):
             for j in range(len(LOADS)):
-                shift = 0.01 * i + 0.001 * j
-                found[("arc", arc.related, arc.pin, i, j)] = ArcPoint(
-                    0.1 + shift, 0.2 + shift, 0.3 + shift, 0.4 + shift, 1.0 + shift, 0.5 + shift)
+                points = {}
+                for k, arc in enumerate(arcs):
+                    shift = 0.01 * i + 0.001 * j + 0.05 * k
+                    points[arc] = ArcPoint(0.1 + shift, 0.2 + shift, 0.3 + shift, 0.4 + shift,
+                                           1.0 + shift, 0.5 + shift, 1.5, 1.25)
+                found[("arcs", arcs, i, j)] = points
     if cell.latch:
         constraints = constraints or {("setup", "rise"): 0.030, ("setup", "fall"): -0.020,
                                       ("hold", "rise"): 0.010, ("hold", "fall"): -0.050}
         for (kind, edge), boundary in constraints.items():
             found[("constraint", kind, edge)] = (boundary, 12)
+        found[("pulse", "rise")] = (0.250, 14)
+        found[("pulse", "fall")] = (0.270, 14)
     return found
 
 
@@ -133,6 +145,10 @@ def sources(deck):
     return found
 
 
+def flat(points):
+    return [value for point in points for value in point]
+
+
 def moves(points):
     """Intervals (ns) over which a PWL source moves."""
     return [(min(first[0], second[0]), max(first[0], second[0]))
@@ -140,27 +156,33 @@ def moves(points):
 
 
 def window(deck, name):
-    match = re.search(rf"^\.meas tran {name} integ i\(\S+\) from=(\S+)n to=(\S+)n$", deck,
+    """Start in ns and end (a time in ns or a vector) of a charge measure."""
+    match = re.search(rf"^meas tran {name} integ i\(\S+\) from=(\S+)n to=(\S+)$", deck,
                       re.MULTILINE)
     assert match, f"no charge measure {name}"
-    return float(match.group(1)), float(match.group(2))
+    end = match.group(2)
+    return float(match.group(1)), float(end[:-1]) if end.endswith("n") else end
 
 
-def stimulus_decks(cell):
+def stimulus_decks(cell, shape=waveform.RAMP):
     """(label, deck) of every deck of a cell that carries a PWL source."""
-    for arc in cell.arcs:
+    for arcs in deck_groups(cell):
         for slew in SLEWS:
-            yield (f"{arc.related} to {arc.pin} at {slew:g} ns",
-                   measure.arc_deck(cell, arc, TT, slew, LOADS[0]))
+            yield (f"{arcs[0].related} to {arcs[0].pin} at {slew:g} ns",
+                   measure.arc_deck(cell, arcs, TT, slew, LOADS[0], shape))
     for pin in cell.inputs:
-        yield f"{pin} capacitance", measure.capacitance_deck(cell, pin, TT)
+        yield f"{pin} capacitance", measure.capacitance_deck(cell, pin, TT, shape)
     if cell.latch:
         for kind, bracket in (("setup", measure.SETUP_BRACKET_NS),
                               ("hold", measure.HOLD_BRACKET_NS)):
             for edge in ("rise", "fall"):
                 for offset in bracket:
                     yield (f"{kind} {edge} at {offset:g} ns",
-                           measure.constraint_deck(cell, TT, kind, edge, offset))
+                           measure.constraint_deck(cell, TT, kind, edge, offset, shape))
+        for edge in ("rise", "fall"):
+            for width in (measure.shortest_pulse(shape), measure.PULSE_LIMIT_NS):
+                yield (f"pulse {edge} of {width:g} ns",
+                       measure.pulse_deck(cell, TT, edge, width, shape))
 
 
 def command(tmp_path, *extra):
@@ -186,45 +208,121 @@ def snapshot(folder):
 # Arc figures
 # ------------------------------------------------------------------------------
 
+CLOCK_ARCS = deck_groups(CELLS["sds_clock_delay"])[0]
+DATA_ARCS  = deck_groups(CELLS["sds_data_delay"])[0]
+DECK_SLEW  = 0.06
+DECK_LOAD  = 0.006
+
+
+def plan_of(name, arcs):
+    return measure.timeline(CELLS[name], arcs, TT, DECK_SLEW, waveform.RAMP)
+
+
 def arc_values():
-    return {"in0": 1.0e-9, "out0_mid": 1.10e-9, "out0_a": 1.05e-9, "out0_b": 1.13e-9, "q0": -2e-13,
-            "in1": 4.0e-9, "out1_mid": 4.25e-9, "out1_a": 4.20e-9, "out1_b": 4.26e-9, "q1": -1e-13}
+    """Measures of a clock element deck in seconds and coulombs: the output
+    rises at the first edge (0.15 ns) and falls at the second (1.95 ns)."""
+    return {"in0_0": 0.15e-9, "out0_0_mid": 0.25e-9, "out0_0_a": 0.20e-9, "out0_0_b": 0.28e-9,
+            "in0_1": 1.95e-9, "out0_1_mid": 2.20e-9, "out0_1_a": 2.15e-9, "out0_1_b": 2.21e-9,
+            "q0": -2e-13, "q1": -1e-13, "end0": 0.9e-9, "end1": 2.9e-9,
+            "level_y_0": 3.2}
+
+
+def clock_point(values):
+    cell = CELLS["sds_clock_delay"]
+    return measure.arc_points(cell, CLOCK_ARCS, values, 3.3, DECK_LOAD,
+                              plan_of("sds_clock_delay", CLOCK_ARCS))[CLOCK_ARCS[0]]
 
 
 def test_arc_point_in_ns_and_pj():
-    point = measure.arc_point(arc_values(), 3.3)
+    point = clock_point(arc_values())
     assert point.delay_rise == approx(0.10)
     assert point.delay_fall == approx(0.25)
     assert point.slew_rise == approx(0.08)
     assert point.slew_fall == approx(0.06)
-    # 0.2 pC and 0.1 pC delivered by VDD at 3.3 V
-    assert point.energy_rise == approx(0.66)
+    # 0.2 pC and 0.1 pC delivered by VDD at 3.3 V; the output, risen to 3.2 V,
+    # took C·3.2 V·3.3 V of the first
+    assert point.energy_rise == approx(0.66 - DECK_LOAD * 3.2 * 3.3)
     assert point.energy_fall == approx(0.33)
+    # windows open 50 ps before each 100 ps ramp begins
+    assert point.window_rise == approx(0.9 - 0.05)
+    assert point.window_fall == approx(2.9 - 1.85)
 
 
 @pytest.mark.parametrize("later, earlier, name", [
-    ("out0_mid", "in0",    "rise delay"),
-    ("out1_mid", "in1",    "fall delay"),
-    ("out0_b",   "out0_a", "rise transition"),
-    ("out1_b",   "out1_a", "fall transition"),
+    ("out0_0_mid", "in0_0",    "rise delay"),
+    ("out0_1_mid", "in0_1",    "fall delay"),
+    ("out0_0_b",   "out0_0_a", "rise transition"),
+    ("out0_1_b",   "out0_1_a", "fall transition"),
 ])
 @pytest.mark.parametrize("gap, accepted", [(1e-15, True), (0.0, False), (-1e-15, False)])
 def test_arc_point_needs_positive_times(later, earlier, name, gap, accepted):
     values = arc_values()
     values[later] = values[earlier] + gap
     if accepted:
-        measure.arc_point(values, 3.3)
+        clock_point(values)
     else:
         with pytest.raises(CharError, match=name):
-            measure.arc_point(values, 3.3)
+            clock_point(values)
 
 
-@pytest.mark.parametrize("name", measure.ARC_MEASURES)
+@pytest.mark.parametrize("name", measure.arc_names(CELLS["sds_clock_delay"], CLOCK_ARCS))
 def test_arc_point_refuses_a_missing_measure(name):
     values = arc_values()
     del values[name]
     with pytest.raises(CharError, match=f"no measure {name}"):
-        measure.arc_point(values, 3.3)
+        clock_point(values)
+
+
+@pytest.mark.parametrize("event", [0, 1])
+@pytest.mark.parametrize("past, accepted", [(-1e-6, True), (1e-6, False)])
+def test_an_output_must_settle_before_the_next_edge(event, past, accepted):
+    values = arc_values()
+    limit = plan_of("sds_clock_delay", CLOCK_ARCS).ends[event]
+    values[f"end{event}"] = (limit + past) * 1e-9
+    if accepted:
+        clock_point(values)
+    else:
+        with pytest.raises(CharError, match="energy window ends .* when the next edge begins"):
+            clock_point(values)
+
+
+def test_data_element_arcs_start_at_the_driving_pin():
+    cell = CELLS["sds_data_delay"]
+    assert [(arc.related, arc.pin, arc.sense) for arc in DATA_ARCS] == [
+        ("A_N", "Y", "negative_unate"), ("A", "Y_N", "negative_unate")]
+    # the first edge raises A and lowers A_N: Y rises, Y_N falls
+    assert measure.event_edges(cell, DATA_ARCS, 0) == [("fall", "rise"), ("rise", "fall")]
+    assert measure.event_edges(cell, DATA_ARCS, 1) == [("rise", "fall"), ("fall", "rise")]
+
+    # both arcs see the same crossings
+    values = arc_values()
+    for key in [key for key in values if key.startswith(("in0_", "out0_"))]:
+        values[key.replace("0_", "1_", 1)] = values[key]
+    values["level_y_n_1"] = 3.2
+    points = measure.arc_points(cell, DATA_ARCS, values, 3.3, DECK_LOAD,
+                                plan_of("sds_data_delay", DATA_ARCS))
+    to_y, to_y_n = points[DATA_ARCS[0]], points[DATA_ARCS[1]]
+    assert (to_y.delay_rise, to_y.delay_fall) == approx((0.10, 0.25))
+    assert (to_y_n.delay_fall, to_y_n.delay_rise) == approx((0.10, 0.25))
+    # one output rises at each edge, and its load's C·V² is taken off either arc
+    assert to_y.energy_rise == to_y_n.energy_fall == approx(0.66 - DECK_LOAD * 3.2 * 3.3)
+    assert to_y.energy_fall == to_y_n.energy_rise == approx(0.33 - DECK_LOAD * 3.2 * 3.3)
+
+
+def test_data_deck_drives_both_pins_and_loads_both_outputs():
+    cell = CELLS["sds_data_delay"]
+    deck = measure.arc_deck(cell, DATA_ARCS, TT, DECK_SLEW, DECK_LOAD)
+    found = sources(deck)
+    assert [volts for _, volts in found["a"]][:3] == [0, 0, 3.3]
+    assert [volts for _, volts in found["a_n"]][:3] == [3.3, 3.3, 0]
+    assert "CLy y 0 0.006p" in deck and "CLy_n y_n 0 0.006p" in deck
+    assert "meas tran in0_0 when v(a_n)=1.65 fall=1 td=0.05n" in deck
+    assert "meas tran out0_0_mid when v(y)=1.65 rise=1 td=0.05n" in deck
+    assert "meas tran in1_0 when v(a)=1.65 rise=1 td=0.05n" in deck
+    assert "meas tran out1_0_mid when v(y_n)=1.65 fall=1 td=0.05n" in deck
+    # settled within 1% of each rail
+    assert "meas tran settle_y_0 when v(y)=3.267 rise=1 td=0.05n" in deck
+    assert "meas tran settle_y_n_0 when v(y_n)=0.033 fall=1 td=0.05n" in deck
 
 
 # ------------------------------------------------------------------------------
@@ -409,6 +507,120 @@ def test_constraint_run_folders_count_from_one_without_gaps(monkeypatch, tmp_pat
 
 
 # ------------------------------------------------------------------------------
+# Pulse width
+# ------------------------------------------------------------------------------
+
+def pulse_reader(values):
+    return lambda names: {name: values[name] for name in names}
+
+
+@pytest.mark.parametrize("edge, level, back, works", [
+    ("rise", 1.0, 0.5 + 1e-6, True),
+    ("rise", 1.0, 0.5 - 1e-6, False),
+    ("fall", 0.0, 0.5 - 1e-6, True),
+    ("fall", 0.0, 0.5 + 1e-6, False),
+    ("rise", 0.0, 0.0,        False),
+    ("fall", 1.0, 1.0,        False),
+])
+def test_pulse_verdict(edge, level, back, works):
+    values = {"qread": level * 3.3, "topen": 2.0e-9, "tq": 2.3e-9, "qback": back * 3.3}
+    found, delay = measure.pulse_verdict("run", pulse_reader(values), 3.3, edge)
+    assert found is works
+    if level == (edge == "rise"):
+        assert delay == approx(0.3)
+    else:
+        assert delay is None
+
+
+def test_pulse_verdict_refuses_q_between_the_rails():
+    values = {"qread": 0.5 * 3.3, "topen": 2.0e-9, "tq": 2.3e-9, "qback": 3.3}
+    with pytest.raises(CharError, match="neither high nor low"):
+        measure.pulse_verdict("run", pulse_reader(values), 3.3, "rise")
+
+
+@pytest.mark.parametrize("share", [0.137, 0.861])
+def test_pulse_bisection_closes_on_the_step(share):
+    step = 0.1 + share * 1.9
+    calls = []
+
+    def run(width):
+        calls.append(width)
+        return width >= step
+
+    width, count = measure.bisect_pulse(run, 0.1, 2.0)
+    assert step <= width <= step + measure.RESOLUTION_NS
+    assert count == len(calls) and calls[:2] == [0.1, 2.0]
+
+
+@pytest.mark.parametrize("low_works, high_works, message", [
+    (True,  True,  "works with a 0.1 ns pulse already"),
+    (False, False, "fails with a 2 ns pulse"),
+])
+def test_pulse_bracket_without_a_flip_raises(low_works, high_works, message):
+    with pytest.raises(CharError, match=message):
+        measure.bisect_pulse(lambda width: high_works if width > 1 else low_works, 0.1, 2.0)
+
+
+class FakePulse:
+    """Stands in for ngspice in run_pulse: Q takes the data in a pulse of at
+    least takes_ns, falls back below back_ns, and comes later by slope ns per
+    ns of pulse short of flat_ns."""
+
+    def __init__(self, takes_ns, back_ns=0.0, flat_ns=0.0, slope=0.0, edge="rise"):
+        self.takes, self.back, self.flat, self.slope, self.edge = (takes_ns, back_ns, flat_ns,
+                                                                   slope, edge)
+        self.calls = 0
+
+    def __call__(self, folder, deck, files, names):
+        self.calls += 1
+        width = float(re.search(r"width (\S+) ns", deck).group(1))
+        taken = width >= self.takes
+        new = 1.0 if self.edge == "rise" else 0.0
+        level = new if taken else 1 - new
+        away = 1 - new if width < self.back else new
+        delay = 0.4 + self.slope * max(0.0, self.flat - width)
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [f"qread = {level * 3.3:g}", f"topen = 3e-09", f"tq = {3e-9 + delay * 1e-9:.9g}",
+                 f"qback = {away * 3.3:g}"]
+        (folder / "ngspice.log").write_text("\n".join(lines) + "\n")
+        return {}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("fake, least", [
+    (dict(takes_ns=0.150),                                0.150),
+    (dict(takes_ns=0.150, back_ns=0.210),                 0.210),
+    # 1% of the 0.4 ns delay is 4 ps, reached 0.04 ns short of 0.3 ns
+    (dict(takes_ns=0.150, flat_ns=0.300, slope=0.1),      0.260),
+])
+def test_run_pulse_finds_the_least_width(monkeypatch, tmp_path, edge, fake, least):
+    stand_in = FakePulse(edge=edge, **fake)
+    monkeypatch.setattr(measure, "simulate", stand_in)
+    width, runs = measure.run_pulse(tmp_path, CELLS["sds_sample_latch"], TT, edge, "")
+    assert least <= width <= least + measure.RESOLUTION_NS + 1e-9
+    assert runs == stand_in.calls
+
+
+def test_run_pulse_refuses_a_latch_that_never_takes_data(monkeypatch, tmp_path):
+    monkeypatch.setattr(measure, "simulate", FakePulse(takes_ns=5.0))
+    with pytest.raises(CharError, match="does not take data rise in a 2.5 ns pulse"):
+        measure.run_pulse(tmp_path, CELLS["sds_sample_latch"], TT, "rise", "")
+
+
+# ------------------------------------------------------------------------------
+# Control block
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(1.5, 2.5), (2.5, 1.5)])
+def test_latest_takes_the_larger_measure_in_ngspice(tmp_path, first, second):
+    deck = "\n".join(["* latest", "V1 a 0 1", "R1 a 0 1k", ".control", "op",
+                      f"let one = {first}", f"let two = {second}",
+                      *measure.latest("last", ["one", "two"]), ".endc", ".end", ""])
+    assert simulate(tmp_path, deck, {}, ["last"])["last"] == approx(2.5)
+
+
+# ------------------------------------------------------------------------------
 # Assembly
 # ------------------------------------------------------------------------------
 
@@ -421,30 +633,38 @@ def test_margin_by_hand(boundary):
 
 def test_assemble_by_hand():
     cell = CELLS["sds_deskew_latch"]
-    arc = cell.arcs[0]
+    arcs = deck_groups(cell)[0]
+    arc = arcs[0]
     found = runs_of(cell)
     found[("leakage",)] = [10e3, 20e3, 30e3, 40e3]
     result = characterise.assemble(cell, TT, found)
     mean_nw = 25e3
 
+    # leakage over each window comes off; the loads' C·V² was taken off by the run
     rise, fall = result["internal"][(arc.related, arc.pin)]
-    for i, slew in enumerate(SLEWS):
-        deck = measure.arc_deck(cell, arc, TT, slew, LOADS[0])
-        begin, end = window(deck, "q0")
-        assert window(deck, "q1")[1] - window(deck, "q1")[0] == approx(end - begin, abs=1e-5)
-        leak_pj = mean_nw * 1e-9 * (end - begin) * 1e-9 * 1e12
-        for j, load in enumerate(LOADS):
-            point = found[("arc", arc.related, arc.pin, i, j)]
-            assert rise[i][j] == approx(point.energy_rise - load * TT.vdd ** 2 - leak_pj, abs=1e-6)
-            assert fall[i][j] == approx(point.energy_fall - leak_pj, abs=1e-6)
+    for i in range(len(SLEWS)):
+        for j in range(len(LOADS)):
+            point = found[("arcs", arcs, i, j)][arc]
+            assert rise[i][j] == approx(point.energy_rise - mean_nw * 1e-9 * 1.5e-9 * 1e12)
+            assert fall[i][j] == approx(point.energy_fall - mean_nw * 1e-9 * 1.25e-9 * 1e12)
 
     i, j = len(SLEWS) - 1, len(LOADS) - 1
     grid = result["arcs"][(arc.related, arc.pin)]
-    assert grid[i][j] is found[("arc", arc.related, arc.pin, i, j)]
+    assert grid[i][j] is found[("arcs", arcs, i, j)][arc]
     assert result["capacitance"] == {"D": (0.0021, 0.0023), "CK": (0.0021, 0.0023)}
     margin = characterise.MARGIN_NS + characterise.MARGIN_SHARE * 0.020
     assert result["constraints"][("setup", "fall")] == approx(-0.020 + margin)
     assert result["counts"][("setup", "fall")] == (-0.020, 12)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.250, 0.270), (0.270, 0.250)])
+def test_pulse_width_takes_the_wider_data_edge(rise, fall):
+    cell = CELLS["sds_sample_latch"]
+    found = runs_of(cell)
+    found[("pulse", "rise")], found[("pulse", "fall")] = (rise, 14), (fall, 13)
+    result = characterise.assemble(cell, TT, found)
+    assert result["pulse"] == approx(0.270 + characterise.margin(0.270))
+    assert result["counts"][("pulse", "rise")] == (rise, 14)
 
 
 @pytest.mark.parametrize("name, keys", [
@@ -531,6 +751,24 @@ def test_setuphold_takes_the_worst_edge(name, clock_edge, swap):
     worst_setup = 0.030 + characterise.MARGIN_NS + characterise.MARGIN_SHARE * 0.030
     worst_hold = 0.010 + characterise.MARGIN_NS + characterise.MARGIN_SHARE * 0.010
     assert f"$setuphold({clock_edge} CK, D, {worst_setup:.4f}, {worst_hold:.4f});" in block
+    partner = f"$setuphold({clock_edge} CK, D_N, {worst_setup:.4f}, {worst_hold:.4f});"
+    assert (partner in block) is (name == "sds_sample_latch")
+
+
+@pytest.mark.parametrize("name, opening", [
+    ("sds_deskew_latch", "posedge"),
+    ("sds_sample_latch", "negedge"),
+])
+def test_specify_carries_the_open_pulse(name, opening):
+    width = 0.270 + characterise.margin(0.270)
+    assert f"$width({opening} CK, {width:.4f});" in block_of(name)
+
+
+def test_specify_of_the_pair_pins():
+    block = block_of("sds_data_delay")
+    assert "(A_N => Y) = " in block and "(A => Y_N) = " in block
+    assert "(A => Y) = " not in block
+    assert "(D_N => Q) = " in block_of("sds_sample_latch")
 
 
 def test_model_without_specify_gets_one_before_endmodule():
@@ -627,6 +865,7 @@ def test_liberty_cell(name):
         assert "rise_capacitance : 0.002100;" in body
         assert "fall_capacitance : 0.002300;" in body
         assert "capacitance : 0.002200;" in body
+        assert ("max_transition : 0.35;" in body) is (pin not in cell.bias)
     for pin in cell.outputs:
         body = group(text, f"pin ({pin})")
         assert "direction : output;" in body
@@ -639,6 +878,7 @@ def test_liberty_cell(name):
         for arc, timing, power in zip(arcs, timings, powers):
             assert f'related_pin : "{arc.related}";' in timing
             assert f"timing_type : {arc.kind};" in timing
+            assert f"timing_sense : {arc.sense};" in timing
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 assert len(table(timing, kind)) == len(SLEWS)
             for kind in ("rise_power", "fall_power"):
@@ -678,6 +918,37 @@ def test_liberty_constraints(name, edge):
     assert f'enable : "{cell.latch.enable}";' in latch
 
 
+def test_d_n_constraints_mirror_d():
+    cell = CELLS["sds_sample_latch"]
+    result = result_of(cell)
+    text = group(group(library_text(), "cell (sds_sample_latch)"), "pin (D_N)")
+    for kind in ("setup", "hold"):
+        timing, = [body for body in groups(text, "timing ()") if f"{kind}_rising" in body]
+        # D_N rises in the run where D falls
+        assert table(timing, "rise_constraint") == [[round(result["constraints"][(kind, "fall")], 5)]]
+        assert table(timing, "fall_constraint") == [[round(result["constraints"][(kind, "rise")], 5)]]
+
+
+@pytest.mark.parametrize("name, attribute, other", [
+    ("sds_sample_latch", "fall_constraint", "rise_constraint"),
+    ("sds_deskew_latch", "rise_constraint", "fall_constraint"),
+])
+def test_liberty_pulse_width_of_the_open_phase(name, attribute, other):
+    text = group(group(library_text(), f"cell ({name})"), "pin (CK)")
+    timing = group(text, "timing ()")
+    assert "timing_type : min_pulse_width;" in timing
+    assert table(timing, attribute) == [[round(0.270 + characterise.margin(0.270), 5)]]
+    assert other not in timing
+    assert 'index_1 ("0.06");' in group(library_text(), "lu_table_template (pulse_template)")
+
+
+def test_liberty_states_vctrl_and_the_last_slew():
+    text = library_text()
+    assert f"  default_max_transition : {max(SLEWS):g};" in text
+    assert f'  comment : "sds_clock_delay tables hold with VCTRL at {TT.vctrl:g} V";' in text
+    assert f"/* The sds_clock_delay tables hold with VCTRL at {TT.vctrl:g} V. */" in text
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
@@ -705,25 +976,30 @@ def test_stimulus_times_increase(name):
 def test_latch_clock_arc_windows_see_only_the_opening_edge(name):
     cell = CELLS[name]
     latch = cell.latch
-    arc, = [arc for arc in cell.arcs if arc.related == latch.clock]
+    arcs, = [arcs for arcs in deck_groups(cell) if arcs[0].related == latch.clock]
     crowded = []
     for slew in SLEWS:
-        deck = measure.arc_deck(cell, arc, TT, slew, LOADS[0])
+        deck = measure.arc_deck(cell, arcs, TT, slew, LOADS[0])
+        plan = measure.timeline(cell, arcs, TT, slew, waveform.RAMP)
         found = sources(deck)
         clock = moves(found[measure.node(latch.clock)])
         data = moves(found[measure.node(latch.data_in)])
         assert len(clock) == 4 and len(data) == 2
 
-        # The clock closes, opens, closes and opens; the opening edges are measured
+        # The clock closes, opens, closes and opens; the opening edges are measured,
+        # and each window may last until the next edge begins
         opening = [(low + high) / 2 for low, high in (clock[1], clock[3])]
+        assert opening == approx(list(plan.events))
         for index, start in enumerate(opening):
             begin, end = window(deck, f"q{index}")
+            assert begin == approx(plan.begins[index]) and end == f"$&end{index}"
+            last = plan.ends[index]
             for low, high in clock:
-                if low < end and high > begin and not low < start < high:
+                if low < last and high > begin and not low < start < high:
                     crowded.append(f"{slew:g} ns: clock edge {low:g} to {high:g} ns "
                                    f"in window {index}")
             for low, high in data:
-                if low < end and high > begin:
+                if low < last and high > begin:
                     crowded.append(f"{slew:g} ns: D edge {low:g} to {high:g} ns in window {index}")
         for low, high in data:
             for clock_low, clock_high in clock:
@@ -742,40 +1018,57 @@ def test_sample_latch_d_n_mirrors_d_at_every_point():
         total = [d + d_n for (_, d), (_, d_n) in zip(found["d"], found["d_n"])]
         assert total == approx([TT.vdd] * len(total)), label
         mirrored += 1
-    # both arcs at every slew and the eight constraint decks
-    assert mirrored == 2 * len(SLEWS) + 8
+    # both arc decks at every slew, the two capacitance decks of the pair, the
+    # eight constraint decks and the four pulse decks
+    assert mirrored == 2 * len(SLEWS) + 2 + 8 + 4
 
 
-# Deck edge times in ns
+# Deck edge times in ns, for a straight ramp of 0.1 ns (0.06 ns from 20% to 80%)
 def test_combinational_deck_times():
     cell = CELLS["sds_clock_delay"]
-    deck = measure.arc_deck(cell, cell.arcs[0], TT, 0.06, LOADS[0])
-    assert sources(deck)["a"] == [(0, 0), (0.75, 0), (0.85, 3.3), (3.75, 3.3), (3.85, 0)]
-    assert ".tran 1p 6.8n 0 1p" in deck
+    deck = measure.arc_deck(cell, CLOCK_ARCS, TT, 0.06, LOADS[0])
+    assert flat(sources(deck)["a"]) == approx(flat([(0, 0), (0.1, 0), (0.2, 3.3), (1.9, 3.3), (2.0, 0)]))
+    assert ".options klu" in deck
+    assert ".tran 5p 3.75n 0 5p" in deck
+    assert window(deck, "q0") == (approx(0.05), "$&end0")
+    assert window(deck, "q1") == (approx(1.85), "$&end1")
 
 
 def test_latch_clock_arc_deck_times():
     cell = CELLS["sds_deskew_latch"]
-    deck = measure.arc_deck(cell, cell.arcs[1], TT, 0.06, LOADS[0])
+    deck = measure.arc_deck(cell, deck_groups(cell)[1], TT, 0.06, LOADS[0])
     found = sources(deck)
-    assert found["ck"] == [(0, 3.3), (0.3, 3.3), (0.4, 0), (2.9, 0), (3, 3.3),
-                           (4.55, 3.3), (4.65, 0), (7.15, 0), (7.25, 3.3)]
-    assert found["d"] == [(0, 0), (1.6, 0), (1.7, 3.3), (5.85, 3.3), (5.95, 0)]
-    assert ".tran 1p 10.2n 0 1p" in deck
+    assert flat(found["ck"]) == approx(flat([(0, 3.3), (0.1, 3.3), (0.2, 0), (2.8, 0), (2.9, 3.3),
+                                  (5.45, 3.3), (5.55, 0), (8.15, 0), (8.25, 3.3)]))
+    assert flat(found["d"]) == approx(flat([(0, 0), (1.45, 0), (1.55, 3.3), (6.8, 3.3), (6.9, 0)]))
+    assert ".tran 5p 10.8n 0 5p" in deck
 
 
 @pytest.mark.parametrize("kind, edge, data, watch", [
-    ("setup", "rise", [(0, 0), (1.55, 0), (1.65, 3.3)], 1.5),
-    ("hold",  "fall", [(0, 3.3), (1.95, 3.3), (2.05, 0)], 1.7),
+    ("setup", "rise", [(0, 0), (0.85, 0), (0.95, 3.3)], 0.8),
+    ("hold",  "fall", [(0, 3.3), (1.25, 3.3), (1.35, 0)], 1.0),
 ])
 def test_constraint_deck_times(kind, edge, data, watch):
     deck = measure.constraint_deck(CELLS["sds_deskew_latch"], TT, kind, edge, 0.2)
     found = sources(deck)
-    assert found["ck"] == [(0, 3.3), (1.75, 3.3), (1.85, 0)]
-    assert found["d"] == data
-    assert ".meas tran qread find v(q) at=3.8n" in deck
-    assert f".meas tran qmax max v(q) from={watch:g}n to=3.8n" in deck
-    assert ".tran 1p 3.85037n 0 1p" in deck
+    assert flat(found["ck"]) == approx(flat([(0, 3.3), (1.05, 3.3), (1.15, 0)]))
+    assert flat(found["d"]) == approx(flat(data))
+    assert "meas tran qread find v(q) at=3.1n" in deck
+    assert f"meas tran qmax max v(q) from={watch:g}n to=3.1n" in deck
+    assert ".tran 5p 3.15037n 0 5p" in deck
+
+
+def test_pulse_deck_times():
+    deck = measure.pulse_deck(CELLS["sds_sample_latch"], TT, "fall", 0.3)
+    found = sources(deck)
+    # closes at 0.15 ns, D falls at 1.45 ns, opens at 2.75 ns for 0.3 ns
+    assert flat(found["ck"]) == approx(flat([(0, 0), (0.1, 0), (0.2, 3.3), (2.7, 3.3), (2.8, 0),
+                                  (3.0, 0), (3.1, 3.3)]))
+    assert flat(found["d"]) == approx(flat([(0, 3.3), (1.4, 3.3), (1.5, 0)]))
+    assert flat(found["d_n"]) == approx(flat([(0, 0), (1.4, 0), (1.5, 3.3)]))
+    assert "meas tran topen when v(ck)=1.65 fall=1 td=2.65n" in deck
+    assert "meas tran tq when v(q)=1.65 fall=1 td=2.65n" in deck
+    assert "meas tran qback max v(q) from=$&tq to=5.05n" in deck
 
 
 def test_bias_pin_moves_about_its_level():
@@ -800,8 +1093,18 @@ def test_capacitance_deck_starts_from_a_legal_state(name, pin):
     cell = CELLS[name]
     deck = measure.capacitance_deck(cell, pin, TT)
     held = {other: round(float(level) / TT.vdd) for other, level in HELD.findall(deck)}
-    assert set(held) == set(cell.inputs) - set(cell.bias) - {pin}
-    held[pin] = 0
+    partner = complement_of(cell, pin)
+    assert set(held) == set(cell.inputs) - set(cell.bias) - {pin, partner}
+    found = sources(deck)
+    held[pin] = round(found[pin.lower()][0][1] / TT.vdd)
+    assert held[pin] == 0
+    # the partner moves the other way, from the opposite level
+    if partner:
+        held[partner] = round(found[partner.lower()][0][1] / TT.vdd)
+        pin_levels = [volts for _, volts in found[pin.lower()]]
+        partner_levels = [volts for _, volts in found[partner.lower()]]
+        assert [a + b for a, b in zip(pin_levels, partner_levels)] == approx(
+            [TT.vdd] * len(pin_levels))
     assert held in [dict(state) for state in cell.states]
 
 
@@ -871,8 +1174,9 @@ def test_main_keeps_outputs_it_cannot_account_for(tmp_path, capsys, target, sour
 def test_partial_run_leaves_the_committed_views(tmp_path):
     for folder in ("lib", "verilog"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
-    (tmp_path / "spec").mkdir()
-    shutil.copy(SPEC, tmp_path / "spec")
+    for folder, source in (("spec", SPEC), ("signoff", ROOT / "signoff" / "splitdelay.toml")):
+        (tmp_path / folder).mkdir()
+        shutil.copy(source, tmp_path / folder)
     (tmp_path / "build" / "extracted").mkdir(parents=True)
     shutil.copy(CASES / "tap" / "sds_tap.spice", tmp_path / "build" / "extracted")
     before = snapshot(tmp_path)
@@ -967,11 +1271,12 @@ def test_rc_delay_and_transition(tmp_path):
     cell = CELLS["sds_clock_delay"]
     slew, load = min(SLEWS), max(LOADS)
     tau = RC_OHM * load * 1e-3
-    ramp = measure.ramp_ns(slew)
+    ramp = waveform.duration(waveform.RAMP, slew)
     assert ramp_response(tau, ramp, measure.SLEW_LOW) > ramp / 2
-    assert measure.WINDOW_NS > 8 * tau
+    assert cell.window_ns > ramp_response(tau, ramp, 1 - measure.SETTLED_SHARE) + ramp
 
-    point = measure.run_arc(tmp_path, cell, cell.arcs[0], TT, slew, load, read("rc.spice"))
+    point = measure.run_arcs(tmp_path, cell, CLOCK_ARCS, TT, slew, load,
+                             read("rc.spice"))[CLOCK_ARCS[0]]
     delay = ramp_response(tau, ramp, measure.DELAY_AT)
     transition = (ramp_response(tau, ramp, measure.SLEW_HIGH)
                   - ramp_response(tau, ramp, measure.SLEW_LOW))
@@ -985,7 +1290,8 @@ def test_rc_delay_and_transition(tmp_path):
 def test_switched_delay_and_transition(tmp_path):
     cell = CELLS["sds_clock_delay"]
     slew, load = SLEWS[1], LOADS[1]
-    point = measure.run_arc(tmp_path, cell, cell.arcs[0], TT, slew, load, read("switch.spice"))
+    point = measure.run_arcs(tmp_path, cell, CLOCK_ARCS, TT, slew, load, read("switch.spice"),
+                             step_ps=SWITCH_STEP_PS)[CLOCK_ARCS[0]]
     # the switches turn at the input's 50% point, so the ramp drops out; pull-up and
     # pull-down differ by a factor 2 to show a swapped edge
     up, down = UP_OHM * load * 1e-3, DOWN_OHM * load * 1e-3
@@ -993,24 +1299,29 @@ def test_switched_delay_and_transition(tmp_path):
     assert point.delay_fall == approx(math.log(2) * down, rel=0.02)
     assert point.slew_rise == approx(math.log(4) * up, rel=0.02)
     assert point.slew_fall == approx(math.log(4) * down, rel=0.02)
+    # each window closes when the output is within 1% of its rail, ln(100) time
+    # constants after the switches turn
+    begins = measure.timeline(cell, CLOCK_ARCS, TT, slew, waveform.RAMP).begins
+    events = measure.timeline(cell, CLOCK_ARCS, TT, slew, waveform.RAMP).events
+    assert point.window_rise == approx(events[0] - begins[0] + math.log(100) * up, rel=0.02)
+    assert point.window_fall == approx(events[1] - begins[1] + math.log(100) * down, rel=0.02)
 
 
 def test_switched_energy_and_leakage(tmp_path):
     cell = CELLS["sds_clock_delay"]
-    arc = cell.arcs[0]
+    arc = CLOCK_ARCS[0]
     netlist = read("switch.spice")
     i, j = 1, 1
     slew, load = SLEWS[i], LOADS[j]
-    begin, end = window(measure.arc_deck(cell, arc, TT, slew, load), "q0")
     leak_w = TT.vdd ** 2 / LEAK_OHM
-    leak_pj = leak_w * (end - begin) * 1e-9 * 1e12
-    # A rising output takes C·V from VDD through the pull-up, so C·V² of energy;
-    # a falling one discharges to VSS and takes nothing
+    # A rising output takes C·V from VDD through the pull-up, so C·V² of energy,
+    # which the run takes off; a falling one discharges to VSS and takes nothing
     load_pj = load * TT.vdd ** 2
 
-    point = measure.run_arc(tmp_path / "arc", cell, arc, TT, slew, load, netlist)
-    assert point.energy_rise == approx(load_pj + leak_pj, rel=0.02)
-    assert point.energy_fall == approx(leak_pj, rel=0.02)
+    point = measure.run_arcs(tmp_path / "arc", cell, CLOCK_ARCS, TT, slew, load, netlist,
+                             step_ps=SWITCH_STEP_PS)[arc]
+    assert point.energy_rise == approx(leak_w * point.window_rise * 1e3, abs=0.02 * load_pj)
+    assert point.energy_fall == approx(leak_w * point.window_fall * 1e3, abs=0.02 * load_pj)
 
     leakage = measure.run_leakage(tmp_path / "leakage", cell, TT, netlist, cell.states)
     assert leakage == approx([leak_w * 1e9] * len(cell.states), rel=1e-3)
@@ -1019,11 +1330,21 @@ def test_switched_energy_and_leakage(tmp_path):
              ("capacitance", "VCTRL"): (0.004, 0.004)}
     for row in range(len(SLEWS)):
         for column in range(len(LOADS)):
-            found[("arc", arc.related, arc.pin, row, column)] = point
+            found[("arcs", CLOCK_ARCS, row, column)] = {arc: point}
     rise, fall = characterise.assemble(cell, TT, found)["internal"][(arc.related, arc.pin)]
     # with the load's C·V² and the leakage taken off, nothing is left
     assert rise[i][j] == approx(0.0, abs=0.02 * load_pj)
     assert fall[i][j] == approx(0.0, abs=0.02 * load_pj)
+
+
+def test_pair_capacitance_with_the_partner_moving_the_other_way(tmp_path):
+    cell = CELLS["sds_data_delay"]
+    netlist = read("pair_cap.spice")
+    # the coupling capacitor sees twice the swing, as the partner moves the other way
+    assert measure.run_capacitance(tmp_path / "a", cell, "A", TT, netlist) == approx(
+        (PAIR_A_PF + 2 * PAIR_X_PF,) * 2, rel=0.02)
+    assert measure.run_capacitance(tmp_path / "a_n", cell, "A_N", TT, netlist) == approx(
+        (PAIR_N_PF + 2 * PAIR_X_PF,) * 2, rel=0.02)
 
 
 def test_leakage_of_a_resistor(tmp_path):
@@ -1034,8 +1355,9 @@ def test_leakage_of_a_resistor(tmp_path):
 
 def test_arc_without_an_output_edge_fails(tmp_path):
     cell = CELLS["sds_clock_delay"]
-    with pytest.raises(CharError, match="measure out0_mid failed"):
-        measure.run_arc(tmp_path, cell, cell.arcs[0], TT, SLEWS[0], LOADS[0], read("pin_cap.spice"))
+    with pytest.raises(CharError, match="measure out0_0_mid failed"):
+        measure.run_arcs(tmp_path, cell, CLOCK_ARCS, TT, SLEWS[0], LOADS[0],
+                         read("pin_cap.spice"))
 
 
 # ------------------------------------------------------------------------------

@@ -19,7 +19,7 @@ module sds_clock_delay (
 
     // Delays at tt, 0.06 ns input transition and 0.006 pF, from splitdelay.characterise
     specify
-        (A => Y) = (0.1539, 0.1185);
+        (A => Y) = (0.1523, 0.1172);
     endspecify
 
 endmodule

@@ -15,15 +15,15 @@ module sds_data_delay (
     inout  wire VSS
 );
 
-    // The transistors invert the opposite input (Y from A_N, Y_N from A). Only
-    // pairs with A unequal to A_N are applied, and for those this is the same.
-    assign Y   = A;
-    assign Y_N = A_N;
+    // Each output is driven by the inverter on the opposite input. Only pairs
+    // with A unequal to A_N are applied, and for those Y follows A.
+    assign Y   = ~A_N;
+    assign Y_N = ~A;
 
     // Delays at tt, 0.06 ns input transition and 0.006 pF, from splitdelay.characterise
     specify
-        (A => Y) = (0.0977, 0.1000);
-        (A_N => Y_N) = (0.0981, 0.1003);
+        (A_N => Y) = (0.1053, 0.1097);
+        (A => Y_N) = (0.1061, 0.1104);
     endspecify
 
 endmodule

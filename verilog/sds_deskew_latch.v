@@ -21,9 +21,10 @@ module sds_deskew_latch (
 
     // Delays at tt, 0.06 ns input transition and 0.006 pF, from splitdelay.characterise
     specify
-        (D => Q) = (0.2245, 0.2600);
-        (posedge CK => (Q +: D)) = (0.4127, 0.3257);
-        $setuphold(negedge CK, D, 0.1101, 0.0477);
+        (D => Q) = (0.2233, 0.2590);
+        (posedge CK => (Q +: D)) = (0.4122, 0.3252);
+        $setuphold(negedge CK, D, 0.1101, 0.0488);
+        $width(posedge CK, 0.2195);
     endspecify
 
 endmodule

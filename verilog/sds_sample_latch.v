@@ -23,9 +23,12 @@ module sds_sample_latch (
 
     // Delays at tt, 0.06 ns input transition and 0.006 pF, from splitdelay.characterise
     specify
-        (D => Q) = (0.3775, 0.3074);
-        (negedge CK => (Q +: D)) = (0.6447, 0.4746);
+        (D => Q) = (0.3777, 0.3069);
+        (D_N => Q) = (0.3777, 0.3069);
+        (negedge CK => (Q +: D)) = (0.6448, 0.4746);
         $setuphold(posedge CK, D, -0.0292, 0.0641);
+        $setuphold(posedge CK, D_N, -0.0292, 0.0641);
+        $width(negedge CK, 0.3010);
     endspecify
 
 endmodule

@@ -9,14 +9,15 @@ import argparse
 import re
 import shlex
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from splitdelay import corners as corner_file
 from splitdelay import spec as spec_module
 from splitdelay.spice import JOBS, log_error, subcircuit_calls
-from splitdelay.characterise import liberty, measure, verilog
-from splitdelay.characterise.cells import CELLS
+from splitdelay.characterise import liberty, measure, verilog, waveform
+from splitdelay.characterise.cells import CELLS, deck_groups
 from splitdelay.characterise.measure import CharError
 from splitdelay.netlist import NetlistError, ports
 
@@ -24,6 +25,8 @@ LIBRARY = "splitdelay"
 
 LIBRARY_CELL = re.compile(r'^\s*cell\s*\(\s*"?([^\s")]+)"?\s*\)', re.MULTILINE)
 MODULE       = re.compile(r"^\s*module\s+(\w+)", re.MULTILINE)
+
+SEQUENTIAL = ("constraint", "pulse")
 
 # Added to a bisected setup or hold boundary, so that the latch works at the
 # value given with room for the simulator's step
@@ -50,6 +53,17 @@ def read_netlist(folder, cell):
 def area(cell, template):
     sites = template["tap_sites"] if cell.name == "sds_tap" else template["stage_sites"]
     return sites * template["site_width"] * template["height"]
+
+
+def label(key):
+    """A run's key as a path: corner, cell, then what it measures."""
+    words = []
+    for part in key:
+        if isinstance(part, tuple):
+            words.append("_".join(f"{arc.related}_{arc.pin}" for arc in part))
+        else:
+            words.append(str(part))
+    return "/".join(words)
 
 
 def when(levels):
@@ -96,7 +110,7 @@ def check_outputs(lib_dir, model_dir, corners, cells):
 # One cell at one corner
 # ------------------------------------------------------------------------------
 
-def plan(cell, corner, netlist, out):
+def plan(cell, corner, netlist, out, shape=waveform.RAMP):
     """Every run of the cell at the corner, as (key, function)."""
     base = Path(out) / corner.name / cell.name
     runs = []
@@ -106,21 +120,29 @@ def plan(cell, corner, netlist, out):
     for pin in cell.inputs:
         runs.append((("capacitance", pin),
                      lambda pin=pin: measure.run_capacitance(base / f"cap_{pin}", cell, pin,
-                                                             corner, netlist)))
-    for arc in cell.arcs:
+                                                             corner, netlist, shape)))
+    for arcs in deck_groups(cell):
+        name = "_".join(f"{arc.related}_{arc.pin}" for arc in arcs)
         for i, slew in enumerate(measure.SLEWS_NS):
             for j, load in enumerate(measure.LOADS_PF):
-                folder = base / f"{arc.related}_{arc.pin}" / f"s{i}_l{j}"
-                runs.append((("arc", arc.related, arc.pin, i, j),
-                             lambda arc=arc, folder=folder, slew=slew, load=load:
-                             measure.run_arc(folder, cell, arc, corner, slew, load, netlist)))
+                folder = base / name / f"s{i}_l{j}"
+                runs.append((("arcs", arcs, i, j),
+                             lambda arcs=arcs, folder=folder, slew=slew, load=load:
+                             measure.run_arcs(folder, cell, arcs, corner, slew, load, netlist,
+                                              shape)))
     if cell.latch:
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
                 folder = base / f"{kind}_{edge}"
                 runs.append((("constraint", kind, edge),
                              lambda kind=kind, edge=edge, folder=folder:
-                             measure.run_constraint(folder, cell, corner, kind, edge, netlist)))
+                             measure.run_constraint(folder, cell, corner, kind, edge, netlist,
+                                                    shape)))
+        for edge in ("rise", "fall"):
+            folder = base / f"pulse_{edge}"
+            runs.append((("pulse", edge),
+                         lambda edge=edge, folder=folder:
+                         measure.run_pulse(folder, cell, corner, edge, netlist, shape)))
     return runs
 
 
@@ -130,27 +152,31 @@ def assemble(cell, corner, found):
     leakage = dict(zip([when(state) for state in cell.states], found[("leakage",)]))
     mean_leak = sum(leakage.values()) / len(leakage)
     result = {"leakage": leakage, "capacitance": {}, "arcs": {}, "internal": {},
-              "constraints": {}, "counts": {}}
+              "constraints": {}, "counts": {}, "pulse": None}
     for pin in cell.inputs:
         result["capacitance"][pin] = found[("capacitance", pin)]
-    for arc in cell.arcs:
-        grid = [[found[("arc", arc.related, arc.pin, i, j)]
-                 for j in range(len(measure.LOADS_PF))] for i in range(len(measure.SLEWS_NS))]
-        result["arcs"][(arc.related, arc.pin)] = grid
-        rise, fall = [], []
-        for i, slew in enumerate(measure.SLEWS_NS):
-            window = measure.ramp_ns(slew) / 2 + 0.05 + measure.ENERGY_NS
-            leak_pj = mean_leak * window * 1e-6
-            rise.append([point.energy_rise - load * supply ** 2 - leak_pj
-                         for point, load in zip(grid[i], measure.LOADS_PF)])
-            fall.append([point.energy_fall - leak_pj for point in grid[i]])
-        result["internal"][(arc.related, arc.pin)] = (rise, fall)
+    for arcs in deck_groups(cell):
+        for arc in arcs:
+            grid = [[found[("arcs", arcs, i, j)][arc] for j in range(len(measure.LOADS_PF))]
+                    for i in range(len(measure.SLEWS_NS))]
+            result["arcs"][(arc.related, arc.pin)] = grid
+            # Leakage over each energy window is taken off; the loads' C·V² already is
+            rise = [[point.energy_rise - mean_leak * point.window_rise * 1e-6 for point in row]
+                    for row in grid]
+            fall = [[point.energy_fall - mean_leak * point.window_fall * 1e-6 for point in row]
+                    for row in grid]
+            result["internal"][(arc.related, arc.pin)] = (rise, fall)
     if cell.latch:
         for kind in ("setup", "hold"):
             for edge in ("rise", "fall"):
                 boundary, runs = found[("constraint", kind, edge)]
                 result["constraints"][(kind, edge)] = boundary + margin(boundary)
                 result["counts"][(kind, edge)] = (boundary, runs)
+        widths = {edge: found[("pulse", edge)] for edge in ("rise", "fall")}
+        widest = max(width for width, _ in widths.values())
+        result["pulse"] = widest + margin(widest)
+        for edge, (width, runs) in widths.items():
+            result["counts"][("pulse", edge)] = (width, runs)
     return result
 
 
@@ -166,6 +192,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/char"))
     parser.add_argument("--lib", type=Path, default=Path("build/lib"))
     parser.add_argument("--spec", type=Path, default=Path("spec/sampler.toml"))
+    parser.add_argument("--config", type=Path, default=waveform.CONFIG,
+                        help="the signoff configuration whose [models] waveform is the input edge")
     parser.add_argument("--models", type=Path, default=Path("verilog"),
                         help="the Verilog models whose specify blocks are rewritten")
     parser.add_argument("--verilog", type=Path, default=Path("build/verilog"),
@@ -187,6 +215,7 @@ def main(argv=None):
 
     try:
         template = spec_module.load(args.spec).template
+        shape = waveform.load(args.config)
         known = corner_file.load()
         corners = []
         for name in args.corner:
@@ -207,29 +236,44 @@ def main(argv=None):
                 models[cell.name] = source.read_text()
             except OSError as error:
                 raise CharError(f"{source}: {error.strerror}") from None
-    except (CharError, corner_file.CornerError, spec_module.SpecError) as error:
+    except (CharError, corner_file.CornerError, spec_module.SpecError,
+            waveform.WaveformError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 
     todo = []
     for corner in corners:
         for cell in cells:
-            for key, run in plan(cell, corner, netlists[cell.name], args.out):
+            for key, run in plan(cell, corner, netlists[cell.name], args.out, shape):
                 todo.append(((corner.name, cell.name) + key, run))
-    found, failed = {}, []
+    found, failed, busy = {}, [], []
+    started = time.monotonic()
+
+    def timed(run):
+        begin = time.monotonic()
+        try:
+            return run()
+        finally:
+            busy.append(time.monotonic() - begin)
+
+    # Bisections run one transient after another, so they start first
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [(key, pool.submit(run)) for key, run in todo]
-        for key, future in futures:
+        futures = {}
+        for key, run in sorted(todo, key=lambda item: item[0][2] not in SEQUENTIAL):
+            futures[key] = pool.submit(timed, run)
+        for key, _ in todo:
+            future = futures[key]
             try:
                 found[key] = future.result()
             except CharError as error:
                 failed.append((key, error))
+    elapsed = time.monotonic() - started
 
     # The first failure in plan order and its ngspice error stand for the rest
     if failed:
         key, error = failed[0]
         print(f"characterise: {len(failed)} of {len(todo)} runs failed, the first "
-              f"{'/'.join(map(str, key))}: {error}", file=sys.stderr)
+              f"{label(key)}: {error}", file=sys.stderr)
         line = None if error.folder is None else log_error(error.folder)
         if line:
             print(f"characterise: {error.folder / 'ngspice.log'}: {line}", file=sys.stderr)
@@ -267,7 +311,8 @@ def main(argv=None):
         path = args.verilog / f"{cell.name}.v"
         path.write_text(texts[cell.name])
         print(path)
-    print(f"characterise: {len(todo)} runs")
+    print(f"characterise: {len(todo)} runs, {elapsed:.0f} s on {args.jobs} workers, "
+          f"{sum(busy) / 60:.1f} core-minutes")
     return 0
 
 

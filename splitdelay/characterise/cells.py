@@ -12,8 +12,9 @@ from dataclasses import dataclass, field
 class Arc:
     related: str
     pin:     str
-    kind:    str             # combinational, rising_edge or falling_edge
-    held:    tuple = ()      # (pin, level) kept through the run
+    kind:    str                      # combinational, rising_edge or falling_edge
+    sense:   str = "positive_unate"   # or negative_unate, non_unate
+    held:    tuple = ()               # (pin, level) kept through the run
 
 
 @dataclass(frozen=True)
@@ -43,6 +44,7 @@ class Cell:
     partners:  dict = field(default_factory=dict)   # input: its complement, which follows it
     bias:      tuple = ()     # inputs held at a corner parameter
     latch:     Latch | None = None
+    window_ns: float = 1.0    # from an input edge until every output has settled
 
     @property
     def states(self):
@@ -58,31 +60,54 @@ class Cell:
         return found
 
 
-def _latch(name, ports, inputs, partners, enable, opens):
+def _latch(name, ports, inputs, partners, enable, opens, window_ns):
     latch = Latch(enable, "D", "CK", opens)
-    transparent = ("CK", latch.open_level)
+    transparent = (("CK", latch.open_level),)
     edge = "rising_edge" if opens == "rise" else "falling_edge"
-    return Cell(name, ports, inputs, ("Q",), {"Q": "IQ"},
-                arcs=(Arc("D", "Q", "combinational", (transparent,)), Arc("CK", "Q", edge)),
-                partners=partners, latch=latch)
+    arcs = [Arc("D", "Q", "combinational", held=transparent)]
+    if "D" in partners:
+        arcs.append(Arc(partners["D"], "Q", "combinational", "negative_unate", transparent))
+    arcs.append(Arc("CK", "Q", edge, "non_unate"))
+    return Cell(name, ports, inputs, ("Q",), {"Q": "IQ"}, arcs=tuple(arcs),
+                partners=partners, latch=latch, window_ns=window_ns)
 
 
 CELLS = {
     "sds_tap": Cell("sds_tap", ("VDD", "VSS"), (), (), {}),
+    # Y is driven by the inverter on A_N and Y_N by the one on A
     "sds_data_delay": Cell(
         "sds_data_delay", ("A", "A_N", "Y", "Y_N", "VDD", "VSS"), ("A", "A_N"), ("Y", "Y_N"),
-        {"Y": "A", "Y_N": "A_N"},
-        arcs=(Arc("A", "Y", "combinational"), Arc("A_N", "Y_N", "combinational")),
-        partners={"A": "A_N"}),
+        {"Y": "!A_N", "Y_N": "!A"},
+        arcs=(Arc("A_N", "Y", "combinational", "negative_unate"),
+              Arc("A", "Y_N", "combinational", "negative_unate")),
+        partners={"A": "A_N"}, window_ns=1.5),
     "sds_clock_delay": Cell(
         "sds_clock_delay", ("A", "VCTRL", "Y", "VDD", "VSS"), ("A", "VCTRL"), ("Y",),
-        {"Y": "A"}, arcs=(Arc("A", "Y", "combinational"),), bias=("VCTRL",)),
+        {"Y": "A"}, arcs=(Arc("A", "Y", "combinational"),), bias=("VCTRL",), window_ns=1.8),
     "sds_sample_latch": _latch(
         "sds_sample_latch", ("D", "D_N", "CK", "Q", "VDD", "VSS"), ("D", "D_N", "CK"),
-        {"D": "D_N"}, "!CK", "fall"),
+        {"D": "D_N"}, "!CK", "fall", 3.0),
     "sds_deskew_latch": _latch(
-        "sds_deskew_latch", ("D", "CK", "Q", "VDD", "VSS"), ("D", "CK"), {}, "CK", "rise"),
+        "sds_deskew_latch", ("D", "CK", "Q", "VDD", "VSS"), ("D", "CK"), {}, "CK", "rise", 2.6),
 }
+
+
+def drive_of(cell, pin):
+    """The pin that a deck drives first: the leading pin of its pair, or itself."""
+    for first, second in cell.partners.items():
+        if pin in (first, second):
+            return first
+    return pin
+
+
+def deck_groups(cell):
+    """The cell's arcs in groups that one deck measures together: the arcs of
+    a pair of inputs, which switch together, or an arc on its own."""
+    found = {}
+    for arc in cell.arcs:
+        key = (drive_of(cell, arc.related), arc.kind, arc.held)
+        found.setdefault(key, []).append(arc)
+    return [tuple(arcs) for arcs in found.values()]
 
 
 def complement_of(cell, pin):

@@ -6,6 +6,7 @@
 from __future__ import annotations
 
 from splitdelay.characterise import measure
+from splitdelay.characterise.cells import complement_of
 
 
 def _values(rows):
@@ -29,7 +30,9 @@ def header(name, corner, generator):
     one = _index([measure.CONSTRAINT_SLEW_NS])
     lines = [
         f"/* Written by {generator}; do not edit. */",
+        f"/* The sds_clock_delay tables hold with VCTRL at {corner.vctrl:g} V. */",
         f"library ({name}) {{",
+        f'  comment : "sds_clock_delay tables hold with VCTRL at {corner.vctrl:g} V";',
         "  technology (cmos);",
         "  delay_model : table_lookup;",
         '  time_unit : "1ns";',
@@ -47,7 +50,7 @@ def header(name, corner, generator):
         "  slew_lower_threshold_pct_fall : 20;",
         "  slew_upper_threshold_pct_fall : 80;",
         "  slew_derate_from_library : 1;",
-        "  default_max_transition : 1;",
+        f"  default_max_transition : {slews[-1]:g};",
         "  default_fanout_load : 1;",
         "  default_inout_pin_cap : 0.002;",
         "  default_input_pin_cap : 0.002;",
@@ -76,6 +79,10 @@ def header(name, corner, generator):
         "    variable_2 : total_output_net_capacitance;",
         f"    index_1 ({_index(slews)});",
         f"    index_2 ({_index(loads)});",
+        "  }",
+        "  lu_table_template (pulse_template) {",
+        "    variable_1 : related_pin_transition;",
+        f"    index_1 ({one});",
         "  }",
         "  lu_table_template (constraint_template) {",
         "    variable_1 : related_pin_transition;",
@@ -113,10 +120,15 @@ def cell_text(cell, area, result):
                   f"      capacitance : {(rise + fall) / 2:.6f};",
                   f"      rise_capacitance : {rise:.6f};",
                   f"      fall_capacitance : {fall:.6f};"]
+        if pin not in cell.bias:
+            lines.append(f"      max_transition : {measure.SLEWS_NS[-1]:g};")
         if cell.latch and pin == cell.latch.clock:
             lines.append("      clock : true;")
+            lines += pulse_text(cell, result["pulse"])
         if cell.latch and pin == cell.latch.data_in:
             lines += constraint_text(cell, result["constraints"])
+        if cell.latch and pin == complement_of(cell, cell.latch.data_in):
+            lines += constraint_text(cell, result["constraints"], mirrored=True)
         lines.append("    }")
     for pin in cell.outputs:
         lines += [f"    pin ({pin}) {{", "      direction : output;",
@@ -133,9 +145,8 @@ def cell_text(cell, area, result):
 
 
 def timing_text(arc, grid):
-    sense = "positive_unate" if arc.kind == "combinational" else "non_unate"
     lines = ["      timing () {", f'        related_pin : "{arc.related}";',
-             f"        timing_sense : {sense};", f"        timing_type : {arc.kind};"]
+             f"        timing_sense : {arc.sense};", f"        timing_type : {arc.kind};"]
     for kind, attribute in (("cell_rise", "delay_rise"), ("rise_transition", "slew_rise"),
                             ("cell_fall", "delay_fall"), ("fall_transition", "slew_fall")):
         rows = [[getattr(point, attribute) for point in row] for row in grid]
@@ -153,7 +164,9 @@ def power_text(arc, grids):
     return lines
 
 
-def constraint_text(cell, constraints):
+def constraint_text(cell, constraints, mirrored=False):
+    """Setup and hold of the data pin, or of its partner, which moves the
+    other way in the same run: its rising edge is the data pin's falling one."""
     closes = cell.latch.closes
     edge = "rising" if closes == "rise" else "falling"
     lines = []
@@ -161,10 +174,23 @@ def constraint_text(cell, constraints):
         lines += ["      timing () {", f'        related_pin : "{cell.latch.clock}";',
                   f"        timing_type : {kind}_{edge};"]
         for data_edge, attribute in (("rise", "rise_constraint"), ("fall", "fall_constraint")):
+            taken = ("fall" if data_edge == "rise" else "rise") if mirrored else data_edge
             lines += _table(attribute, "constraint_template",
-                            [[constraints[(kind, data_edge)]]], 8)
+                            [[constraints[(kind, taken)]]], 8)
         lines.append("      }")
     return lines
+
+
+def pulse_text(cell, width):
+    """The open pulse: a low pulse starts with a fall, so it is the fall_constraint."""
+    attribute = "fall_constraint" if cell.latch.open_level == 0 else "rise_constraint"
+    pad = " " * 8
+    return ["      timing () {", f'        related_pin : "{cell.latch.clock}";',
+            "        timing_type : min_pulse_width;",
+            f"{pad}{attribute} (pulse_template) {{",
+            f'{pad}  values ("{width:.5f}");',
+            f"{pad}}}",
+            "      }"]
 
 
 def library(name, corner, generator, cells):

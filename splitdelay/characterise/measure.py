@@ -8,8 +8,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from splitdelay.spice import SpiceError, simulate
-from splitdelay.characterise.cells import complement_of
+from splitdelay.spice import SpiceError, parse_measures, simulate
+from splitdelay.characterise import waveform
+from splitdelay.characterise.cells import complement_of, drive_of
 
 # ------------------------------------------------------------------------------
 # Grid and thresholds
@@ -17,24 +18,26 @@ from splitdelay.characterise.cells import complement_of
 
 SLEWS_NS   = (0.02, 0.06, 0.15, 0.35)      # input transition, 20% to 80%
 LOADS_PF   = (0.002, 0.006, 0.015, 0.035)  # output load
-SLEW_LOW   = 0.2
-SLEW_HIGH  = 0.8
-DELAY_AT   = 0.5
+SLEW_LOW   = waveform.SLEW_LOW
+SLEW_HIGH  = waveform.SLEW_HIGH
+DELAY_AT   = waveform.MIDDLE
 
-# A straight ramp from rail to rail whose 20% to 80% time is the slew
-RAMP_SHARE = SLEW_HIGH - SLEW_LOW
+# An output has settled within this share of the swing from its rail
+SETTLED_SHARE = 0.01
 
-START_NS   = 0.3
-WINDOW_NS  = 3.0
-ENERGY_NS  = 1.5     # after the edge, within which an arc's energy is drawn
-GAP_NS     = 0.1     # between the end of one ramp and the start of the next
+# Simulator: a 5 ps maximum step moved no delay or transition of the
+# convergence test by more than 0.2 ps against 1 ps, and KLU gave the same
+# figures faster
+STEP_PS    = 5.0
+KLU        = True
+
+START_NS   = 0.1     # quiet time before the first edge begins
+BEGIN_NS   = 0.05    # an energy window opens this long before its edge begins
 
 # A latch is left closed this long before its data moves, and the data this
-# long before the latch opens: the sampling latch still regenerates and drives
-# Q for about 1 ns after it closes at ss, and an earlier opening is faster
+# long before the latch opens: the sampling latch still regenerates for about
+# 1 ns after it closes at ss, and an earlier opening is faster
 LATCH_GAP_NS = 1.2
-SETTLE_NS  = 0.5
-STEP_PS    = 1.0
 
 # Constraints: one point at a typical edge, bisected to this resolution
 CONSTRAINT_SLEW_NS = 0.06
@@ -46,6 +49,12 @@ READ_AFTER_NS      = 2.0
 # off the round times avoids it
 STOP_AFTER_NS      = 0.05037
 HIGH_SHARE, LOW_SHARE = 0.6, 0.4
+
+# Pulse width: the open pulse after which Q has taken new data no more than
+# this share later than after a long pulse
+PUSH_OUT_SHARE = 0.01
+LONG_PULSE_NS  = 2.5
+PULSE_LIMIT_NS = 2.0
 
 
 class CharError(Exception):
@@ -60,30 +69,28 @@ class CharError(Exception):
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def ramp_ns(slew_ns):
-    return slew_ns / RAMP_SHARE
-
-
 def node(pin):
     return pin.lower()
 
 
 def pwl(name, pin, points):
     """A PWL source from (time ns, volts) corners."""
-    body = " ".join(f"{t:.6g}n {v:.6g}" for t, v in points)
+    body = " ".join(f"{t:.9g}n {v:.6g}" for t, v in points)
     return f"V{name} {node(pin)} 0 pwl({body})"
 
 
-def edges(start_level, times, slew_ns, supply):
+def edges(start_level, times, slew_ns, supply, shape=waveform.RAMP, low=0.0):
     """Corners of a signal that starts at start_level (0 or 1) and toggles,
-    its edges centred on the given times."""
-    ramp = ramp_ns(slew_ns)
-    level = start_level * supply
-    points = [(0.0, level)]
-    for time in times:
-        points += [(time - ramp / 2, level), (time + ramp / 2, supply - level)]
-        level = supply - level
-    return points
+    with the 50% point of each edge at the given times."""
+    try:
+        return waveform.edges(shape, start_level, times, slew_ns, low, low + supply)
+    except waveform.WaveformError as error:
+        raise CharError(str(error)) from None
+
+
+def lead(slew_ns, shape):
+    """From the start of an edge to its 50% point."""
+    return waveform.lead(shape, slew_ns)
 
 
 def header(title, corner, cell):
@@ -109,17 +116,37 @@ def biases(cell, corner):
     return [f"VB{pin} {node(pin)} 0 {corner.vctrl:g}" for pin in cell.bias]
 
 
-def tail(stop_ns):
-    return [f".tran {STEP_PS:g}p {stop_ns:.6g}n 0 {STEP_PS:g}p",
-            ".control", "set num_threads=1", "run", ".endc", ".end", ""]
+def tail(stop_ns, measures=(), step_ps=STEP_PS, klu=KLU):
+    """The transient, then the measures in the control block."""
+    lines = [".options klu"] if klu else []
+    lines += [f".tran {step_ps:g}p {stop_ns:.6g}n 0 {step_ps:g}p",
+              ".control", "set num_threads=1", "run"]
+    lines += list(measures)
+    lines += [".endc", ".end", ""]
+    return lines
 
 
 def cross(name, signal, level, edge, after_ns):
-    return f".meas tran {name} when v({signal})={level:.6g} {edge}=1 td={after_ns:.6g}n"
+    return f"meas tran {name} when v({signal})={level:.6g} {edge}=1 td={after_ns:.9g}n"
 
 
-def charge(name, source, start_ns, stop_ns):
-    return f".meas tran {name} integ i({source}) from={start_ns:.6g}n to={stop_ns:.6g}n"
+def charge(name, source, start_ns, stop):
+    """Charge through a source from a time in ns to a time or a vector."""
+    end = f"$&{stop}" if isinstance(stop, str) else f"{stop:.9g}n"
+    return f"meas tran {name} integ i({source}) from={start_ns:.9g}n to={end}"
+
+
+def latest(name, names):
+    """A vector that holds the largest of some measures."""
+    lines = [f"let {name} = {names[0]}"]
+    for other in names[1:]:
+        lines += [f"if {other} > {name}", f"let {name} = {other}", "end"]
+    return lines + [f"print {name}"]
+
+
+def settle(name, pin, edge, after_ns, supply):
+    level = (1 - SETTLED_SHARE) * supply if edge == "rise" else SETTLED_SHARE * supply
+    return cross(name, node(pin), level, edge, after_ns)
 
 
 # ------------------------------------------------------------------------------
@@ -137,100 +164,230 @@ def transition_measures(prefix, pin, edge, after_ns, supply):
     ]
 
 
-def arc_deck(cell, arc, corner, slew_ns, load_pf):
-    """Two edges of the arc's related pin, each making the output switch, with
-    the load on the output and the energy drawn from VDD in each window."""
+def flip(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def event_edges(cell, arcs, event):
+    """(related edge, output edge) of each arc at an event of a deck. Event 0
+    raises the deck's leading input, or opens a latch onto new data 1; event
+    1 does the opposite."""
+    found = []
+    drive = drive_of(cell, arcs[0].related)
+    for arc in arcs:
+        if arc.kind == "combinational":
+            edge = ("rise", "fall")[event]
+            related = edge if arc.related == drive else flip(edge)
+            output = related if arc.sense == "positive_unate" else flip(related)
+        else:
+            related, output = cell.latch.opens, ("rise", "fall")[event]
+        found.append((related, output))
+    return found
+
+
+def output_edges(cell, arcs, event):
+    """{output: edge} at an event; arcs that disagree on an output are refused."""
+    found = {}
+    for arc, (_, output) in zip(arcs, event_edges(cell, arcs, event)):
+        if found.setdefault(arc.pin, output) != output:
+            raise CharError(f"{cell.name}: arcs to {arc.pin} disagree on its edge")
+    return found
+
+
+@dataclass(frozen=True)
+class Timeline:
+    events:  tuple       # 50% times of the measured input edges, ns
+    begins:  tuple       # energy windows open
+    ends:    tuple       # latest time by which each event must have settled
+    stop:    float
+    sources: tuple       # PWL lines
+
+
+def combinational_timeline(cell, arcs, corner, slew_ns, shape, stretch=1.0):
     supply = corner.vdd
-    lines = header(f"{cell.name} {arc.related} to {arc.pin}, {corner.name}, "
-                   f"slew {slew_ns:g} ns, load {load_pf:g} pF", corner, cell)
+    ahead = lead(slew_ns, shape)
+    window = cell.window_ns * stretch
+    first = START_NS + ahead
+    second = first + window
+    events = (first, second)
+    held = dict(arcs[0].held)
+    lines = [f"VH{pin} {node(pin)} 0 {level * supply:g}" for pin, level in held.items()]
+    drive = drive_of(cell, arcs[0].related)
+    lines.append(pwl("IN", drive, edges(0, events, slew_ns, supply, shape)))
+    partner = complement_of(cell, drive)
+    if partner:
+        lines.append(pwl("INN", partner, edges(1, events, slew_ns, supply, shape)))
+    begins = tuple(event - ahead - BEGIN_NS for event in events)
+    ends = (second - ahead - BEGIN_NS, second + window)
+    return Timeline(events, begins, ends, ends[-1], tuple(lines))
+
+
+def latch_timeline(cell, corner, slew_ns, shape, stretch=1.0):
+    """Close, move the data while closed, open: the opening edge makes Q
+    follow. Each edge is clear of the one before, so that no ramps overlap
+    and each energy window holds only its opening edge."""
+    latch, supply = cell.latch, corner.vdd
+    ahead, data_ahead = lead(slew_ns, shape), lead(CONSTRAINT_SLEW_NS, shape)
+    span, data_span = (waveform.duration(shape, slew_ns),
+                       waveform.duration(shape, CONSTRAINT_SLEW_NS))
+    window = cell.window_ns * stretch
+    close_1 = START_NS + ahead
+    data_1 = close_1 + span + LATCH_GAP_NS + data_ahead
+    first = data_1 + data_span + LATCH_GAP_NS + ahead
+    close_2 = first + window + ahead
+    data_2 = close_2 + span + LATCH_GAP_NS + data_ahead
+    second = data_2 + data_span + LATCH_GAP_NS + ahead
+    clock = edges(latch.open_level, [close_1, first, close_2, second], slew_ns, supply, shape)
+    lines = [pwl("CK", latch.clock, clock),
+             pwl("D", latch.data_in, edges(0, [data_1, data_2], CONSTRAINT_SLEW_NS, supply,
+                                           shape))]
+    partner = complement_of(cell, latch.data_in)
+    if partner:
+        lines.append(pwl("DN", partner, edges(1, [data_1, data_2], CONSTRAINT_SLEW_NS, supply,
+                                              shape)))
+    events = (first, second)
+    begins = tuple(event - ahead - BEGIN_NS for event in events)
+    ends = (close_2 - ahead, second + window)
+    return Timeline(events, begins, ends, ends[-1], tuple(lines))
+
+
+def timeline(cell, arcs, corner, slew_ns, shape, stretch=1.0):
+    """Edges of an arc deck. A stretch spaces them out so that a window
+    stretch times as long still ends before the next edge begins."""
+    if stretch < 1.0:
+        raise CharError(f"a stretch of {stretch:g} would end windows before their outputs settle")
+    if arcs[0].kind == "combinational":
+        return combinational_timeline(cell, arcs, corner, slew_ns, shape, stretch)
+    return latch_timeline(cell, corner, slew_ns, shape, stretch)
+
+
+def rising_outputs(cell, arcs, event):
+    return [pin for pin, edge in output_edges(cell, arcs, event).items() if edge == "rise"]
+
+
+def arc_names(cell, arcs):
+    """Measure names of each arc and event, and of each event's window."""
+    names = []
+    for index in range(len(arcs)):
+        for event in (0, 1):
+            names += [f"in{index}_{event}", f"out{index}_{event}_mid",
+                      f"out{index}_{event}_a", f"out{index}_{event}_b"]
+    names += ["q0", "q1", "end0", "end1"]
+    for event in (0, 1):
+        names += [f"level_{node(pin)}_{event}" for pin in rising_outputs(cell, arcs, event)]
+    return names
+
+
+def arc_deck(cell, arcs, corner, slew_ns, load_pf, shape=waveform.RAMP, step_ps=STEP_PS,
+             klu=KLU, stretch=1.0):
+    """Two edges of the arcs' inputs, each making every output switch, with
+    the load on each output and the energy drawn from VDD until every output
+    has settled (or stretch times as long)."""
+    supply = corner.vdd
+    names = ", ".join(f"{arc.related} to {arc.pin}" for arc in arcs)
+    lines = header(f"{cell.name} {names}, {corner.name}, slew {slew_ns:g} ns, "
+                   f"load {load_pf:g} pF", corner, cell)
     lines += biases(cell, corner)
-    first, second = START_NS + SETTLE_NS, START_NS + SETTLE_NS + WINDOW_NS
-    latch = cell.latch
+    plan = timeline(cell, arcs, corner, slew_ns, shape, stretch)
+    lines += list(plan.sources)
+    lines.append(instance(cell))
+    lines += [f"CL{node(pin)} {node(pin)} 0 {load_pf:g}p" for pin in cell.outputs]
+    lines.append("")
 
-    if arc.kind == "combinational":
-        held = dict(arc.held)
-        lines += [f"VH{pin} {node(pin)} 0 {level * supply:g}" for pin, level in held.items()]
-        lines.append(pwl("IN", arc.related, edges(0, [first, second], slew_ns, supply)))
-        partner = complement_of(cell, arc.related)
-        if partner:
-            lines.append(pwl("INN", partner, edges(1, [first, second], slew_ns, supply)))
-        trigger_edges = ("rise", "fall")
-    else:
-        # Close, move D while closed, open: the opening edge makes Q follow
-        # Each edge is a gap clear of the one before, so that no ramps overlap
-        # and each energy window holds only its opening edge
-        clock, opens = latch.clock, latch.open_level
-        ramp, data_ramp = ramp_ns(slew_ns), ramp_ns(CONSTRAINT_SLEW_NS)
-        close_1 = START_NS + ramp / 2
-        data_1 = close_1 + ramp / 2 + LATCH_GAP_NS + data_ramp / 2
-        first = data_1 + data_ramp / 2 + LATCH_GAP_NS + ramp / 2
-        close_2 = first + ENERGY_NS + GAP_NS + ramp / 2
-        data_2 = close_2 + ramp / 2 + LATCH_GAP_NS + data_ramp / 2
-        second = data_2 + data_ramp / 2 + LATCH_GAP_NS + ramp / 2
-        lines.append(pwl("CK", clock, edges(opens, [close_1, first, close_2, second],
-                                            slew_ns, supply)))
-        lines.append(pwl("D", latch.data_in, edges(0, [data_1, data_2],
-                                                   CONSTRAINT_SLEW_NS, supply)))
-        partner = complement_of(cell, latch.data_in)
-        if partner:
-            lines.append(pwl("DN", partner, edges(1, [data_1, data_2],
-                                                  CONSTRAINT_SLEW_NS, supply)))
-        trigger_edges = (latch.opens, latch.opens)
-
-    stop = second + WINDOW_NS
-    lines += [instance(cell), f"CL {node(arc.pin)} 0 {load_pf:g}p", ""]
-    for index, (start, out_edge) in enumerate(((first, "rise"), (second, "fall"))):
-        after = start - 0.25
-        lines.append(cross(f"in{index}", node(arc.related), DELAY_AT * supply,
-                           trigger_edges[index], after))
-        lines += transition_measures(f"out{index}", arc.pin, out_edge, after, supply)
-        begin = start - ramp_ns(slew_ns) / 2 - 0.05
-        lines.append(charge(f"q{index}", "VDD", begin, start + ENERGY_NS))
-    lines += tail(stop)
+    measures = []
+    for event, start in enumerate(plan.events):
+        after = start - lead(slew_ns, shape) - 0.05
+        for index, (arc, (related, output)) in enumerate(
+                zip(arcs, event_edges(cell, arcs, event))):
+            measures.append(cross(f"in{index}_{event}", node(arc.related), DELAY_AT * supply,
+                                  related, after))
+            measures += transition_measures(f"out{index}_{event}", arc.pin, output, after, supply)
+        settled = []
+        for pin, output in output_edges(cell, arcs, event).items():
+            settled.append(f"settle_{node(pin)}_{event}")
+            measures.append(settle(settled[-1], pin, output, after, supply))
+        measures += latest(f"end{event}", settled)
+        begin, close = plan.begins[event], f"end{event}"
+        if stretch != 1.0:
+            close = f"end{event}s"
+            measures.append(f"let {close} = {begin:.9g}e-9 + "
+                            f"{stretch:g} * (end{event} - {begin:.9g}e-9)")
+        measures.append(charge(f"q{event}", "VDD", begin, close))
+        # How far each rising output has charged its load when the window closes
+        for pin in rising_outputs(cell, arcs, event):
+            measures.append(f"meas tran level_{node(pin)}_{event} find v({node(pin)}) "
+                            f"at=$&{close}")
+    lines += tail(plan.stop, measures, step_ps, klu)
     return "\n".join(lines)
 
 
 @dataclass(frozen=True)
 class ArcPoint:
-    delay_rise: float      # ns
-    delay_fall: float
-    slew_rise:  float
-    slew_fall:  float
-    energy_rise: float     # pJ drawn from VDD in each window, before corrections
+    delay_rise:  float      # ns
+    delay_fall:  float
+    slew_rise:   float
+    slew_fall:   float
+    energy_rise: float      # pJ from VDD, less the loads it charged
     energy_fall: float
+    window_rise: float      # ns over which the energy was drawn
+    window_fall: float
 
 
-def arc_point(values, supply):
-    """Figures of one arc run from its measures (seconds and coulombs)."""
-    for key in ("in0", "out0_mid", "out0_a", "out0_b", "in1", "out1_mid", "out1_a",
-                "out1_b", "q0", "q1"):
+def arc_points(cell, arcs, values, supply, load_pf, plan, stretch=1.0):
+    """Figures of each arc of one deck from its measures (seconds and coulombs)."""
+    for key in arc_names(cell, arcs):
         if key not in values:
             raise CharError(f"no measure {key}")
-    delay_rise = (values["out0_mid"] - values["in0"]) * 1e9
-    delay_fall = (values["out1_mid"] - values["in1"]) * 1e9
-    slew_rise = (values["out0_b"] - values["out0_a"]) * 1e9
-    slew_fall = (values["out1_b"] - values["out1_a"]) * 1e9
-    for name, value in (("rise delay", delay_rise), ("fall delay", delay_fall),
-                        ("rise transition", slew_rise), ("fall transition", slew_fall)):
-        if value <= 0:
-            raise CharError(f"{name} {value:.4g} ns is not positive")
-    # The VDD source's current is negative while it delivers charge
-    return ArcPoint(delay_rise, delay_fall, slew_rise, slew_fall,
-                    -values["q0"] * supply * 1e12, -values["q1"] * supply * 1e12)
+    energy, window = [], []
+    for event in (0, 1):
+        settled = values[f"end{event}"] * 1e9
+        end = plan.begins[event] + stretch * (settled - plan.begins[event])
+        if end > plan.ends[event]:
+            raise CharError(f"the energy window ends {end:.4g} ns into the run, after "
+                            f"{plan.ends[event]:.4g} ns, when the next edge begins")
+        # The VDD source's current is negative while it delivers charge. Each
+        # rising output has drawn C·v·VDD for its load so far.
+        charged = sum(values[f"level_{node(pin)}_{event}"]
+                      for pin in rising_outputs(cell, arcs, event))
+        energy.append(-values[f"q{event}"] * supply * 1e12 - load_pf * charged * supply)
+        window.append(end - plan.begins[event])
+
+    found = {}
+    for index, arc in enumerate(arcs):
+        figures = {}
+        for event in (0, 1):
+            output = event_edges(cell, arcs, event)[index][1]
+            start = values[f"in{index}_{event}"]
+            delay = (values[f"out{index}_{event}_mid"] - start) * 1e9
+            slew = (values[f"out{index}_{event}_b"] - values[f"out{index}_{event}_a"]) * 1e9
+            figures[output] = (delay, slew, energy[event], window[event])
+        if set(figures) != {"rise", "fall"}:
+            raise CharError(f"{cell.name} {arc.related} to {arc.pin}: the deck does not "
+                            "move the output both ways")
+        for edge in ("rise", "fall"):
+            for name, value in ((f"{edge} delay", figures[edge][0]),
+                                (f"{edge} transition", figures[edge][1])):
+                if value <= 0:
+                    raise CharError(f"{arc.related} to {arc.pin}: {name} {value:.4g} ns "
+                                    "is not positive")
+        found[arc] = ArcPoint(figures["rise"][0], figures["fall"][0],
+                              figures["rise"][1], figures["fall"][1],
+                              figures["rise"][2], figures["fall"][2],
+                              figures["rise"][3], figures["fall"][3])
+    return found
 
 
-ARC_MEASURES = ["in0", "out0_mid", "out0_a", "out0_b", "q0",
-                "in1", "out1_mid", "out1_a", "out1_b", "q1"]
-
-
-def run_arc(folder, cell, arc, corner, slew_ns, load_pf, netlist):
-    deck = arc_deck(cell, arc, corner, slew_ns, load_pf)
+def run_arcs(folder, cell, arcs, corner, slew_ns, load_pf, netlist, shape=waveform.RAMP,
+             step_ps=STEP_PS, klu=KLU, stretch=1.0):
+    """{arc: ArcPoint} of one deck."""
+    deck = arc_deck(cell, arcs, corner, slew_ns, load_pf, shape, step_ps, klu, stretch)
     try:
-        values = simulate(folder, deck, {"cell.spice": netlist}, ARC_MEASURES)
+        values = simulate(folder, deck, {"cell.spice": netlist}, arc_names(cell, arcs))
     except SpiceError as error:
         raise CharError(str(error), folder) from None
+    plan = timeline(cell, arcs, corner, slew_ns, shape, stretch)
     try:
-        return arc_point(values, corner.vdd)
+        return arc_points(cell, arcs, values, corner.vdd, load_pf, plan, stretch)
     except CharError as error:
         raise CharError(f"{folder}: {error}", folder) from None
 
@@ -242,24 +399,28 @@ def run_arc(folder, cell, arc, corner, slew_ns, load_pf, netlist):
 CAP_SLEW_NS = 0.1
 
 
-def capacitance_deck(cell, pin, corner):
-    """The pin ramps up and down with the other inputs held at a legal level;
-    a latch is held open so that its data pins see the input pair."""
+def capacitance_deck(cell, pin, corner, shape=waveform.RAMP, step_ps=STEP_PS, klu=KLU):
+    """The pin ramps up and down with its partner moving the other way and the
+    other inputs held at a legal level; a latch is held open so that its data
+    pins see the input pair."""
     supply = corner.vdd
     lines = header(f"{cell.name} {pin} capacitance, {corner.name}", corner, cell)
     lines += [line for line in biases(cell, corner) if not line.startswith(f"VB{pin} ")]
     held = held_levels(cell, pin)
-    start = 0
-    lines += [f"VH{other} {node(other)} 0 {level * supply:g}" for other, level in held.items()]
-    first, second = START_NS + SETTLE_NS, START_NS + SETTLE_NS + WINDOW_NS
+    partner = complement_of(cell, pin)
+    lines += [f"VH{other} {node(other)} 0 {level * supply:g}" for other, level in held.items()
+              if other != partner]
+    ahead = lead(CAP_SLEW_NS, shape)
+    first = START_NS + ahead
+    second = first + cell.window_ns
     low, swing = cap_swing(cell, pin, corner)
-    points = [(t, low + v / supply * swing)
-              for t, v in edges(start, [first, second], CAP_SLEW_NS, supply)]
-    lines.append(pwl("P", pin, points))
+    lines.append(pwl("P", pin, edges(0, [first, second], CAP_SLEW_NS, swing, shape, low)))
+    if partner:
+        lines.append(pwl("PN", partner, edges(1, [first, second], CAP_SLEW_NS, supply, shape)))
     lines += [instance(cell), ""]
-    lines.append(charge("q0", "VP", first - 0.2, first - 0.2 + WINDOW_NS))
-    lines.append(charge("q1", "VP", second - 0.2, second - 0.2 + WINDOW_NS))
-    lines += tail(second + WINDOW_NS)
+    measures = [charge("q0", "VP", first - ahead - BEGIN_NS, second - ahead - BEGIN_NS),
+                charge("q1", "VP", second - ahead - BEGIN_NS, second + cell.window_ns)]
+    lines += tail(second + cell.window_ns, measures, step_ps, klu)
     return "\n".join(lines)
 
 
@@ -288,9 +449,9 @@ def cap_swing(cell, pin, corner):
     return 0.0, corner.vdd
 
 
-def run_capacitance(folder, cell, pin, corner, netlist):
+def run_capacitance(folder, cell, pin, corner, netlist, shape=waveform.RAMP):
     """(rise, fall) capacitance in pF, from the charge that the pin's source gives."""
-    deck = capacitance_deck(cell, pin, corner)
+    deck = capacitance_deck(cell, pin, corner, shape)
     try:
         values = simulate(folder, deck, {"cell.spice": netlist}, ["q0", "q1"])
     except SpiceError as error:
@@ -341,33 +502,35 @@ def run_leakage(folder, cell, corner, netlist, states):
 # Setup and hold
 # ------------------------------------------------------------------------------
 
-def constraint_deck(cell, corner, kind, data_edge, offset_ns):
+def constraint_deck(cell, corner, kind, data_edge, offset_ns, shape=waveform.RAMP,
+                    step_ps=STEP_PS, klu=KLU):
     """Open latch, data at its old level, closing edge at a fixed time, the
     data edge offset_ns before it (setup) or after it (hold); Q is read once
     the latch has been closed for a while."""
     latch, supply = cell.latch, corner.vdd
-    close = START_NS + SETTLE_NS + 1.0
+    close = START_NS + 1.0
     data_time = close - offset_ns if kind == "setup" else close + offset_ns
     start = 0 if data_edge == "rise" else 1
     lines = header(f"{cell.name} {kind} {data_edge}, {corner.name}, offset {offset_ns:g} ns",
                    corner, cell)
     lines += biases(cell, corner)
     lines.append(pwl("CK", latch.clock, edges(latch.open_level, [close],
-                                              CONSTRAINT_SLEW_NS, supply)))
-    lines.append(pwl("D", latch.data_in, edges(start, [data_time], CONSTRAINT_SLEW_NS, supply)))
+                                              CONSTRAINT_SLEW_NS, supply, shape)))
+    lines.append(pwl("D", latch.data_in, edges(start, [data_time], CONSTRAINT_SLEW_NS, supply,
+                                               shape)))
     partner = complement_of(cell, latch.data_in)
     if partner:
         lines.append(pwl("DN", partner, edges(1 - start, [data_time],
-                                              CONSTRAINT_SLEW_NS, supply)))
+                                              CONSTRAINT_SLEW_NS, supply, shape)))
     read = close + READ_AFTER_NS
     watch = min(close, data_time) - 0.1
-    lines += [instance(cell), "",
-              f".meas tran qread find v(q) at={read:.6g}n",
-              f".meas tran qmax max v(q) from={watch:.6g}n to={read:.6g}n",
-              f".meas tran qmin min v(q) from={watch:.6g}n to={read:.6g}n",
-              cross("tck", node(latch.clock), DELAY_AT * supply, latch.closes, close - 0.3),
-              cross("tdata", node(latch.data_in), DELAY_AT * supply, data_edge, 0)]
-    lines += tail(read + STOP_AFTER_NS)
+    lines += [instance(cell), ""]
+    measures = [f"meas tran qread find v(q) at={read:.6g}n",
+                f"meas tran qmax max v(q) from={watch:.6g}n to={read:.6g}n",
+                f"meas tran qmin min v(q) from={watch:.6g}n to={read:.6g}n",
+                cross("tck", node(latch.clock), DELAY_AT * supply, latch.closes, close - 0.3),
+                cross("tdata", node(latch.data_in), DELAY_AT * supply, data_edge, 0)]
+    lines += tail(read + STOP_AFTER_NS, measures, step_ps, klu)
     return "\n".join(lines)
 
 
@@ -417,14 +580,15 @@ def bisect_constraint(run, kind, data_edge, bracket=None, resolution=RESOLUTION_
     return high, at_high, count + 2
 
 
-def run_constraint(folder, cell, corner, kind, data_edge, netlist):
+def run_constraint(folder, cell, corner, kind, data_edge, netlist, shape=waveform.RAMP,
+                   step_ps=STEP_PS, klu=KLU):
     """The bisected boundary offset in ns, from the pins' 50% crossings."""
     counter = {"n": 0}
 
     def run(offset):
         counter["n"] += 1
         where = Path(folder) / f"{counter['n']:02d}"
-        deck = constraint_deck(cell, corner, kind, data_edge, offset)
+        deck = constraint_deck(cell, corner, kind, data_edge, offset, shape, step_ps, klu)
         try:
             values = simulate(where, deck, {"cell.spice": netlist},
                               ["qread", "qmax", "qmin", "tck", "tdata"])
@@ -442,3 +606,118 @@ def run_constraint(folder, cell, corner, kind, data_edge, netlist):
 
     boundary, measured, runs = bisect_constraint(run, kind, data_edge)
     return measured, runs
+
+
+# ------------------------------------------------------------------------------
+# Minimum pulse width
+# ------------------------------------------------------------------------------
+
+def pulse_deck(cell, corner, data_edge, width_ns, shape=waveform.RAMP, step_ps=STEP_PS,
+               klu=KLU):
+    """The latch closes, its data moves, and it opens for one pulse of
+    width_ns between the clock's 50% points; Q is read once it has closed
+    again for a while."""
+    latch, supply = cell.latch, corner.vdd
+    ahead = lead(CONSTRAINT_SLEW_NS, shape)
+    span = waveform.duration(shape, CONSTRAINT_SLEW_NS)
+    close = START_NS + ahead
+    data_time = close + span + LATCH_GAP_NS
+    opening = data_time + span + LATCH_GAP_NS
+    shut = opening + width_ns
+    read = shut + READ_AFTER_NS
+    start = 0 if data_edge == "rise" else 1
+    lines = header(f"{cell.name} pulse width, {corner.name}, data {data_edge}, "
+                   f"width {width_ns:g} ns", corner, cell)
+    lines += biases(cell, corner)
+    closing = edges(latch.open_level, [close], CONSTRAINT_SLEW_NS, supply, shape)
+    try:
+        opened = waveform.pulse(shape, 1 - latch.open_level, opening, width_ns,
+                                CONSTRAINT_SLEW_NS, 0.0, supply)
+    except waveform.WaveformError as error:
+        raise CharError(str(error)) from None
+    lines.append(pwl("CK", latch.clock, closing + opened[1:]))
+    lines.append(pwl("D", latch.data_in, edges(start, [data_time], CONSTRAINT_SLEW_NS, supply,
+                                               shape)))
+    partner = complement_of(cell, latch.data_in)
+    if partner:
+        lines.append(pwl("DN", partner, edges(1 - start, [data_time], CONSTRAINT_SLEW_NS,
+                                              supply, shape)))
+    lines += [instance(cell), ""]
+    after = opening - ahead - 0.05
+    away = "min" if data_edge == "rise" else "max"
+    measures = [f"meas tran qread find v(q) at={read:.6g}n",
+                cross("topen", node(latch.clock), DELAY_AT * supply, latch.opens, after),
+                cross("tq", "q", DELAY_AT * supply, data_edge, after),
+                f"meas tran qback {away} v(q) from=$&tq to={read:.6g}n"]
+    lines += tail(read + STOP_AFTER_NS, measures, step_ps, klu)
+    return "\n".join(lines)
+
+
+def pulse_verdict(folder, values_of, supply, data_edge):
+    """(works, delay ns) of one pulse run: Q takes the new data, never falls
+    back through half its swing, and how long after the opening edge it got
+    there; values_of(names) reads measures of the run."""
+    high = captured(values_of(["qread"]), supply, folder)
+    if high != (data_edge == "rise"):
+        return False, None
+    values = values_of(["topen", "tq", "qback"])
+    back = values["qback"] < DELAY_AT * supply if high else values["qback"] > DELAY_AT * supply
+    return not back, (values["tq"] - values["topen"]) * 1e9
+
+
+def bisect_pulse(run, low, high, resolution=RESOLUTION_NS):
+    """The least width at which run(width) gives True, between low (fails)
+    and high (works)."""
+    if run(low):
+        raise CharError(f"the latch works with a {low:g} ns pulse already, "
+                        "so the bracket holds no failure")
+    if not run(high):
+        raise CharError(f"the latch fails with a {high:g} ns pulse, "
+                        "so the bracket holds no working width")
+    count = 2
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if run(middle):
+            high = middle
+        else:
+            low = middle
+        count += 1
+        if count > 42:
+            raise CharError("pulse width bisection did not close")
+    return high, count
+
+
+def shortest_pulse(shape):
+    """A pulse a fifth as wide as its edges' 20% to 80% time, which no latch takes."""
+    return CONSTRAINT_SLEW_NS / 5
+
+
+def run_pulse(folder, cell, corner, data_edge, netlist, shape=waveform.RAMP, step_ps=STEP_PS,
+              klu=KLU):
+    """(least open pulse width in ns, runs): Q takes the new data and is no
+    more than PUSH_OUT_SHARE later than after a long pulse."""
+    counter = {"n": 0}
+
+    def run(width):
+        counter["n"] += 1
+        where = Path(folder) / f"{counter['n']:02d}"
+        deck = pulse_deck(cell, corner, data_edge, width, shape, step_ps, klu)
+        try:
+            simulate(where, deck, {"cell.spice": netlist}, [])
+            log = (where / "ngspice.log").read_text()
+            return pulse_verdict(where, lambda names: parse_measures(log, names, where),
+                                 corner.vdd, data_edge)
+        except SpiceError as error:
+            raise CharError(str(error), where) from None
+
+    works, reference = run(LONG_PULSE_NS)
+    if not works:
+        raise CharError(f"{folder}: the latch does not take data {data_edge} "
+                        f"in a {LONG_PULSE_NS:g} ns pulse", folder)
+
+    def enough(width):
+        works, delay = run(width)
+        return works and delay <= (1 + PUSH_OUT_SHARE) * reference
+
+    width, _ = bisect_pulse(enough, shortest_pulse(shape), PULSE_LIMIT_NS)
+    return width, counter["n"]

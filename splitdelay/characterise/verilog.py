@@ -8,6 +8,7 @@ from __future__ import annotations
 import re
 
 from splitdelay.characterise import measure
+from splitdelay.characterise.cells import complement_of
 from splitdelay.characterise.measure import CharError
 
 # The Liberty grid point whose delays the models carry
@@ -41,8 +42,14 @@ def specify(cell, result, corner_name):
         setup = max(constraints[("setup", "rise")], constraints[("setup", "fall")])
         hold = max(constraints[("hold", "rise")], constraints[("hold", "fall")])
         edge = "posedge" if cell.latch.closes == "rise" else "negedge"
-        lines.append(f"        $setuphold({edge} {cell.latch.clock}, {cell.latch.data_in}, "
-                     f"{setup:.4f}, {hold:.4f});")
+        data = [cell.latch.data_in]
+        if complement_of(cell, cell.latch.data_in):
+            data.append(complement_of(cell, cell.latch.data_in))
+        for pin in data:
+            lines.append(f"        $setuphold({edge} {cell.latch.clock}, {pin}, "
+                         f"{setup:.4f}, {hold:.4f});")
+        opening = "posedge" if cell.latch.opens == "rise" else "negedge"
+        lines.append(f"        $width({opening} {cell.latch.clock}, {result['pulse']:.4f});")
     lines.append("    endspecify")
     return "\n" + "\n".join(lines) + "\n"
 

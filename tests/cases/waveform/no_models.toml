@@ -1,0 +1,7 @@
+# ==============================================================================
+# no_models.toml
+# Signoff configuration without a [models] table
+# ==============================================================================
+
+[library]
+cells = ["sds_data_delay"]

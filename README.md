@@ -46,6 +46,8 @@ The Liberty libraries are characterised at the two sign-off corners below. The c
 | tt | lib/splitdelay_tt.lib | mos_tt | 3.3 V | 27 C | 1.82 V |
 | ss | lib/splitdelay_ss.lib | mos_ss | 3.0 V | 125 C | 1.84 V |
 
+The Liberty is characterised with the input edge that the array gives its pins, a data element's output at its tap load, which signoff/splitdelay.toml holds as the `[models]` waveform. Each output's arcs start at the pins that drive it: Y of sds_data_delay from A_N and Y_N from A, and Q of sds_sample_latch from both D and D_N, which also carries its own setup and hold. A chain of five extracted elements timed in OpenSTA with these libraries lies within 5% of ngspice at both corners (reports/sta_chains.md). Skew between the pins of a pair is not described by any arc, and the datasheet, section 7, gives its size.
+
 Every cell's VDD and VSS are the supplies of the 3.3 V domain. The kit's 1.2 V standard cells use the same pin names, so a flow that places both must connect the two sets to separate nets in its global connections (for example by instance pattern `sds_*` in OpenROAD's add_global_connection) and never join them by name.
 
 ## 4 Tools
@@ -73,7 +75,7 @@ The limits files signoff/splitdelay.limits.toml and signoff/temperature.limits.t
 
 Simulations, the kit's LVS and sign-off run as many workers as the machine has cores (`JOBS`, which defaults to what `nproc` prints), and each ngspice run uses one thread.
 
-Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's LVS of every cell and of an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md), `make sample-latch` (the symmetry study of reports/sample_latch.md), `make block` (the routed block in build/block), `make routed-report` (reports/routed_block.md), `make liberty` (Liberty at both corners and the models' specify blocks, in build/lib and build/verilog) and `make models` (copies them over lib/ and verilog/).
+Other targets: `make layout` (GDS in build/gds), `make kit` (the kit's LVS of every cell and of an abutment array), `make views` (copies rebuilt LEF over lef/ after a layout change), `make first-elements` (the extracted element transients of reports/first_elements.md), `make sample-latch` (the symmetry study of reports/sample_latch.md), `make block` (the routed block in build/block), `make routed-report` (reports/routed_block.md), `make shape` (the input edge rebuilt into build/shape, which signoff compares with the committed configuration), `make waveform` (writes it into signoff/splitdelay.toml and reports/input_edge_shape.md), `make liberty` (Liberty at both corners and the models' specify blocks, in build/lib and build/verilog), `make models` (copies them over lib/ and verilog/) and `make sta-chains` (reports/sta_chains.md, element chains in OpenSTA against ngspice). The characterisation's time on 8 and on 2 cores is in reports/characterisation.md.
 
 Continuous integration runs `.ci/run` from the repository root. It checks that the tools above and the kit are present, installs pytest and the klayout Python module (0.30.12) with pip, prints the open items of signoff/pending, and runs `make test`, which ends with a whole `signoff run`. It needs no HOME of its own, because each xschem export is given a fresh one under build/.
 
@@ -94,7 +96,8 @@ Continuous integration runs `.ci/run` from the repository root. It checks that t
 | splitdelay/bench/      | element and latch benches |
 | splitdelay/block.py    | Verilog and placement of the routed block |
 | splitdelay/routed_report.py | report of the routed block |
-| splitdelay/characterise/ | Liberty characterisation of the row cells |
+| splitdelay/characterise/ | Liberty characterisation of the row cells, and the input edge shape it uses |
+| splitdelay/sta.py      | chains and skewed pairs timed in OpenSTA against ngspice |
 | blocks/sampler8_pnr/   | the routed block's netlist, OpenROAD script and GDS merge |
 | sim/prelayout/         | pre-layout sizing benches and their record |
 | lef/, lib/, verilog/   | committed views; lib/ and the models' specify blocks are written by splitdelay.characterise |
