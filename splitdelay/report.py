@@ -6,6 +6,8 @@
 from __future__ import annotations
 
 import hashlib
+import re
+import shlex
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -55,3 +57,17 @@ def shown(path, root=None):
         return str(path.relative_to(ROOT if root is None else root))
     except ValueError:
         return str(path)
+
+
+def command_without_jobs(module, argv):
+    """python3 -m module with its arguments, less -j or --jobs and its value,
+    so that a file written by the command does not change with the machine."""
+    words, skip = [], False
+    for word in argv:
+        if skip:
+            skip = False
+        elif word in ("-j", "--jobs"):
+            skip = True
+        elif not re.match(r"(-j\d+|--jobs=)", word):
+            words.append(word)
+    return shlex.join(["python3", "-m", module, *words])

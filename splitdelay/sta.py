@@ -9,7 +9,6 @@ import argparse
 import hashlib
 import math
 import re
-import shlex
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -19,8 +18,8 @@ from splitdelay import corners as corner_file
 from splitdelay.characterise import waveform
 from splitdelay.characterise.__main__ import LIBRARY, read_netlist
 from splitdelay.characterise.cells import CELLS
-from splitdelay.characterise.measure import CharError
-from splitdelay.report import digest, markdown_table, shown
+from splitdelay.characterise.measure import CharError, pwl
+from splitdelay.report import command_without_jobs, digest, markdown_table, shown
 from splitdelay.spice import JOBS, SpiceError, control, log_error, run_each, simulate, tran
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -279,11 +278,6 @@ def window(shape, times, index):
     """From just before an edge begins to just before the next one does."""
     begin = times[index] - waveform.lead(shape, SLEW_NS) - 0.01
     return begin, begin + SPACING_NS
-
-
-def pwl(name, node, points):
-    body = " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points)
-    return f"V{name} {node} 0 pwl({body})"
 
 
 def source(name, node, shape, start, times, supply):
@@ -861,15 +855,7 @@ def report(outcomes, setup, corners, command, version, out):
 
 def command_line(argv):
     """The command without its worker count, so that the report does not change with it."""
-    words, skip = [], False
-    for word in argv:
-        if skip:
-            skip = False
-        elif word in ("-j", "--jobs"):
-            skip = True
-        elif not re.match(r"(-j\d+|--jobs=)", word):
-            words.append(word)
-    return shlex.join(["python3", "-m", "splitdelay.sta", *words])
+    return command_without_jobs("splitdelay.sta", argv)
 
 
 def main(argv=None):

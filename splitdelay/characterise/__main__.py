@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import argparse
 import re
-import shlex
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -15,6 +14,7 @@ from pathlib import Path
 
 from splitdelay import corners as corner_file
 from splitdelay import spec as spec_module
+from splitdelay.report import command_without_jobs
 from splitdelay.spice import JOBS, log_error, subcircuit_calls
 from splitdelay.characterise import liberty, measure, verilog, waveform
 from splitdelay.characterise.cells import CELLS, deck_groups
@@ -148,7 +148,6 @@ def plan(cell, corner, netlist, out, shape=waveform.RAMP):
 
 def assemble(cell, corner, found):
     """The Liberty figures of one cell at one corner from its runs."""
-    supply = corner.vdd
     leakage = dict(zip([when(state) for state in cell.states], found[("leakage",)]))
     mean_leak = sum(leakage.values()) / len(leakage)
     result = {"leakage": leakage, "capacitance": {}, "arcs": {}, "internal": {},
@@ -202,16 +201,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("-j needs at least one worker")
-    # The worker count is left out, so that the files do not change with it
-    words, skip = [], False
-    for word in (argv if argv is not None else sys.argv[1:]):
-        if skip:
-            skip = False
-        elif word in ("-j", "--jobs"):
-            skip = True
-        elif not re.match(r"(-j\d+|--jobs=)", word):
-            words.append(word)
-    command = "python3 -m splitdelay.characterise " + " ".join(shlex.quote(w) for w in words)
+    command = command_without_jobs("splitdelay.characterise",
+                                   argv if argv is not None else sys.argv[1:])
 
     try:
         template = spec_module.load(args.spec).template

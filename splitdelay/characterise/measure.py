@@ -93,7 +93,7 @@ def lead(slew_ns, shape):
     return waveform.lead(shape, slew_ns)
 
 
-def header(title, corner, cell):
+def header(title, corner):
     return [
         f"* {title}",
         f".lib cornerMOShv.lib {corner.section}",
@@ -286,7 +286,7 @@ def arc_deck(cell, arcs, corner, slew_ns, load_pf, shape=waveform.RAMP, step_ps=
     supply = corner.vdd
     names = ", ".join(f"{arc.related} to {arc.pin}" for arc in arcs)
     lines = header(f"{cell.name} {names}, {corner.name}, slew {slew_ns:g} ns, "
-                   f"load {load_pf:g} pF", corner, cell)
+                   f"load {load_pf:g} pF", corner)
     lines += biases(cell, corner)
     plan = timeline(cell, arcs, corner, slew_ns, shape, stretch)
     lines += list(plan.sources)
@@ -404,7 +404,7 @@ def capacitance_deck(cell, pin, corner, shape=waveform.RAMP, step_ps=STEP_PS, kl
     other inputs held at a legal level; a latch is held open so that its data
     pins see the input pair."""
     supply = corner.vdd
-    lines = header(f"{cell.name} {pin} capacitance, {corner.name}", corner, cell)
+    lines = header(f"{cell.name} {pin} capacitance, {corner.name}", corner)
     lines += [line for line in biases(cell, corner) if not line.startswith(f"VB{pin} ")]
     held = held_levels(cell, pin)
     partner = complement_of(cell, pin)
@@ -476,7 +476,7 @@ def leakage_deck(cell, corner, state):
     """The operating point with the inputs at one legal state."""
     supply = corner.vdd
     label = " ".join(f"{pin}={level}" for pin, level in state) or "no inputs"
-    lines = header(f"{cell.name} leakage, {corner.name}, {label}", corner, cell)
+    lines = header(f"{cell.name} leakage, {corner.name}, {label}", corner)
     lines += biases(cell, corner)
     lines += [f"VL{pin} {node(pin)} 0 {level * supply:g}" for pin, level in state]
     lines += [instance(cell), "",
@@ -512,7 +512,7 @@ def constraint_deck(cell, corner, kind, data_edge, offset_ns, shape=waveform.RAM
     data_time = close - offset_ns if kind == "setup" else close + offset_ns
     start = 0 if data_edge == "rise" else 1
     lines = header(f"{cell.name} {kind} {data_edge}, {corner.name}, offset {offset_ns:g} ns",
-                   corner, cell)
+                   corner)
     lines += biases(cell, corner)
     lines.append(pwl("CK", latch.clock, edges(latch.open_level, [close],
                                               CONSTRAINT_SLEW_NS, supply, shape)))
@@ -627,7 +627,7 @@ def pulse_deck(cell, corner, data_edge, width_ns, shape=waveform.RAMP, step_ps=S
     read = shut + READ_AFTER_NS
     start = 0 if data_edge == "rise" else 1
     lines = header(f"{cell.name} pulse width, {corner.name}, data {data_edge}, "
-                   f"width {width_ns:g} ns", corner, cell)
+                   f"width {width_ns:g} ns", corner)
     lines += biases(cell, corner)
     closing = edges(latch.open_level, [close], CONSTRAINT_SLEW_NS, supply, shape)
     try:

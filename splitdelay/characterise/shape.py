@@ -18,7 +18,7 @@ from splitdelay import corners as corner_file
 from splitdelay.characterise import waveform
 from splitdelay.characterise.__main__ import read_netlist
 from splitdelay.characterise.cells import CELLS
-from splitdelay.characterise.measure import CharError
+from splitdelay.characterise.measure import CharError, header, pwl
 from splitdelay.characterise.waveform import MIDDLE, SLEW_HIGH, SLEW_LOW, WaveformError
 from splitdelay.spice import SpiceError, run_each, simulate
 
@@ -87,23 +87,6 @@ def share_measures(signal, supply):
 
 def measure_names():
     return [share_name(edge, share) for edge in EDGES for share in SHARES]
-
-
-def pwl(name, node, points):
-    body = " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in points)
-    return f"V{name} {node} 0 pwl({body})"
-
-
-def header(title, corner):
-    return [
-        f"* {title}",
-        f".lib cornerMOShv.lib {corner.section}",
-        f".temp {corner.temp:g}",
-        ".include cell.spice",
-        "",
-        f"VDD vdd 0 {corner.vdd:g}",
-        "VSS vss 0 0",
-    ]
 
 
 def data_chain(corner):
