@@ -18,7 +18,7 @@ from splitdelay import corners as corner_file
 from splitdelay.characterise import waveform
 from splitdelay.characterise.__main__ import LIBRARY, read_netlist
 from splitdelay.characterise.cells import CELLS
-from splitdelay.characterise.measure import CharError, pwl
+from splitdelay.characterise.measure import CharError, header, pwl
 from splitdelay.report import command_without_jobs, digest, markdown_table, shown
 from splitdelay.spice import JOBS, SpiceError, control, log_error, run_each, simulate, tran
 
@@ -285,16 +285,7 @@ def source(name, node, shape, start, times, supply):
 
 
 def deck_head(title, corner):
-    return [
-        f"* {title}",
-        f".lib cornerMOShv.lib {corner.section}",
-        f".temp {corner.temp:g}",
-        ".include cell.spice",
-        ".options klu",
-        "",
-        f"VDD vdd 0 {corner.vdd:g}",
-        "VSS vss 0 0",
-    ]
+    return header(title, corner) + [".options klu"]
 
 
 def deck_tail(stop_ns, measures):

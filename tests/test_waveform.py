@@ -100,6 +100,7 @@ def test_load_of_the_signoff_configuration_is_a_shape():
 @pytest.mark.parametrize("name, message", [
     ("absent.toml",   "No such file or directory"),
     ("not_toml.toml", "not TOML ("),
+    ("not_text.toml", "not TOML ("),
     ("falling.toml",  "models.waveform: shares must not fall, 0.5 follows 0.6"),
     ("models_string.toml", "models is not a table"),
     ("nan_time.toml",      "models.waveform"),

@@ -18,7 +18,7 @@ from splitdelay import corners as corner_file
 from splitdelay.characterise import waveform
 from splitdelay.characterise.__main__ import read_netlist
 from splitdelay.characterise.cells import CELLS
-from splitdelay.characterise.measure import CharError, header, pwl
+from splitdelay.characterise.measure import CharError, header, pwl, tail
 from splitdelay.characterise.waveform import MIDDLE, SLEW_HIGH, SLEW_LOW, WaveformError
 from splitdelay.spice import SpiceError, run_each, simulate
 
@@ -118,9 +118,7 @@ def clock_chain(corner):
 
 def chain_deck(kind, corner):
     lines = data_chain(corner) if kind == "data" else clock_chain(corner)
-    lines += [".options klu",
-              f".tran {STEP_PS:g}p {stop_ns():.6g}n 0 {STEP_PS:g}p",
-              ".control", "set num_threads=1", "run", ".endc", ".end", ""]
+    lines += tail(stop_ns(), step_ps=STEP_PS, klu=True)
     return "\n".join(lines)
 
 
@@ -216,16 +214,6 @@ def library_shape(rise, fall):
 # Difference from the shape
 # ------------------------------------------------------------------------------
 
-def share_at(points, time):
-    """Share of a (time, share) shape at a time, flat at 0 before it and at 1 after it."""
-    if time <= points[0][0]:
-        return points[0][1]
-    for (t0, s0), (t1, s1) in zip(points, points[1:]):
-        if time <= t1:
-            return s0 + (time - t0) / (t1 - t0) * (s1 - s0)
-    return points[-1][1]
-
-
 def difference(times, shape):
     """Largest share difference at equal normalised time and largest time difference
     at equal share, in % of the 20% to 80% time, of a normalised edge against the shape.
@@ -234,7 +222,8 @@ def difference(times, shape):
     edge = list(zip(times, SHARES))
     first, last = times[0], times[-1]
     instants = list(times) + [time for time, _ in unit if first < time < last]
-    share_gap = max(abs(share_at(edge, time) - share_at(unit, time)) for time in instants)
+    share_gap = max(abs(waveform.share_at(edge, time) - waveform.share_at(unit, time))
+                    for time in instants)
     time_gap = max(abs(time - waveform.crossing(unit, share)) for time, share in edge)
     return share_gap, 100 * time_gap
 

@@ -64,7 +64,7 @@ def load(path=CONFIG):
             config = tomllib.load(handle)
     except OSError as error:
         raise WaveformError(f"{path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise WaveformError(f"{path}: not TOML ({error})") from None
     models = config.get("models", {})
     if not isinstance(models, dict):
@@ -126,13 +126,14 @@ def edges(shape, start_level, times, slew_ns, low, high):
 
 
 def share_at(points, time):
-    """Share of a scaled edge at a time, 0 before it and 1 after it."""
+    """Share of (time, share) points at a time, by straight lines between them,
+    and flat at the first share before them and the last one after them."""
     if time <= points[0][0]:
-        return 0.0
+        return points[0][1]
     for (t0, s0), (t1, s1) in zip(points, points[1:]):
         if time <= t1:
             return s0 + (time - t0) / (t1 - t0) * (s1 - s0)
-    return 1.0
+    return points[-1][1]
 
 
 def pulse(shape, start_level, opening, width_ns, slew_ns, low, high):
