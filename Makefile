@@ -7,13 +7,14 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 CELLS  := sds_tap sds_data_delay sds_clock_delay sds_sample_latch sds_deskew_latch
 ARRAY  := sds_abut
+STAGE  := sds_stage4
 BLOCK  := sampler8_pnr
 
 export PDK := ihp-sg13g2
 
 .PHONY: all netlists layout array kit lef views block routed-report simulator shape waveform \
         liberty models sta-chains signoff extract \
-        first-elements sample-latch test pytest clean
+        first-elements sample-latch stage test pytest clean
 
 all: signoff
 
@@ -23,13 +24,15 @@ all: signoff
 
 netlists:
 	$(PYTHON) -m splitdelay.spec spec/sampler.toml
-	$(PYTHON) -m splitdelay.netlist $(CELLS)
+	$(PYTHON) -m splitdelay.netlist $(CELLS) $(STAGE)
 
 layout: netlists
 	$(PYTHON) -m splitdelay.layout $(CELLS)
 
+# The kit's abutment array, and the stage array that the sampler's tiler draws
 array: layout
 	$(PYTHON) -m splitdelay.layout.array
+	$(PYTHON) -m splitdelay.layout.tiler
 
 lef: layout
 	$(PYTHON) -m splitdelay.lef $(CELLS)
@@ -101,13 +104,14 @@ routed-report: block
 kit: array
 	$(PYTHON) -m splitdelay.kit -j $(JOBS) \
 	    $(foreach cell,$(CELLS),$(cell)=build/gds/$(cell).gds:build/xschem/$(cell).spice) \
-	    $(ARRAY)=build/kit/array/$(ARRAY).gds:build/kit/array/$(ARRAY).spice
+	    $(ARRAY)=build/kit/array/$(ARRAY).gds:build/kit/array/$(ARRAY).spice \
+	    $(STAGE)=build/gds/$(STAGE).gds:build/xschem/$(STAGE).spice
 
 signoff: kit lef block shape liberty
 	signoff run signoff/splitdelay.toml -j $(JOBS)
 
-extract: layout
-	signoff extract signoff/splitdelay.toml $(CELLS)
+extract: array
+	signoff extract signoff/splitdelay.toml $(CELLS) $(STAGE)
 
 first-elements: extract
 	$(PYTHON) -m splitdelay.bench.elements --report reports/first_elements.md
@@ -115,6 +119,11 @@ first-elements: extract
 sample-latch: extract
 	$(PYTHON) -m splitdelay.bench.latch --netlists build/extracted --out build/bench/latch \
 	    --report reports/sample_latch.md -j $(JOBS)
+
+# Trim and spacing of the extracted stage array at both corners
+stage: simulator extract
+	$(PYTHON) -m splitdelay.bench.stage --netlists build/extracted --out build/bench/stage \
+	    --report reports/stage.md -j $(JOBS)
 
 # Some tests characterise the extracted latches, so the netlists come first
 pytest: extract

@@ -13,8 +13,8 @@ rails of 0.60 um centred on its top (VDD) and bottom (VSS) edges. The signal pin
 tracks at y = 2.94 um (data), 3.36 um (clock) and 3.78 um (complement), and the clock element's
 VCTRL is on Metal5 at y = 4.20 um.
 
-This datasheet is begun with the five central slices. The end cap, the receiver, the clock
-buffer, the output flip-flop and the macro follow in later releases.
+This datasheet is begun with the five central slices and their stage array. The end cap, the
+receiver, the clock buffer, the output flip-flop and the macro follow in later releases.
 
 1 Characterisation
 ------------------
@@ -262,3 +262,63 @@ pins of a pair. With A_N 40 ps after A, the keeper pulls Y forward and holds Y_N
 Y arrives 11 to 15 ps earlier and Y_N 12 to 17 ps later than OpenSTA gives, and the error
 changes sign with the skew (section 2 of the same report). A driver that gives A and A_N skew
 must be timed with that error in mind.
+
+
+8 sds_stage4
+------------
+
+sds_stage4 is the sampler's stage array, the first product of the tiler that will draw the
+macro. It abuts the four central rows as the routed block stacks them (deskew latch, clock,
+sampling latch and data, from the bottom, the clock and data rows flipped), with four stage
+columns, a dummy column and an sds_tap at each row end. It is 71.04 um by 33.60 um
+(2431 um²). Every stage column carries the same Metal4 taps: from the data element's Y and
+Y_N straight down onto the sampling latch's D and D_N, and from the clock element's Y to both
+latches' CK over short Metal3 jogs. VCTRL runs on Metal5 over the clock row between two VSS
+shields. Its ports are given below.
+
+==========  =========  ==============================================
+Port        Direction  Use
+==========  =========  ==============================================
+D, D_N      input      complementary data, into data element 0
+CLK         input      clock, into clock element 0
+VCTRL       input      control voltage of every clock element
+Q0 to Q3    output     sampling latches' outputs
+QD0 to QD3  output     deskew latches' outputs
+VDD         supply     3.3 V
+VSS         supply     ground
+==========  =========  ==============================================
+
+Stage i samples data tap i with clock tap i, the outputs of the i-th elements of the two
+chains, so stage i + 1 samples Δt = Dc − Dd after stage i. The array passes the kit's LVS and
+signoff's drc, lvs and extraction, and it is a measurement array with no LEF or Liberty.
+
+The stage bench (Stage Array Trim and Flip Offsets, made by ``make stage``) trims VCTRL on the
+tap arrivals with every latch holding, then steps each stage's flip for both data edges, with
+the offsets taken from the crossing of D and D_N at the array's pins. The figures of the
+present cells are given below. The specification's spacing rows bind the macro, and are given
+beside them only for comparison.
+
+===============================================  ========  ========  ==============
+Figure                                           tt        ss        Row's bound
+===============================================  ========  ========  ==============
+Trimmed VCTRL                                    1.849 V   1.870 V   1.2 to 2.5 V
+Trimmed VCTRL less the corner's VCTRL            +0.029 V  +0.030 V  at most 0.03 V
+Tap-arrival Δt at the corner's VCTRL             23.3 ps   24.1 ps
+Mean stepped Δt after the trim                   18.2 ps   18.5 ps   19 to 21 ps
+Largest error of a stepped Δt from 20 ps         11.1%     10.3%     at most 10%
+Smallest stepped Δt                              17.8 ps   17.9 ps   above 0 ps
+Largest rise − fall of a stepped Δt              2.5%      4.0%      under 5%
+Largest rise − fall of a flip offset             1.04 ps   1.89 ps   under 1 ps
+Largest stepped less tap-arrival Δt              2.24 ps   1.69 ps   at most 1 ps
+Latch's own offset, rising and falling data      35.4 ps   38.8 ps
+                                                 35.8 ps   39.3 ps
+===============================================  ========  ========  ==============
+
+The trim sets the tap-arrival Δt to 20 ps, but the stepped Δt is 1.2 to 2.2 ps shorter in
+every stage, so every spacing figure but the smallest Δt and its rise − fall misses its row. A
+data tap is slower when the latch behind it is open, and when a stage flips the latches of the
+earlier stages hold while those of the later ones are still open. Tap arrivals taken with every
+latch open give a Δt 1.7 ps (tt) and 2.3 ps (ss) below the stepped one, so the stepped Δt lies
+between the two phases (section 5 of the same report). The rise − fall offset grows by about
+0.4 ps a stage at tt and 0.6 ps at ss. These figures are the reference for the redraw of the
+sampling latch and the clock element.

@@ -126,11 +126,12 @@ not built stands on the pending list with the rule in its reason.
 |      |          |                                    |                                    | Row vctrl_offset is pending until  |        |
 |      |          |                                    |                                    | the spacing bench is built.        |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
-| S4   | major    | A latch that decides outside its   | The bracket is widened a fixed     | A pytest case of a bracket with no | open   |
-|      |          | ±5 ps bracket gets the bracket     | number of times, and a stage that  | flip, and the fault taps_swapped.  |        |
-|      |          | limits as offsets, whose           | still never flips prints failing   | Pending until the spacing bench is |        |
-|      |          | differences pass dt_error and      | values for every spacing figure.   | built (plan:bench:spacing).        |        |
-|      |          | dt_rf.                             |                                    |                                    |        |
+| S4   | major    | A latch that decides outside its   | The bracket is widened a fixed     | tests/test_stage_bench.py widens a | open   |
+|      |          | ±5 ps bracket gets the bracket     | number of times, and a stage that  | bracket without a flip three times |        |
+|      |          | limits as offsets, whose           | still never flips prints failing   | and then prints failing values for |        |
+|      |          | differences pass dt_error and      | values for every spacing figure.   | every spacing figure. The fault    |        |
+|      |          | dt_rf.                             |                                    | taps_swapped is not written yet    |        |
+|      |          |                                    |                                    | (plan:fault:taps_swapped).         |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
 | S5   | major    | At ss a CLK high for 40% of 5 ns   | The macro's Liberty and datasheet  | Locked row prbs_short_high at ss,  | open   |
 |      |          | lets stage 4 reopen before the     | give CLK minimum high and low      | pending until the PRBS bench and   |        |
@@ -212,31 +213,46 @@ below.
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
 | Case | Severity | Failing case                       | Fix adopted                        | Row or test that covers it         | State  |
 +======+==========+====================================+====================================+====================================+========+
-| T1   | major    | At the elements' trim of 1.82 V,   | The corners' VCTRL is set again    | The stage bench's trim and row     | open   |
-|      |          | six extracted stages with the      | from the trim of the stage array   | vctrl_offset on the macro. Neither |        |
-|      |          | latches as tap loads give Δt =     | sds_stage4, taken in the operating | sds_stage4 nor its bench is built  |        |
-|      |          | 27.7 ps at tt, and the stage trims | phase.                             | yet.                               |        |
-|      |          | near 1.89 V.                       |                                    |                                    |        |
+| T1   | major    | At the elements' trim of 1.82 V,   | The corners' VCTRL is set again    | The stage bench (make stage,       | open   |
+|      |          | six extracted stages with the      | from the trim of the stage array   | reports/stage.md) trims sds_stage4 |        |
+|      |          | latches as tap loads give Δt =     | sds_stage4, taken in the operating | with every latch holding: 1.849 V  |        |
+|      |          | 27.7 ps at tt, and the stage trims | phase.                             | at tt and 1.870 V at ss, 0.029 V   |        |
+|      |          | near 1.89 V.                       |                                    | and 0.030 V from the corners'      |        |
+|      |          |                                    |                                    | VCTRL. Row vctrl_offset on the     |        |
+|      |          |                                    |                                    | macro stays open until the         |        |
+|      |          |                                    |                                    | redraws.                           |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
 | T2   | critical | 30 mismatch samples of six stages  | A sampling latch that decides on D | Rows dt_sigma and rf_sigma on      | open   |
 |      |          | give σ(Δt) = 5.1 ps and σ of its   | − D_N through one input pair, and  | sds_stage4, pending until the      |        |
 |      |          | rise-fall difference 2.7 ps,       | starving devices drawn larger.     | mismatch bench is built            |        |
 |      |          | mostly from the two latches.       |                                    | (plan:bench:mismatch).             |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
-| T3   | major    | Taken from D's own half-supply     | Offsets are taken from the         | A bench unit case with a skewed    | open   |
-|      |          | crossing, the rise-fall offset is  | crossing of D and D_N, driven by   | pair, written with the stage       |        |
-|      |          | 4.4 ps at tt where the crossing of | complementary ramps of equal slew. | bench, which is not built yet.     |        |
-|      |          | D and D_N gives 0.9 ps.            |                                    |                                    |        |
+| T3   | major    | Taken from D's own half-supply     | Offsets are taken from the         | The stage bench takes every offset | closed |
+|      |          | crossing, the rise-fall offset is  | crossing of D and D_N, driven by   | from the crossing of D and D_N,    |        |
+|      |          | 4.4 ps at tt where the crossing of | complementary ramps of equal slew. | driven through a data element by   |        |
+|      |          | D and D_N gives 0.9 ps.            |                                    | complementary ramps of equal slew, |        |
+|      |          |                                    |                                    | and reports/stage.md gives it from |        |
+|      |          |                                    |                                    | D's own crossing too.              |        |
+|      |          |                                    |                                    | tests/test_stage_bench.py holds    |        |
+|      |          |                                    |                                    | the case with D's own crossing on  |        |
+|      |          |                                    |                                    | either side of the crossing.       |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
-| T4   | major    | The stepped Δt exceeds the tap-    | Tap arrivals are measured in the   | Row dt_tap_diff on sds_stage4 and  | open   |
-|      |          | arrival Δt by 1.5 ps (tt) and 1.9  | operating phase, and the new latch | on the macro, pending with the     |        |
-|      |          | ps (ss), because a data tap's load | keeps its input capacitance nearly | spacing and stage benches.         |        |
-|      |          | follows its latch's phase.         | equal in both phases.              |                                    |        |
+| T4   | major    | The stepped Δt exceeds the tap-    | Tap arrivals are measured in the   | The stage bench's trim takes tap   | open   |
+|      |          | arrival Δt by 1.5 ps (tt) and 1.9  | operating phase, and the new latch | arrivals with the latches holding. |        |
+|      |          | ps (ss), because a data tap's load | keeps its input capacitance nearly | On sds_stage4 the stepped Δt is    |        |
+|      |          | follows its latch's phase.         | equal in both phases.              | 1.2 to 2.2 ps under them and 1.7   |        |
+|      |          |                                    |                                    | ps (tt) and 2.3 ps (ss) over tap   |        |
+|      |          |                                    |                                    | arrivals with the latches open, so |        |
+|      |          |                                    |                                    | row dt_tap_diff is missed until    |        |
+|      |          |                                    |                                    | the latch is redrawn.              |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
-| T5   | major    | From the crossing, the rise-fall   | The data element is balanced under | Row dt_offset_rf at every stage of | open   |
-|      |          | offset grows by about 0.17 ps a    | the real latch loads in the stage  | the macro, pending with the        |        |
-|      |          | stage at tt, to about −1.4 ps at   | bench.                             | spacing bench.                     |        |
-|      |          | stage 7.                           |                                    |                                    |        |
+| T5   | major    | From the crossing, the rise-fall   | The data element is balanced under | The stage bench gives the rise-    | open   |
+|      |          | offset grows by about 0.17 ps a    | the real latch loads in the stage  | fall offset of every stage: on     |        |
+|      |          | stage at tt, to about −1.4 ps at   | bench.                             | sds_stage4 it grows by about 0.4   |        |
+|      |          | stage 7.                           |                                    | ps a stage at tt and 0.6 ps at ss, |        |
+|      |          |                                    |                                    | to 1.04 ps and 1.89 ps at stage 3. |        |
+|      |          |                                    |                                    | Row dt_offset_rf on the macro      |        |
+|      |          |                                    |                                    | stays pending.                     |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
 | T6   | major    | The Liberty's arcs start at A and  | Arcs from the driving pin, D_N     | tests/test_sta.py times five-      | closed |
 |      |          | D although A_N and D_N drive the   | setup and hold, the array's own    | element chains in OpenSTA and      |        |
@@ -247,11 +263,13 @@ below.
 |      |          |                                    |                                    | of 40 ps between A and A_N is off  |        |
 |      |          |                                    |                                    | by 11 to 17 ps, a listed miss.     |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
-| T7   | major    | Characterisation took 77% of a     | Budgets by transient count, short  | Each bench's report gives its      | open   |
-|      |          | 41-minute CI on 2 cores, and a     | trials in parallel, a secant step  | transient count, and each closing  |        |
-|      |          | spacing bench that bisects 16      | with bisection as the second       | note gives CI's time and cores.    |        |
-|      |          | boundaries would take about 25     | method, and the mismatch bench on  |                                    |        |
-|      |          | minutes on 8 cores.                | sds_stage4.                        |                                    |        |
+| T7   | major    | Characterisation took 77% of a     | Budgets by transient count, short  | reports/stage.md gives each part's | open   |
+|      |          | 41-minute CI on 2 cores, and a     | trials in parallel, a secant step  | transients and core minutes, about |        |
+|      |          | spacing bench that bisects 16      | with bisection as the second       | 18 core-minutes a corner in the    |        |
+|      |          | boundaries would take about 25     | method, and the mismatch bench on  | run that wrote it, and one trial's |        |
+|      |          | minutes on 8 cores.                | sds_stage4.                        | core time, 14 s at tt and 19 s at  |        |
+|      |          |                                    |                                    | ss. The macro's benches are not    |        |
+|      |          |                                    |                                    | built yet.                         |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
 | T8   | major    | A characterisation of sds_tap      | A run that would replace a library | tests/test_characterise.py runs    | closed |
 |      |          | alone, pointed at lib/, wrote a    | or Verilog model holding cells it  | that command on a copy of the      |        |
@@ -289,15 +307,23 @@ listed below.
 |      |          | of Dc − Dd moves the trim by 0.03  | Liberty.                           |                                    |        |
 |      |          | V.                                 |                                    |                                    |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
-| U4   | major    | A data edge launched after every   | The data follows the clock by a    | Row dt_tap_diff at ss, pending     | open   |
-|      |          | clock tap has risen reaches the    | fixed lead, arriving at every tap  | until the spacing bench is built.  |        |
-|      |          | first taps near their clock's      | between about 100 ps after its     |                                    |        |
-|      |          | falling edge at ss, where the      | clock and well before the clock    |                                    |        |
-|      |          | latches reopen.                    | falls.                             |                                    |        |
+| U4   | major    | A data edge launched after every   | The data follows the clock by a    | The stage bench's trim puts every  | open   |
+|      |          | clock tap has risen reaches the    | fixed lead, arriving at every tap  | data edge after its own rising     |        |
+|      |          | first taps near their clock's      | between about 100 ps after its     | clock edge, 213 to 300 ps after    |        |
+|      |          | falling edge at ss, where the      | clock and well before the clock    | the clock at every tap at both     |        |
+|      |          | latches reopen.                    | falls.                             | corners, and fails outside 100 to  |        |
+|      |          |                                    |                                    | 2000 ps. Row dt_tap_diff on the    |        |
+|      |          |                                    |                                    | macro stays pending.               |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
-| U5   | major    | The drawn latch takes data 34 to   | Brackets are centred on the tap    | The stage bench's bracket case and | open   |
-|      |          | 39 ps after its clock, so a ±5 ps  | arrivals plus the latch's own      | row dt_min without a fault. Not    |        |
-|      |          | bracket around equal tap arrivals  | offset for each edge, measured     | built yet.                         |        |
-|      |          | holds no flip.                     | once on sds_stage4.                |                                    |        |
+| U5   | major    | The drawn latch takes data 34 to   | Brackets are centred on the tap    | The stage bench centres each       | open   |
+|      |          | 39 ps after its clock, so a ±5 ps  | arrivals plus the latch's own      | bracket on the tap arrivals plus   |        |
+|      |          | bracket around equal tap arrivals  | offset for each edge, measured     | the latch's own offset found on    |        |
+|      |          | holds no flip.                     | once on sds_stage4.                | sds_stage4 (35.4 and 35.8 ps at    |        |
+|      |          |                                    |                                    | tt, 38.8 and 39.3 ps at ss), and   |        |
+|      |          |                                    |                                    | tests/test_stage_bench.py widens a |        |
+|      |          |                                    |                                    | bracket without a flip. Every      |        |
+|      |          |                                    |                                    | boundary of sds_stage4 was found,  |        |
+|      |          |                                    |                                    | with a smallest Δt of 17.8 ps. Row |        |
+|      |          |                                    |                                    | dt_min on the macro stays pending. |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
 

@@ -46,8 +46,10 @@ def run(cell, gds, netlist, out):
             return cell, False, f"missing {path}"
     folder = Path(out) / cell / "lvs"
     folder.mkdir(parents=True, exist_ok=True)
+    # Deep mode keeps each slice's labels in its own cell. Flattened, they
+    # join the array's net names and fail the deck's strict port check.
     command = [python(), str(deck()), f"--layout={gds}", f"--netlist={netlist}",
-               f"--topcell={cell}", f"--run_dir={folder}"]
+               f"--topcell={cell}", f"--run_dir={folder}", "--run_mode=deep"]
     result = subprocess.run(command, capture_output=True, text=True)
     text = result.stdout + result.stderr
     (folder.parent / "lvs.log").write_text(text)

@@ -81,7 +81,9 @@ def export(cell=None, out_dir=ROOT / "build" / "xschem", lvs=True, schematic=Non
     # exports sharing one would trip over each other's state
     with tempfile.TemporaryDirectory(prefix="xschem_home_", dir=out_dir) as home:
         (Path(home) / ".xschem").mkdir()
-        env = dict(os.environ, HOME=home, PDK=PDK)
+        # The kit's xschemrc appends XSCHEM_USER_LIBRARY_PATH, where the
+        # cells' own symbols are found
+        env = dict(os.environ, HOME=home, PDK=PDK, XSCHEM_USER_LIBRARY_PATH=str(schematic.parent))
         script = f"set top_is_subckt 1; set lvs_netlist {int(lvs)}; set undo_type memory"
 
         # Send the messages to a log file, because xschem points its stdout

@@ -21,10 +21,12 @@ TEMPLATE_NUMBERS = ("site_width", "height", "track_pitch", "rail_width",
 TEMPLATE_COUNTS  = ("stage_sites", "tap_sites")
 TEMPLATE_SPANS   = ("psd_pmos", "psd_tie", "well_tie", "substrate_tie",
                     "pmos_gate", "nmos_gate")
-TRACKS           = ("data", "data_n", "clock")
+TRACKS           = ("data", "data_n", "clock", "sample_clock", "deskew_clock", "deskew_data")
 VCTRL            = ("track", "shield_offset")
 COLUMNS          = ("input_x", "input_n_x", "output_x", "output_n_x",
-                    "clock_input_x", "clock_output_x")
+                    "clock_input_x", "clock_output_x", "data_tap_x", "data_tap_n_x",
+                    "clock_tap_x", "sample_clock_x", "deskew_clock_x", "sample_q_x",
+                    "deskew_data_x")
 
 TOML_KINDS       = {bool: "boolean", int: "integer", float: "float",
                     str: "string", list: "array", dict: "table"}

@@ -3,6 +3,8 @@
 # Tests for the kit LVS runner's verdicts
 # ==============================================================================
 
+import subprocess
+
 import pytest
 
 from splitdelay import kit
@@ -72,3 +74,25 @@ def test_kit_without_the_deck_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(RuntimeError, match="no kit deck"):
         kit.deck()
+
+
+# ------------------------------------------------------------------------------
+# Arrays
+# ------------------------------------------------------------------------------
+
+def test_arrays_keep_their_slices_labels(tmp_path, monkeypatch):
+    # A flat run joins the slices' labels into the array's port names, which
+    # the deck's strict port check refuses
+    gds, netlist = tmp_path / "cell.gds", tmp_path / "cell.spice"
+    gds.write_bytes(b"")
+    netlist.write_text(".subckt cell A\n.ends\n")
+    seen = []
+
+    def fake_run(command, **_):
+        seen.append(command)
+        return subprocess.CompletedProcess(command, 0, "Comparison mode: PASS (netlists match).", "")
+
+    monkeypatch.setattr(kit, "deck", lambda: tmp_path / "run_lvs.py")
+    monkeypatch.setattr(kit.subprocess, "run", fake_run)
+    assert kit.run("cell", str(gds), str(netlist), str(tmp_path / "out"))[1]
+    assert "--run_mode=deep" in seen[0]

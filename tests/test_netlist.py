@@ -343,3 +343,16 @@ def test_garbled_schematic_names_schematic(tmp_path, name, quote, line):
     assert str(schematic) in message
     assert quote in message
     assert f"(near line {line})" in message
+
+
+def test_stage_array_exports_with_its_slices(tmp_path):
+    # The slices' symbols are found beside the array's schematic
+    path = export("sds_stage4", tmp_path)
+    assert ports(path) == ["D", "D_N", "CLK", "VCTRL", "Q0", "Q1", "Q2", "Q3",
+                           "QD0", "QD1", "QD2", "QD3", "VDD", "VSS"]
+    text = path.read_text()
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    assert sum(words[-1] == "sds_sample_latch" for words in instances) == 4
+    assert ["xs2", "D2", "D2_N", "CK2", "Q2", "VDD", "VSS", "sds_sample_latch"] in instances
+    for cell in PORTS:
+        assert ports(path, cell) == PORTS[cell]
