@@ -1,6 +1,6 @@
 # ==============================================================================
 # test_tiler.py
-# Tests for the stage array tiler
+# Tests for the tiler and the kit's abutment array
 # ==============================================================================
 
 import re
@@ -161,3 +161,24 @@ def test_each_column_is_wired_alike(drawn):
                               for polygon in (region & db.Region(window)).each()))
     assert columns[0]
     assert all(column == columns[0] for column in columns[1:])
+
+
+# ------------------------------------------------------------------------------
+# The kit's abutment array
+# ------------------------------------------------------------------------------
+
+def test_abutment_array_labels_its_own_rails(tmp_path):
+    # The kit's deck runs in deep mode, where only the array's own labels name
+    # its ports; without them the port check passed or failed by run folder
+    from splitdelay.layout import array
+
+    if not (SLICES / "sds_tap.gds").is_file():
+        pytest.fail(f"no slices in {SLICES}: run make layout first")
+    path = array.build(str(SLICES), str(ROOT / "build" / "xschem"), str(tmp_path))
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.cell(array.NAME)
+    labels = [(shape.text.string, shape.text.y * tech.DBU)
+              for shape in top.shapes(layout.layer(*tech.METAL1_TEXT)).each() if shape.is_text()]
+    assert sorted(labels) == [("VDD", pytest.approx(8.40)), ("VSS", pytest.approx(0.0)),
+                              ("VSS", pytest.approx(16.80))]

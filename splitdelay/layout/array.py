@@ -10,6 +10,7 @@ import sys
 import klayout.db as db
 
 from splitdelay.netlist import ports as read_ports
+from splitdelay.layout import tech
 from splitdelay.layout.tech import um
 
 NAME   = "sds_abut"
@@ -17,6 +18,7 @@ SLICES = ["sds_data_delay", "sds_clock_delay", "sds_sample_latch", "sds_deskew_l
 ROW    = ["sds_tap"] + SLICES + ["sds_tap"] + SLICES + ["sds_tap"]
 MIRROR = len(SLICES) + 2    # cells from this index on are placed mirrored (FN, S)
 SUPPLY = ("VDD", "VSS")
+RAIL   = 0.60               # width of the template's Metal1 rails
 
 
 def placements(widths, height):
@@ -38,6 +40,18 @@ def transform(orientation, x, y, width, height):
     if orientation == "FS":
         return db.Trans(db.Trans.M0, um(x), um(y + height))
     return db.Trans(db.Trans.R180, um(x + width), um(y + height))
+
+
+def label_rails(layout, top, width, height):
+    """The array's own VDD and VSS labels. The kit's deck extracts in deep mode,
+    where the slices' labels name no net of the array."""
+    half = RAIL / 2
+    for net, y in (("VSS", 0.0), ("VDD", height), ("VSS", 2 * height)):
+        box = db.Box(0, um(y - half), um(width), um(y + half))
+        drawing, pin, text = tech.METALS["Metal1"]
+        top.shapes(layout.layer(*drawing)).insert(box)
+        top.shapes(layout.layer(*pin)).insert(box)
+        top.shapes(layout.layer(*text)).insert(db.Text(net, db.Trans(um(width / 2), um(y))))
 
 
 def build(gds_dir, netlist_dir, out_dir):
@@ -65,6 +79,7 @@ def build(gds_dir, netlist_dir, out_dir):
         nets = [pin if pin in SUPPLY else f"{pin}_{number}" for pin in pins]
         lines.append(f"X{number} {' '.join(nets)} {name}")
     lines.append(".ends")
+    label_rails(layout, top, widths[ROW[0]], height)
 
     os.makedirs(out_dir, exist_ok=True)
     layout.write(os.path.join(out_dir, f"{NAME}.gds"))
