@@ -325,9 +325,11 @@ def sweep_flip(runs):
 # Netlists
 # ------------------------------------------------------------------------------
 
-def cell_netlists(folder):
+def cell_netlists(folder, cells=None):
+    """{cell: Netlist} of each cell's extracted netlist in folder, with the ports
+    that cells (default PORTS) gives it."""
     found = {}
-    for cell, expected in PORTS.items():
+    for cell, expected in (PORTS if cells is None else cells).items():
         path = Path(folder) / f"{cell}.spice"
         try:
             names = ports(path, cell)

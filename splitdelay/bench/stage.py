@@ -15,21 +15,18 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from splitdelay import corners as corner_file
-from splitdelay.bench import BenchError, elements
+from splitdelay.bench import BenchError, elements, latch
 from splitdelay.bench.elements import figure_lines
 from splitdelay.bench.latch import bisect, duration, step_count
 from splitdelay.characterise import waveform
 from splitdelay.characterise.measure import header, pwl, tail
 from splitdelay.corners import CornerError
-from splitdelay.netlist import NetlistError, ports
 from splitdelay.report import (
     ROOT, command_without_jobs, corner_table, digest, markdown_table, shown, signed,
 )
 from splitdelay.spec import SpecError
 from splitdelay.spec import load as load_spec
-from splitdelay.spice import (
-    JOBS, Netlist, SpiceError, kit_spiceinit, parse_measures, simulate, subcircuit_calls,
-)
+from splitdelay.spice import JOBS, SpiceError, kit_spiceinit, parse_measures, simulate
 
 # ------------------------------------------------------------------------------
 # Array
@@ -919,18 +916,7 @@ def run_study(corners, out, files, timing, jobs=JOBS):
 # ------------------------------------------------------------------------------
 
 def cell_netlists(folder):
-    found = {}
-    for cell, expected in PORTS.items():
-        path = Path(folder) / f"{cell}.spice"
-        try:
-            names = ports(path, cell)
-        except (NetlistError, OSError) as error:
-            raise BenchError(f"{cell}: {error}") from None
-        if names != expected:
-            raise BenchError(f"{path}: ports {' '.join(names)}, expected {' '.join(expected)}")
-        text, rewritten = subcircuit_calls(path.read_text())
-        found[cell] = Netlist(path, text, rewritten)
-    return found
+    return latch.cell_netlists(folder, PORTS)
 
 
 def bench_files(netlists):
