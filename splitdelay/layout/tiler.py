@@ -21,8 +21,8 @@ TAP    = block.TAP
 
 # Rows from the bottom, flipped as the routed block flips them
 ORIENTATIONS = {"R0": "N", "MX": "FS"}
-ROWS = [(row, cell, ORIENTATIONS[orientation]) for row, cell, orientation in block.ROWS]
-DUMMIES = {"data": "sds_data_delay", "clock": "sds_clock_delay"}
+ROWS         = [(row, cell, ORIENTATIONS[orientation]) for row, cell, orientation in block.ROWS]
+DUMMIES      = {"data": "sds_data_delay", "clock": "sds_clock_delay"}
 
 VIAS = {
     ("Metal1", "Metal2"): tech.VIA1,
@@ -33,8 +33,8 @@ VIAS = {
 ORDER = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 # Supply straps and shield stacks in the end taps, from the tap's outer edge
-VSS_STRAP = 0.48
-VDD_STRAP = 1.44
+VSS_STRAP  = 0.48
+VDD_STRAP  = 1.44
 PIN_LENGTH = 0.96
 STACK_PAD  = 0.30   # Metal3 of the shield stack, long enough for the minimum area
 
