@@ -54,17 +54,22 @@ def _corner(table, where):
                   _number(params, "vctrl", f"{where} params"))
 
 
-def load(path=LIMITS):
-    """{name: Corner} of every [[corner]] in the file, in its order."""
+def read(path=LIMITS):
+    """The limits file as a TOML document."""
     path = Path(path)
     try:
         with path.open("rb") as handle:
-            document = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise CornerError(f"{path}: cannot read ({error.strerror})") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CornerError(f"{path}: not valid TOML ({error})") from None
 
+
+def load(path=LIMITS):
+    """{name: Corner} of every [[corner]] in the file, in its order."""
+    path = Path(path)
+    document = read(path)
     tables = document.get("corner")
     if not isinstance(tables, list) or not tables:
         raise CornerError(f"{path}: no [[corner]] tables")

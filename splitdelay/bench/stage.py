@@ -9,13 +9,12 @@ import argparse
 import math
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from splitdelay import corners as corner_file
-from splitdelay.bench import BenchError, elements, latch
+from splitdelay.bench import BenchError, Target, elements, latch
 from splitdelay.bench.elements import figure_lines
 from splitdelay.bench.latch import bisect, duration, step_count
 from splitdelay.characterise import waveform
@@ -927,29 +926,13 @@ def bench_files(netlists):
 # Bounds
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Bound:
-    name:   str
-    figure: str
-    low:    float | None
-    high:   float | None
-    unit:   str
-    about:  str
-
-    def met(self, value):
-        if not math.isfinite(value):
-            raise BenchError(f"{self.figure}: {value} is not a finite figure")
-        return ((self.low is None or value >= self.low)
-                and (self.high is None or value <= self.high))
-
-    @property
-    def limit(self):
-        unit = f" {self.unit}" if self.unit else ""
-        if self.low is not None and self.high is not None:
-            return f"{self.low:g} to {self.high:g}{unit}"
-        if self.low is not None:
-            return f"at least {self.low:g}{unit}"
-        return f"at most {self.high:g}{unit}"
+def limit_text(low, high, unit):
+    unit = f" {unit}" if unit else ""
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}{unit}"
+    if low is not None:
+        return f"at least {low:g}{unit}"
+    return f"at most {high:g}{unit}"
 
 
 def bound_number(row, key, where):
@@ -962,15 +945,12 @@ def bound_number(row, key, where):
 
 
 def spacing_bounds(path=corner_file.LIMITS):
-    """{name: Bound} of the [[spec]] rows whose figure is spacing.name."""
+    """{name: Target} of the [[spec]] rows whose figure is spacing.name."""
     path = Path(path)
     try:
-        with path.open("rb") as handle:
-            document = tomllib.load(handle)
-    except OSError as error:
-        raise BenchError(f"{path}: cannot read ({error.strerror})") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: not valid TOML ({error})") from None
+        document = corner_file.read(path)
+    except CornerError as error:
+        raise BenchError(str(error)) from None
     rows = document.get("spec", [])
     if not isinstance(rows, list):
         raise BenchError(f"{path}: spec is not a list of [[spec]] tables")
@@ -984,9 +964,9 @@ def spacing_bounds(path=corner_file.LIMITS):
         low, high = bound_number(row, "min", where), bound_number(row, "max", where)
         if low is None and high is None:
             raise BenchError(f"{where}: neither min nor max")
-        found[figure.removeprefix("spacing.")] = Bound(str(row.get("name", index)), figure, low,
-                                                       high, str(row.get("unit", "")),
-                                                       str(row.get("about", "")))
+        found[figure.removeprefix("spacing.")] = Target(
+            figure, str(row.get("about", "")), limit_text(low, high, str(row.get("unit", ""))),
+            low=low, high=high)
     if not found:
         raise BenchError(f"{path}: no [[spec]] rows of spacing figures")
     return found
@@ -1465,7 +1445,7 @@ def figures_section(studies, timing, bounds):
                              "within" if bound.met(value) else "outside"])
     lines += markdown_table(["Corner", "Figure", "Value", "Bound", "Against the bound"], rows,
                             right=(2,))
-    missing = [bound.figure for figure, bound in bounds.items()
+    missing = [bound.name for figure, bound in bounds.items()
                if all(figure not in study.figures(timing.dt_ps) for study in studies.values())]
     if missing:
         lines += ["", f"This bench does not give {', '.join(missing)}."]
