@@ -61,11 +61,18 @@ Setup and hold are bisected to 1 ps with both edges at 0.06 ns, and 2 ps plus 5%
 bisected value is added. A hold is met only if a held Q never crosses half its swing. The
 minimum pulse width is the shortest open pulse of CK, between its 50% points, after which Q has
 taken new data of either sense, never falls back through half its swing, and is no more than 1%
-later than after a long pulse. The same margin is added.
+later than after a long pulse. The same margin is added. Setup, hold and pulse width are taken
+with nothing on Q. The deskew latch load test (run by ``make test``) tries the stated figures
+of sds_deskew_latch again with each load of the tables on Q, from 2 fF to 35 fF, at both
+corners. Data that meets the setup is taken, data that meets the hold is kept without Q
+crossing half its swing, and the minimum high pulse takes data of either sense at every load.
 
 The characterisation has these limits. Setup, hold and pulse width are given at one clock
 transition only. The bisections assume that a longer interval always helps, and a second flip
-would not be seen. Loads above 35 fF and transitions above 0.35 ns lie outside the tables.
+would not be seen. After a high pulse of the minimum width, Q of sds_deskew_latch comes later
+than after a long pulse by at most 0.9% with up to 6 fF on Q, but by up to 5.3% with 15 fF and
+10.0% with 35 fF (falling data at ss, in the same test). Loads above 35 fF and transitions
+above 0.35 ns lie outside the tables.
 
 2 sds_tap
 ---------
@@ -199,8 +206,11 @@ section 3, made by ``make sample-latch``).
 ------------------
 
 sds_deskew_latch is a static latch, transparent while CK is high. It holds the sample of
-stages 0 to 3 for the second half of the clock period. It is 28 sites wide (13.44 um,
-112.90 um²), and its ports are given below.
+stages 0 to 3 for the second half of the clock period. While CK is high a clocked inverter
+drives D onto the storage node, and while CK is low an inner inverter and a second clocked
+inverter hold it. Q is driven from the storage node by an inverter of its own, so the load on
+Q lies outside the loop and cannot change what the latch stores. It is 28 sites wide
+(13.44 um, 112.90 um²), and its ports are given below.
 
 =====  =========  ==============================================
 Port   Direction  Use
@@ -217,20 +227,20 @@ Its figures are given below.
 =====================================  ======  ======  =====
 Figure                                 tt      ss      Unit
 =====================================  ======  ======  =====
-D to Q delay (CK high), Q rising       223.3   338.7   ps
-D to Q delay (CK high), Q falling      259.0   396.0   ps
-CK rising to Q, Q rising               412.2   622.8   ps
-CK rising to Q, Q falling              325.2   485.9   ps
-Q transition, rising                   114.7   177.8   ps
-Q transition, falling                  103.5   153.8   ps
-Setup to CK falling, D rising          −39.4   −61.6   ps
-Setup to CK falling, D falling         110.1   168.5   ps
-Hold from CK falling, D rising         48.8    73.4    ps
-Hold from CK falling, D falling        −88.4   −140.3  ps
-Minimum CK high pulse                  219.5   316.3   ps
+D to Q delay (CK high), Q rising       245.9   370.9   ps
+D to Q delay (CK high), Q falling      295.6   458.4   ps
+CK rising to Q, Q rising               432.8   653.0   ps
+CK rising to Q, Q falling              361.8   549.9   ps
+Q transition, rising                   93.0    145.1   ps
+Q transition, falling                  98.8    149.8   ps
+Setup to CK falling, D rising          43.4    65.0    ps
+Setup to CK falling, D falling         130.6   206.5   ps
+Hold from CK falling, D rising         24.1    38.5    ps
+Hold from CK falling, D falling        −113.4  −182.1  ps
+Minimum CK high pulse                  255.1   386.6   ps
 D capacitance                          3.65    3.52    fF
 CK capacitance                         2.68    2.61    fF
-Leakage                                1.3     170     pW
+Leakage                                1.6     199     pW
 =====================================  ======  ======  =====
 
 
@@ -305,11 +315,11 @@ Trimmed VCTRL                                    1.849 V   1.870 V   1.2 to 2.5 
 Trimmed VCTRL less the corner's VCTRL            +0.029 V  +0.030 V  at most 0.03 V
 Tap-arrival Δt at the corner's VCTRL             23.3 ps   24.1 ps
 Mean stepped Δt after the trim                   18.2 ps   18.5 ps   19 to 21 ps
-Largest error of a stepped Δt from 20 ps         11.1%     10.3%     at most 10%
+Largest error of a stepped Δt from 20 ps         11.2%     10.4%     at most 10%
 Smallest stepped Δt                              17.8 ps   17.9 ps   above 0 ps
 Largest rise − fall of a stepped Δt              2.5%      4.0%      under 5%
-Largest rise − fall of a flip offset             1.04 ps   1.89 ps   under 1 ps
-Largest stepped less tap-arrival Δt              2.24 ps   1.69 ps   at most 1 ps
+Largest rise − fall of a flip offset             1.08 ps   2.02 ps   under 1 ps
+Largest stepped less tap-arrival Δt              2.24 ps   1.70 ps   at most 1 ps
 Latch's own offset, rising and falling data      35.4 ps   38.8 ps
                                                  35.8 ps   39.3 ps
 ===============================================  ========  ========  ==============

@@ -250,7 +250,7 @@ below.
 |      |          | offset grows by about 0.17 ps a    | the real latch loads in the stage  | fall offset of every stage: on     |        |
 |      |          | stage at tt, to about −1.4 ps at   | bench.                             | sds_stage4 it grows by about 0.4   |        |
 |      |          | stage 7.                           |                                    | ps a stage at tt and 0.6 ps at ss, |        |
-|      |          |                                    |                                    | to 1.04 ps and 1.89 ps at stage 3. |        |
+|      |          |                                    |                                    | to 1.08 ps and 2.02 ps at stage 3. |        |
 |      |          |                                    |                                    | Row dt_offset_rf on the macro      |        |
 |      |          |                                    |                                    | stays pending.                     |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
@@ -265,9 +265,9 @@ below.
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+
 | T7   | major    | Characterisation took 77% of a     | Budgets by transient count, short  | reports/stage.md gives each part's | open   |
 |      |          | 41-minute CI on 2 cores, and a     | trials in parallel, a secant step  | transients and core minutes, about |        |
-|      |          | spacing bench that bisects 16      | with bisection as the second       | 18 core-minutes a corner in the    |        |
+|      |          | spacing bench that bisects 16      | with bisection as the second       | 20 core-minutes a corner in the    |        |
 |      |          | boundaries would take about 25     | method, and the mismatch bench on  | run that wrote it, and one trial's |        |
-|      |          | minutes on 8 cores.                | sds_stage4.                        | core time, 14 s at tt and 19 s at  |        |
+|      |          | minutes on 8 cores.                | sds_stage4.                        | core time, 16 s at tt and 20 s at  |        |
 |      |          |                                    |                                    | ss. The macro's benches are not    |        |
 |      |          |                                    |                                    | built yet.                         |        |
 +------+----------+------------------------------------+------------------------------------+------------------------------------+--------+

@@ -594,22 +594,22 @@ library (splitdelay_ss) {
   }
   cell (sds_deskew_latch) {
     area : 112.8960;
-    cell_leakage_power : 0.16973;
+    cell_leakage_power : 0.19899;
     leakage_power () {
       when : "!D & !CK";
-      value : 0.20789;
+      value : 0.22540;
     }
     leakage_power () {
       when : "D & !CK";
-      value : 0.14878;
+      value : 0.20270;
     }
     leakage_power () {
       when : "!D & CK";
-      value : 0.13707;
+      value : 0.16517;
     }
     leakage_power () {
       when : "D & CK";
-      value : 0.18519;
+      value : 0.20270;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -627,20 +627,20 @@ library (splitdelay_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003521;
-      rise_capacitance : 0.003529;
-      fall_capacitance : 0.003513;
+      capacitance : 0.003523;
+      rise_capacitance : 0.003531;
+      fall_capacitance : 0.003515;
       max_transition : 0.35;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-          "-0.06164" );
+          "0.06496" );
         }
         fall_constraint (constraint_template) {
           values ( \
-          "0.16852" );
+          "0.20646" );
         }
       }
       timing () {
@@ -648,11 +648,11 @@ library (splitdelay_ss) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-          "0.07337" );
+          "0.03850" );
         }
         fall_constraint (constraint_template) {
           values ( \
-          "-0.14031" );
+          "-0.18206" );
         }
       }
     }
@@ -660,8 +660,8 @@ library (splitdelay_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.002612;
-      rise_capacitance : 0.002612;
+      capacitance : 0.002611;
+      rise_capacitance : 0.002610;
       fall_capacitance : 0.002612;
       max_transition : 0.35;
       clock : true;
@@ -669,7 +669,7 @@ library (splitdelay_ss) {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
-          values ("0.31629");
+          values ("0.38662");
         }
       }
     }
@@ -685,48 +685,48 @@ library (splitdelay_ss) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.28555, 0.33322, 0.43212, 0.64331", \
-          "0.29104, 0.33870, 0.43760, 0.64880", \
-          "0.30137, 0.34897, 0.44781, 0.65902", \
-          "0.32643, 0.37396, 0.47270, 0.68391" );
+          "0.30782, 0.36509, 0.47218, 0.68886", \
+          "0.31365, 0.37091, 0.47800, 0.69469", \
+          "0.32456, 0.38178, 0.48880, 0.70546", \
+          "0.35090, 0.40830, 0.51539, 0.73207" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.12242, 0.17778, 0.30616, 0.60036", \
-          "0.12242, 0.17777, 0.30616, 0.60036", \
-          "0.12270, 0.17799, 0.30625, 0.60038", \
-          "0.12410, 0.17917, 0.30702, 0.60072" );
+          "0.08767, 0.14508, 0.27105, 0.56039", \
+          "0.08770, 0.14507, 0.27105, 0.56038", \
+          "0.08777, 0.14518, 0.27112, 0.56041", \
+          "0.08876, 0.14628, 0.27202, 0.56083" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.34657, 0.39007, 0.47289, 0.63490", \
-          "0.35255, 0.39604, 0.47886, 0.64088", \
-          "0.36250, 0.40592, 0.48871, 0.65073", \
-          "0.38810, 0.43166, 0.51469, 0.67703" );
+          "0.39084, 0.45183, 0.55440, 0.73186", \
+          "0.39739, 0.45838, 0.56095, 0.73841", \
+          "0.40766, 0.46860, 0.57110, 0.74856", \
+          "0.43314, 0.49432, 0.59705, 0.77473" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.11523, 0.15379, 0.23876, 0.43279", \
-          "0.11528, 0.15382, 0.23877, 0.43280", \
-          "0.11548, 0.15401, 0.23891, 0.43285", \
-          "0.11712, 0.15566, 0.24032, 0.43374" );
+          "0.10066, 0.14974, 0.23809, 0.42377", \
+          "0.10067, 0.14979, 0.23809, 0.42378", \
+          "0.10071, 0.14981, 0.23815, 0.42380", \
+          "0.10198, 0.15121, 0.23939, 0.42456" );
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-          "0.04827, 0.04869, 0.04924, 0.04981", \
-          "0.04758, 0.04800, 0.04855, 0.04912", \
-          "0.04728, 0.04766, 0.04817, 0.04874", \
-          "0.04961, 0.04977, 0.05011, 0.05060" );
+          "0.05165, 0.05957, 0.06388, 0.06426", \
+          "0.05105, 0.05898, 0.06328, 0.06366", \
+          "0.05079, 0.05869, 0.06296, 0.06332", \
+          "0.05283, 0.06054, 0.06467, 0.06492" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.07604, 0.07717, 0.07797, 0.07839", \
-          "0.07539, 0.07652, 0.07732, 0.07780", \
-          "0.07497, 0.07606, 0.07683, 0.07750", \
-          "0.07669, 0.07783, 0.07851, 0.08017" );
+          "0.10066, 0.10458, 0.10784, 0.10843", \
+          "0.10013, 0.10404, 0.10730, 0.10794", \
+          "0.09970, 0.10359, 0.10683, 0.10761", \
+          "0.10123, 0.10513, 0.10828, 0.10984" );
         }
       }
       timing () {
@@ -735,48 +735,48 @@ library (splitdelay_ss) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-          "0.56512, 0.61309, 0.71212, 0.92332", \
-          "0.57482, 0.62279, 0.72181, 0.93301", \
-          "0.59773, 0.64570, 0.74473, 0.95592", \
-          "0.64229, 0.69025, 0.78928, 1.00047" );
+          "0.58609, 0.64328, 0.75011, 0.96646", \
+          "0.59578, 0.65297, 0.75979, 0.97614", \
+          "0.61869, 0.67588, 0.78270, 0.99906", \
+          "0.66329, 0.72048, 0.82730, 1.04365" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.12398, 0.17917, 0.30735, 0.60135", \
-          "0.12398, 0.17917, 0.30735, 0.60135", \
-          "0.12400, 0.17918, 0.30735, 0.60135", \
-          "0.12398, 0.17918, 0.30735, 0.60136" );
+          "0.08786, 0.14532, 0.27102, 0.56028", \
+          "0.08786, 0.14532, 0.27102, 0.56027", \
+          "0.08786, 0.14532, 0.27102, 0.56028", \
+          "0.08784, 0.14531, 0.27101, 0.56027" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.43298, 0.47613, 0.55888, 0.72139", \
-          "0.44278, 0.48593, 0.56867, 0.73118", \
-          "0.46585, 0.50898, 0.59170, 0.75422", \
-          "0.51079, 0.55390, 0.63662, 0.79917" );
+          "0.47997, 0.54013, 0.64246, 0.81999", \
+          "0.48973, 0.54989, 0.65221, 0.82974", \
+          "0.51254, 0.57268, 0.67498, 0.85251", \
+          "0.55691, 0.61703, 0.71932, 0.89685" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.11313, 0.15217, 0.23790, 0.43252", \
-          "0.11313, 0.15217, 0.23790, 0.43252", \
-          "0.11315, 0.15220, 0.23792, 0.43252", \
-          "0.11336, 0.15237, 0.23806, 0.43261" );
+          "0.09801, 0.14702, 0.23642, 0.42303", \
+          "0.09801, 0.14701, 0.23642, 0.42303", \
+          "0.09798, 0.14700, 0.23641, 0.42302", \
+          "0.09805, 0.14705, 0.23649, 0.42308" );
         }
       }
       internal_power () {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-          "0.10165, 0.10197, 0.10240, 0.10299", \
-          "0.10107, 0.10139, 0.10182, 0.10241", \
-          "0.10100, 0.10132, 0.10175, 0.10234", \
-          "0.10309, 0.10341, 0.10384, 0.10443" );
+          "0.10422, 0.11206, 0.11641, 0.11670", \
+          "0.10363, 0.11148, 0.11582, 0.11611", \
+          "0.10356, 0.11141, 0.11575, 0.11605", \
+          "0.10567, 0.11352, 0.11787, 0.11816" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.09121, 0.09246, 0.09333, 0.09356", \
-          "0.09066, 0.09190, 0.09278, 0.09301", \
-          "0.09059, 0.09183, 0.09270, 0.09293", \
-          "0.09279, 0.09402, 0.09488, 0.09512" );
+          "0.11578, 0.11990, 0.12335, 0.12397", \
+          "0.11522, 0.11934, 0.12278, 0.12341", \
+          "0.11508, 0.11920, 0.12264, 0.12327", \
+          "0.11711, 0.12121, 0.12464, 0.12527" );
         }
       }
     }

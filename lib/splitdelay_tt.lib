@@ -594,22 +594,22 @@ library (splitdelay_tt) {
   }
   cell (sds_deskew_latch) {
     area : 112.8960;
-    cell_leakage_power : 0.00134;
+    cell_leakage_power : 0.00157;
     leakage_power () {
       when : "!D & !CK";
-      value : 0.00149;
+      value : 0.00155;
     }
     leakage_power () {
       when : "D & !CK";
-      value : 0.00132;
+      value : 0.00160;
     }
     leakage_power () {
       when : "!D & CK";
-      value : 0.00124;
+      value : 0.00155;
     }
     leakage_power () {
       when : "D & CK";
-      value : 0.00132;
+      value : 0.00160;
     }
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -627,20 +627,20 @@ library (splitdelay_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.003649;
-      rise_capacitance : 0.003659;
-      fall_capacitance : 0.003640;
+      capacitance : 0.003651;
+      rise_capacitance : 0.003661;
+      fall_capacitance : 0.003642;
       max_transition : 0.35;
       timing () {
         related_pin : "CK";
         timing_type : setup_falling;
         rise_constraint (constraint_template) {
           values ( \
-          "-0.03938" );
+          "0.04343" );
         }
         fall_constraint (constraint_template) {
           values ( \
-          "0.11008" );
+          "0.13058" );
         }
       }
       timing () {
@@ -648,11 +648,11 @@ library (splitdelay_tt) {
         timing_type : hold_falling;
         rise_constraint (constraint_template) {
           values ( \
-          "0.04876" );
+          "0.02415" );
         }
         fall_constraint (constraint_template) {
           values ( \
-          "-0.08836" );
+          "-0.11341" );
         }
       }
     }
@@ -660,8 +660,8 @@ library (splitdelay_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.002683;
-      rise_capacitance : 0.002682;
+      capacitance : 0.002684;
+      rise_capacitance : 0.002683;
       fall_capacitance : 0.002684;
       max_transition : 0.35;
       clock : true;
@@ -669,7 +669,7 @@ library (splitdelay_tt) {
         related_pin : "CK";
         timing_type : min_pulse_width;
         rise_constraint (pulse_template) {
-          values ("0.21947");
+          values ("0.25514");
         }
       }
     }
@@ -685,48 +685,48 @@ library (splitdelay_tt) {
         timing_type : combinational;
         cell_rise (delay_template) {
           values ( \
-          "0.19021, 0.22057, 0.28383, 0.41901", \
-          "0.19300, 0.22334, 0.28657, 0.42175", \
-          "0.20054, 0.23084, 0.29402, 0.42917", \
-          "0.21962, 0.24992, 0.31291, 0.44783" );
+          "0.20644, 0.24286, 0.31128, 0.44999", \
+          "0.20951, 0.24592, 0.31433, 0.45303", \
+          "0.21736, 0.25380, 0.32219, 0.46084", \
+          "0.23830, 0.27492, 0.34329, 0.48176" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.07962, 0.11469, 0.19597, 0.38244", \
-          "0.07959, 0.11465, 0.19596, 0.38245", \
-          "0.08005, 0.11504, 0.19620, 0.38254", \
-          "0.08239, 0.11703, 0.19741, 0.38303" );
+          "0.05655, 0.09298, 0.17286, 0.35603", \
+          "0.05648, 0.09300, 0.17287, 0.35603", \
+          "0.05669, 0.09330, 0.17310, 0.35611", \
+          "0.05848, 0.09484, 0.17426, 0.35672" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.22436, 0.25367, 0.30996, 0.42180", \
-          "0.22972, 0.25900, 0.31527, 0.42712", \
-          "0.24090, 0.27021, 0.32653, 0.43840", \
-          "0.27430, 0.30381, 0.36034, 0.47242" );
+          "0.24962, 0.28987, 0.35865, 0.47962", \
+          "0.25535, 0.29558, 0.36435, 0.48532", \
+          "0.26665, 0.30691, 0.37564, 0.49659", \
+          "0.29987, 0.34037, 0.40936, 0.53063" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.07756, 0.10344, 0.16105, 0.29444", \
-          "0.07760, 0.10345, 0.16108, 0.29445", \
-          "0.07828, 0.10413, 0.16155, 0.29465", \
-          "0.08093, 0.10653, 0.16345, 0.29574" );
+          "0.06615, 0.09876, 0.15838, 0.28534", \
+          "0.06615, 0.09877, 0.15838, 0.28535", \
+          "0.06656, 0.09924, 0.15869, 0.28549", \
+          "0.06844, 0.10113, 0.16050, 0.28678" );
         }
       }
       internal_power () {
         related_pin : "D";
         rise_power (energy_template) {
           values ( \
-          "0.05948, 0.05986, 0.06044, 0.06112", \
-          "0.05867, 0.05903, 0.05959, 0.06027", \
-          "0.05980, 0.06005, 0.06047, 0.06111", \
-          "0.06890, 0.06861, 0.06836, 0.06863" );
+          "0.06498, 0.07445, 0.07933, 0.07956", \
+          "0.06428, 0.07375, 0.07862, 0.07884", \
+          "0.06517, 0.07458, 0.07936, 0.07950", \
+          "0.07360, 0.08256, 0.08675, 0.08646" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.09536, 0.09665, 0.09740, 0.09750", \
-          "0.09445, 0.09572, 0.09645, 0.09656", \
-          "0.09497, 0.09616, 0.09679, 0.09686", \
-          "0.10207, 0.10329, 0.10398, 0.10391" );
+          "0.12710, 0.13186, 0.13588, 0.13598", \
+          "0.12631, 0.13105, 0.13506, 0.13516", \
+          "0.12675, 0.13140, 0.13531, 0.13534", \
+          "0.13346, 0.13805, 0.14210, 0.14192" );
         }
       }
       timing () {
@@ -735,48 +735,48 @@ library (splitdelay_tt) {
         timing_type : rising_edge;
         cell_rise (delay_template) {
           values ( \
-          "0.37313, 0.40362, 0.46673, 0.60187", \
-          "0.38169, 0.41219, 0.47530, 0.61043", \
-          "0.40096, 0.43145, 0.49457, 0.62969", \
-          "0.43508, 0.46557, 0.52869, 0.66381" );
+          "0.38786, 0.42423, 0.49246, 0.63095", \
+          "0.39641, 0.43279, 0.50101, 0.63951", \
+          "0.41568, 0.45206, 0.52029, 0.65878", \
+          "0.44989, 0.48627, 0.55449, 0.69299" );
         }
         rise_transition (delay_template) {
           values ( \
-          "0.08049, 0.11548, 0.19669, 0.38308", \
-          "0.08053, 0.11551, 0.19670, 0.38307", \
-          "0.08046, 0.11548, 0.19670, 0.38308", \
-          "0.08053, 0.11552, 0.19670, 0.38308" );
+          "0.05655, 0.09309, 0.17279, 0.35596", \
+          "0.05661, 0.09305, 0.17279, 0.35597", \
+          "0.05653, 0.09309, 0.17279, 0.35596", \
+          "0.05656, 0.09306, 0.17278, 0.35597" );
         }
         cell_fall (delay_template) {
           values ( \
-          "0.28761, 0.31665, 0.37293, 0.48504", \
-          "0.29620, 0.32522, 0.38150, 0.49361", \
-          "0.31561, 0.34463, 0.40090, 0.51302", \
-          "0.35081, 0.37978, 0.43603, 0.54818" );
+          "0.31349, 0.35329, 0.42200, 0.54302", \
+          "0.32199, 0.36178, 0.43048, 0.55150", \
+          "0.34113, 0.38091, 0.44960, 0.57062", \
+          "0.37573, 0.41547, 0.48412, 0.60513" );
         }
         fall_transition (delay_template) {
           values ( \
-          "0.07599, 0.10217, 0.16042, 0.29435", \
-          "0.07599, 0.10215, 0.16044, 0.29436", \
-          "0.07602, 0.10223, 0.16045, 0.29438", \
-          "0.07629, 0.10243, 0.16064, 0.29446" );
+          "0.06430, 0.09693, 0.15726, 0.28487", \
+          "0.06423, 0.09693, 0.15725, 0.28487", \
+          "0.06433, 0.09695, 0.15727, 0.28487", \
+          "0.06437, 0.09704, 0.15735, 0.28494" );
         }
       }
       internal_power () {
         related_pin : "CK";
         rise_power (energy_template) {
           values ( \
-          "0.12535, 0.12562, 0.12603, 0.12672", \
-          "0.12483, 0.12510, 0.12551, 0.12619", \
-          "0.12620, 0.12647, 0.12689, 0.12756", \
-          "0.13313, 0.13337, 0.13380, 0.13447" );
+          "0.12971, 0.13908, 0.14404, 0.14414", \
+          "0.12919, 0.13857, 0.14352, 0.14362", \
+          "0.13056, 0.13993, 0.14489, 0.14501", \
+          "0.13757, 0.14690, 0.15185, 0.15197" );
         }
         fall_power (energy_template) {
           values ( \
-          "0.11301, 0.11445, 0.11531, 0.11542", \
-          "0.11252, 0.11395, 0.11481, 0.11492", \
-          "0.11393, 0.11534, 0.11619, 0.11631", \
-          "0.12171, 0.12304, 0.12378, 0.12391" );
+          "0.14440, 0.14942, 0.15371, 0.15406", \
+          "0.14385, 0.14889, 0.15317, 0.15352", \
+          "0.14512, 0.15013, 0.15441, 0.15476", \
+          "0.15254, 0.15748, 0.16166, 0.16199" );
         }
       }
     }

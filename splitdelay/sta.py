@@ -130,7 +130,12 @@ def group_body(text, kind, name, where):
         raise StaError(f"{where}: no {kind} {name}")
     if len(found) > 1:
         raise StaError(f"{where}: {kind} {name} is given {len(found)} times")
-    depth, start = 1, found[0].end()
+    return braced(text, found[0].end(), f"{where}: {kind} {name}")
+
+
+def braced(text, start, where):
+    """Text from start up to the brace that closes the group opened just before it."""
+    depth = 1
     for index in range(start, len(text)):
         if text[index] == "{":
             depth += 1
@@ -138,7 +143,7 @@ def group_body(text, kind, name, where):
             depth -= 1
             if depth == 0:
                 return text[start:index]
-    raise StaError(f"{where}: {kind} {name} has no closing brace")
+    raise StaError(f"{where} has no closing brace")
 
 
 def top_level(body):

@@ -151,8 +151,8 @@ def test_main_skips_only_the_refused_cells(tmp_path, capsys):
                              "--out", str(out)] + CELLS)
     assert status != 0
     err = capsys.readouterr().err
-    assert "MS2B" in err and "MN_Q/MN_QN" in err
-    assert sorted(os.listdir(out)) == ["sds_data_delay.gds", "sds_deskew_latch.gds", "sds_tap.gds"]
+    assert "MS2B" in err and "MN_Q/MN_QN" in err and "sds_deskew_latch: MN_Q " in err
+    assert sorted(os.listdir(out)) == ["sds_data_delay.gds", "sds_tap.gds"]
 
 
 # Widths one step below what each cell needs, with the device that then
@@ -162,7 +162,7 @@ NARROW = [
     ("sds_data_delay",  "stage_sites", 24, "MPK_YN"),
     ("sds_clock_delay", "stage_sites", 26, "MS2B"),
     ("sds_sample_latch", "stage_sites", 27, "MN_Q/MN_QN"),
-    ("sds_deskew_latch", "stage_sites", 19, "MP_Q"),
+    ("sds_deskew_latch", "stage_sites", 27, "MP_Q"),
 ]
 
 

@@ -21,10 +21,10 @@ module sds_deskew_latch (
 
     // Delays at tt, 0.06 ns input transition and 0.006 pF, from splitdelay.characterise
     specify
-        (D => Q) = (0.2233, 0.2590);
-        (posedge CK => (Q +: D)) = (0.4122, 0.3252);
-        $setuphold(negedge CK, D, 0.1101, 0.0488);
-        $width(posedge CK, 0.2195);
+        (D => Q) = (0.2459, 0.2956);
+        (posedge CK => (Q +: D)) = (0.4328, 0.3618);
+        $setuphold(negedge CK, D, 0.1306, 0.0241);
+        $width(posedge CK, 0.2551);
     endspecify
 
 endmodule

@@ -142,7 +142,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 -100 0 0 {name=l41 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1480 -100 0 0 {name=l41 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1520 -70 2 0 {name=l42 sig_type=std_logic lab=M4}
 C {lab_pin.sym} 1520 -130 2 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -100 2 0 {name=l44 sig_type=std_logic lab=VDD}
@@ -154,7 +154,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1480 100 0 0 {name=l45 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 1480 100 0 0 {name=l45 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 1520 70 2 0 {name=l46 sig_type=std_logic lab=M3}
 C {lab_pin.sym} 1520 130 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 100 2 0 {name=l48 sig_type=std_logic lab=VSS}
@@ -182,3 +182,27 @@ C {lab_pin.sym} 1780 100 0 0 {name=l53 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1820 70 2 0 {name=l54 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 1820 130 2 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 100 2 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -100 0 0 {name=MP_XB
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2080 -100 0 0 {name=l57 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2120 -70 2 0 {name=l58 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 2120 -130 2 0 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -100 2 0 {name=l60 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MN_XB
+l=0.45u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2080 100 0 0 {name=l61 sig_type=std_logic lab=X}
+C {lab_pin.sym} 2120 70 2 0 {name=l62 sig_type=std_logic lab=XB}
+C {lab_pin.sym} 2120 130 2 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 100 2 0 {name=l64 sig_type=std_logic lab=VSS}

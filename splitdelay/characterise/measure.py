@@ -503,10 +503,10 @@ def run_leakage(folder, cell, corner, netlist, states):
 # ------------------------------------------------------------------------------
 
 def constraint_deck(cell, corner, kind, data_edge, offset_ns, shape=waveform.RAMP,
-                    step_ps=STEP_PS, klu=KLU):
+                    step_ps=STEP_PS, klu=KLU, load_pf=0.0):
     """Open latch, data at its old level, closing edge at a fixed time, the
-    data edge offset_ns before it (setup) or after it (hold); Q is read once
-    the latch has been closed for a while."""
+    data edge offset_ns before it (setup) or after it (hold), and load_pf on
+    Q; Q is read once the latch has been closed for a while."""
     latch, supply = cell.latch, corner.vdd
     close = START_NS + 1.0
     data_time = close - offset_ns if kind == "setup" else close + offset_ns
@@ -524,7 +524,7 @@ def constraint_deck(cell, corner, kind, data_edge, offset_ns, shape=waveform.RAM
                                               CONSTRAINT_SLEW_NS, supply, shape)))
     read = close + READ_AFTER_NS
     watch = min(close, data_time) - 0.1
-    lines += [instance(cell), ""]
+    lines += [instance(cell)] + output_load(load_pf) + [""]
     measures = [f"meas tran qread find v(q) at={read:.6g}n",
                 f"meas tran qmax max v(q) from={watch:.6g}n to={read:.6g}n",
                 f"meas tran qmin min v(q) from={watch:.6g}n to={read:.6g}n",
@@ -532,6 +532,13 @@ def constraint_deck(cell, corner, kind, data_edge, offset_ns, shape=waveform.RAM
                 cross("tdata", node(latch.data_in), DELAY_AT * supply, data_edge, 0)]
     lines += tail(read + STOP_AFTER_NS, measures, step_ps, klu)
     return "\n".join(lines)
+
+
+def output_load(load_pf):
+    """A capacitor on Q, none when load_pf is zero."""
+    if load_pf < 0:
+        raise CharError(f"a load of {load_pf:g} pF on Q is negative")
+    return [f"CLq q 0 {load_pf:g}p"] if load_pf else []
 
 
 def captured(values, supply, where):
@@ -580,6 +587,28 @@ def bisect_constraint(run, kind, data_edge, bracket=None, resolution=RESOLUTION_
     return high, at_high, count + 2
 
 
+def try_constraint(folder, cell, corner, kind, data_edge, offset_ns, netlist,
+                   shape=waveform.RAMP, step_ps=STEP_PS, klu=KLU, load_pf=0.0):
+    """(works, offset in ns from the pins' 50% crossings) of one run: setup
+    works when the new data is taken, hold when the old data is kept."""
+    deck = constraint_deck(cell, corner, kind, data_edge, offset_ns, shape, step_ps, klu,
+                           load_pf)
+    try:
+        values = simulate(folder, deck, {"cell.spice": netlist},
+                          ["qread", "qmax", "qmin", "tck", "tdata"])
+    except SpiceError as error:
+        raise CharError(str(error), folder) from None
+    high = captured(values, corner.vdd, folder)
+    new = (data_edge == "rise")
+    if kind == "setup":
+        works = high == new
+    else:
+        works = high != new and held_still(values, corner.vdd, high)
+    measured = values["tck"] - values["tdata"] if kind == "setup" else \
+        values["tdata"] - values["tck"]
+    return works, measured * 1e9
+
+
 def run_constraint(folder, cell, corner, kind, data_edge, netlist, shape=waveform.RAMP,
                    step_ps=STEP_PS, klu=KLU):
     """The bisected boundary offset in ns, from the pins' 50% crossings."""
@@ -588,21 +617,8 @@ def run_constraint(folder, cell, corner, kind, data_edge, netlist, shape=wavefor
     def run(offset):
         counter["n"] += 1
         where = Path(folder) / f"{counter['n']:02d}"
-        deck = constraint_deck(cell, corner, kind, data_edge, offset, shape, step_ps, klu)
-        try:
-            values = simulate(where, deck, {"cell.spice": netlist},
-                              ["qread", "qmax", "qmin", "tck", "tdata"])
-        except SpiceError as error:
-            raise CharError(str(error), where) from None
-        high = captured(values, corner.vdd, where)
-        new = (data_edge == "rise")
-        if kind == "setup":
-            works = high == new
-        else:
-            works = high != new and held_still(values, corner.vdd, high)
-        measured = values["tck"] - values["tdata"] if kind == "setup" else \
-            values["tdata"] - values["tck"]
-        return works, measured * 1e9
+        return try_constraint(where, cell, corner, kind, data_edge, offset, netlist, shape,
+                              step_ps, klu)
 
     boundary, measured, runs = bisect_constraint(run, kind, data_edge)
     return measured, runs
@@ -613,10 +629,10 @@ def run_constraint(folder, cell, corner, kind, data_edge, netlist, shape=wavefor
 # ------------------------------------------------------------------------------
 
 def pulse_deck(cell, corner, data_edge, width_ns, shape=waveform.RAMP, step_ps=STEP_PS,
-               klu=KLU):
+               klu=KLU, load_pf=0.0):
     """The latch closes, its data moves, and it opens for one pulse of
-    width_ns between the clock's 50% points; Q is read once it has closed
-    again for a while."""
+    width_ns between the clock's 50% points, with load_pf on Q; Q is read
+    once it has closed again for a while."""
     latch, supply = cell.latch, corner.vdd
     ahead = lead(CONSTRAINT_SLEW_NS, shape)
     span = waveform.duration(shape, CONSTRAINT_SLEW_NS)
@@ -642,7 +658,7 @@ def pulse_deck(cell, corner, data_edge, width_ns, shape=waveform.RAMP, step_ps=S
     if partner:
         lines.append(pwl("DN", partner, edges(1 - start, [data_time], CONSTRAINT_SLEW_NS,
                                               supply, shape)))
-    lines += [instance(cell), ""]
+    lines += [instance(cell)] + output_load(load_pf) + [""]
     after = opening - ahead - 0.05
     away = "min" if data_edge == "rise" else "max"
     measures = [f"meas tran qread find v(q) at={read:.6g}n",
@@ -692,6 +708,19 @@ def shortest_pulse(shape):
     return CONSTRAINT_SLEW_NS / 5
 
 
+def try_pulse(folder, cell, corner, data_edge, width_ns, netlist, shape=waveform.RAMP,
+              step_ps=STEP_PS, klu=KLU, load_pf=0.0):
+    """(works, delay ns) of one open pulse of width_ns, as pulse_verdict gives them."""
+    deck = pulse_deck(cell, corner, data_edge, width_ns, shape, step_ps, klu, load_pf)
+    try:
+        simulate(folder, deck, {"cell.spice": netlist}, [])
+        log = (Path(folder) / "ngspice.log").read_text()
+        return pulse_verdict(folder, lambda names: parse_measures(log, names, folder),
+                             corner.vdd, data_edge)
+    except SpiceError as error:
+        raise CharError(str(error), folder) from None
+
+
 def run_pulse(folder, cell, corner, data_edge, netlist, shape=waveform.RAMP, step_ps=STEP_PS,
               klu=KLU):
     """(least open pulse width in ns, runs): Q takes the new data and is no
@@ -701,14 +730,7 @@ def run_pulse(folder, cell, corner, data_edge, netlist, shape=waveform.RAMP, ste
     def run(width):
         counter["n"] += 1
         where = Path(folder) / f"{counter['n']:02d}"
-        deck = pulse_deck(cell, corner, data_edge, width, shape, step_ps, klu)
-        try:
-            simulate(where, deck, {"cell.spice": netlist}, [])
-            log = (where / "ngspice.log").read_text()
-            return pulse_verdict(where, lambda names: parse_measures(log, names, where),
-                                 corner.vdd, data_edge)
-        except SpiceError as error:
-            raise CharError(str(error), where) from None
+        return try_pulse(where, cell, corner, data_edge, width, netlist, shape, step_ps, klu)
 
     works, reference = run(LONG_PULSE_NS)
     if not works:

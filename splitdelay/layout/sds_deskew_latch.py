@@ -4,6 +4,7 @@
 # ==============================================================================
 
 from splitdelay.layout import devices as dev
+from splitdelay.layout import tech
 from splitdelay.layout.devices import drains, metal1, metal2, shared_gate, split_gate, to_rails
 from splitdelay.layout.template import Slice
 
@@ -12,18 +13,27 @@ from splitdelay.layout.template import Slice
 # ------------------------------------------------------------------------------
 
 # Diffusion groups from left to right: clock buffers, clocked inverters,
-# output inverter
-GROUPS = (0.72, 3.20, 7.60)
+# inner inverter, output inverter
+GROUPS = (0.72, 3.20, 7.60, 11.50)
 
-NMOS_SIDE = 3.70      # gates driven on the NMOS side only, D and Q
+NMOS_SIDE = 3.70      # gates driven on the NMOS side only, D and XB
 PMOS_SIDE = 4.70      # gates driven on the PMOS side only
-MIDDLE    = 4.25      # I2 input and X at the output inverter
+MIDDLE    = 4.25      # I2 input, and X at the output and inner inverters
 
 # Metal2 lanes. CKN reaches the feedback's NMOS gate from below the
 # devices, so that it never crosses CKP.
 CKP_LANE  = 4.20
 CKN_LANE  = 2.40
 X_LANE    = 5.50
+
+# In the stage array a clock tap comes down this row on Metal4 at x = 10.08 um
+# and turns onto Metal3 at y = 4.62 um. X reaches the output inverter from
+# below the inner inverter's NMOS, along the bottom of the cell and up its
+# right side, clear of the tap, because coupling from X onto the tap slows the
+# clock chain and moves the array's trim.
+X_CONTACT = 2.30
+X_LOW     = 1.00
+X_TURN    = 12.70
 
 
 def build(layout, spec, devices=None):
@@ -46,11 +56,9 @@ def build(layout, spec, devices=None):
     core_p = dev.chain(cell, devices, ["MP_D", "MP_CKI", "MP_CKF", "MP_FB"], "pmos",
                        (1.0, 0.45, 1), GROUPS[1])
 
-    # X to Q: Q | VSS
-    wn, ln, _ = dev.sizes(devices, "MN_Q", (0.6, 0.45, 1))
-    wp, lp, _ = dev.sizes(devices, "MP_Q", (1.2, 0.45, 1))
-    out_n = dev.mos(cell, "MN_Q", "nmos", wn, ln, 1, GROUPS[2], cell.nmos_top - wn)
-    out_p = dev.mos(cell, "MP_Q", "pmos", wp, lp, 1, GROUPS[2], cell.pmos_bottom)
+    # X to XB: XB | VSS, and X to Q: Q | VSS
+    back_n, back_p = inverter(cell, devices, "XB", (0.6, 0.3), GROUPS[2])
+    out_n, out_p = inverter(cell, devices, "Q", (0.6, 1.2), GROUPS[3])
 
     to_rails(cell, clock_n, clock_p, [1])
     drains(cell, clock_n, clock_p, [0, 2])
@@ -59,8 +67,9 @@ def build(layout, spec, devices=None):
     for index in (1, 3):
         # inner nodes of a narrow NMOS: lengthened for the Metal1 area rule
         dev.strip(cell, core_n.column(index), core_n.top - 0.60, core_n.top)
-    to_rails(cell, out_n, out_p, [1])
-    drains(cell, out_n, out_p, [0])
+    for n, p in ((back_n, back_p), (out_n, out_p)):
+        to_rails(cell, n, p, [1])
+        drains(cell, n, p, [0])
 
     # --------------------------------------------------------------------------
     # Gates
@@ -75,6 +84,7 @@ def build(layout, spec, devices=None):
         split_gate(cell, core_n, index, NMOS_SIDE)
         split_gate(cell, core_p, index, PMOS_SIDE)
     shared_gate(cell, core_n, core_p, 3, NMOS_SIDE)
+    shared_gate(cell, back_n, back_p, 0, MIDDLE)
     shared_gate(cell, out_n, out_p, 0, MIDDLE)
 
     # --------------------------------------------------------------------------
@@ -112,18 +122,41 @@ def build(layout, spec, devices=None):
     x_d, y_d = gate(core_n, 0), tracks["data"]
     dev.gate_pin(cell, "D", x_d, y_d, NMOS_SIDE)
 
-    # X over the PMOS to the output inverter
-    x, x_gate = core_n.column(2), gate(out_n, 0)
+    # X over the PMOS to the inner inverter, and from below its NMOS to the
+    # output inverter
+    x, x_back = core_n.column(2), gate(back_n, 0)
     dev.via1(cell, x, X_LANE)
-    dev.via1(cell, x_gate, MIDDLE)
-    metal2(cell, [(x, X_LANE), (x_gate, X_LANE), (x_gate, MIDDLE)])
+    dev.via1(cell, x_back, MIDDLE)
+    metal2(cell, [(x, X_LANE), (x_back, X_LANE), (x_back, MIDDLE)])
+    left, right = back_n.gates[0]
+    cell.rect(tech.GATPOLY, left, X_CONTACT, right, back_n.bottom)
+    dev.poly_contact(cell, x_back, X_CONTACT)
+    dev.via1(cell, x_back, X_CONTACT)
+    x_out = gate(out_n, 0)
+    dev.via1(cell, x_out, MIDDLE)
+    metal2(cell, [(x_back, X_CONTACT), (x_back, X_LOW), (X_TURN, X_LOW), (X_TURN, MIDDLE),
+                  (x_out, MIDDLE)])
 
-    # Q on the data track, and back to the feedback gate
-    q, q_gate = out_n.column(0), gate(core_n, 3)
+    # XB back to the feedback gate. The feedback is taken from XB and not
+    # from Q, so that a load on Q cannot hold X back when CK falls.
+    back, back_gate = back_n.column(0), gate(core_n, 3)
+    dev.via1(cell, back, y_d)
+    dev.via1(cell, back_gate, NMOS_SIDE)
+    metal2(cell, [(back, y_d), (back_gate, y_d), (back_gate, NMOS_SIDE)])
+
+    # Q on the data track
+    q = out_n.column(0)
     dev.stack(cell, q, y_d)
     cell.pin("Metal3", "Q", q - 0.48, y_d - 0.10, q + 0.48, y_d + 0.10)
-    dev.via1(cell, q_gate, NMOS_SIDE)
-    metal2(cell, [(q, y_d), (q_gate, y_d), (q_gate, NMOS_SIDE)])
 
     cell.finish()
     return cell
+
+
+def inverter(cell, devices, output, default, x):
+    """NMOS and PMOS of the inverter that drives output, drain on the left."""
+    wn, ln, _ = dev.sizes(devices, f"MN_{output}", (default[0], 0.45, 1))
+    wp, lp, _ = dev.sizes(devices, f"MP_{output}", (default[1], 0.45, 1))
+    n = dev.mos(cell, f"MN_{output}", "nmos", wn, ln, 1, x, cell.nmos_top - wn)
+    p = dev.mos(cell, f"MP_{output}", "pmos", wp, lp, 1, x, cell.pmos_bottom)
+    return n, p

@@ -16,7 +16,7 @@ The library is built from row cells on its own site, sds_site (0.48 um × 8.40 u
 
 sds_tap holds an NMOS gate capacitor between the rails. Besides decoupling the supply, it gives the kit's KLayout LVS deck a device to compare, because the deck drops a circuit that has none and then reports a mismatch.
 
-sds_sample_latch tracks D and D_N on two storage nodes while CK is low, through an input pair with a clocked tail and header, and regenerates on the rising edge through a cross-coupled pair with its own clocked footer and header. Each storage node drives two inverters in series, one chain to Q and an equal one that drives nothing, so the two nodes carry the same load and the load on Q does not reach them. Its pins keep the pin budget of section 1 of Review Faults and Tests: CK drives one inverter of 0.3 um and 0.6 um, and D and D_N each drive an NMOS of 1.0 um and a PMOS of 2.0 um. It ties the substrate under its input and regenerative chain as well as at the rail, and carries a Metal1 balance plate on S, set so that rising and falling data are taken at the same instant (section 3 of Review Faults and Tests). sds_deskew_latch is a static latch of two clocked inverters and an output inverter, with the same CK pin.
+sds_sample_latch tracks D and D_N on two storage nodes while CK is low, through an input pair with a clocked tail and header, and regenerates on the rising edge through a cross-coupled pair with its own clocked footer and header. Each storage node drives two inverters in series, one chain to Q and an equal one that drives nothing, so the two nodes carry the same load and the load on Q does not reach them. Its pins keep the pin budget of section 1 of Review Faults and Tests: CK drives one inverter of 0.3 um and 0.6 um, and D and D_N each drive an NMOS of 1.0 um and a PMOS of 2.0 um. It ties the substrate under its input and regenerative chain as well as at the rail, and carries a Metal1 balance plate on S, set so that rising and falling data are taken at the same instant (section 3 of Review Faults and Tests). sds_deskew_latch is a static latch of two clocked inverters closed into a loop by an inner inverter, with the same CK pin. Q has an inverter of its own on the storage node, so a load on Q stays outside the loop.
 
 The end cap, the receiver, the clock buffer, the output flip-flop and the 8-stage macro are not built yet. signoff/pending lists each of them.
 

@@ -22,11 +22,11 @@ The characterisation's time is given below for the five slices at both corners. 
 
 | Code | Cores | Wall time | Core time | Command |
 |---|---:|---:|---:|---|
-| This release | 8 | 34 s | 4.4 min | `python3 -m splitdelay.characterise --out build/timing8/char --lib build/timing8/lib --verilog build/timing8/verilog -j 8` |
-| This release | 2 | 147 s | 4.9 min | `taskset -c 0,1 python3 -m splitdelay.characterise --out build/timing2/char --lib build/timing2/lib --verilog build/timing2/verilog -j 2` |
+| This release | 8 | 43 s | 5.6 min | `python3 -m splitdelay.characterise --out build/timing8/char --lib build/timing8/lib --verilog build/timing8/verilog -j 8` |
+| This release | 2 | 177 s | 5.9 min | `taskset -c 0,1 python3 -m splitdelay.characterise --out build/timing2/char --lib build/timing2/lib --verilog build/timing2/verilog -j 2` |
 | Commit b3167de, 1 ps step | 8 | 233 s | 29.2 min | `python3 -m splitdelay.characterise --netlists build/extracted -j 8`, run in a worktree of that commit |
 
-Two more runs of the same command on 8 cores took 33 s and 35 s, and the characterisation inside one whole `make` took 53 s and 7.0 core-minutes, its closing line says. The core time of commit b3167de is the sum of ngspice's analysis times over its 434 transients, because that code recorded no times of its own, so it leaves out each run's start. Both runs of this release wrote libraries that equal lib/ in every figure. The sampler architecture budgets 24 core-minutes, or 3 minutes on 8 cores, for this step. The bisections set the floor on 8 cores: a setup bisection of the sampling latch at ss is 12 transients of about 1 s in a row.
+A second run of the same command on 8 cores took 35 s and 4.6 core-minutes, and the characterisation inside two whole `make` runs took 35 s and 46 s (4.6 and 6.1 core-minutes), their closing lines say. The core time of commit b3167de is the sum of ngspice's analysis times over its 434 transients, because that code recorded no times of its own, so it leaves out each run's start. Both runs of this release wrote libraries that equal lib/ in every figure. The sampler architecture budgets 24 core-minutes, or 3 minutes on 8 cores, for this step. The bisections set the floor on 8 cores: a setup bisection of the sampling latch at ss is 12 transients of about 1 s in a row.
 
 ## 3 Step and solver
 
@@ -38,7 +38,7 @@ The step test of the characterisation (`tests/test_char_accuracy.py`, run by `ma
 | Same, Y falling | 166.660 ps | 166.605 ps | 166.605 ps |
 | Same, transition rising | 62.446 ps | 62.308 ps | 62.308 ps |
 | Same, transition falling | 77.455 ps | 77.369 ps | 77.369 ps |
-| sds_deskew_latch setup, D rising, tt | −43.555 ps | −43.555 ps | −43.555 ps |
+| sds_deskew_latch setup, D rising, tt | 39.453 ps | 39.453 ps | 39.453 ps |
 
 ## 4 Energy window
 
@@ -48,5 +48,5 @@ Energy is integrated from just before the input edge until every output is withi
 |---|---:|---:|---:|
 | sds_sample_latch CK to Q, Q rising | 0.34264 pJ | 0.34282 pJ | +0.05% |
 | sds_sample_latch CK to Q, Q falling | 0.34046 pJ | 0.34105 pJ | +0.17% |
-| sds_deskew_latch CK to Q, Q rising | 0.10443 pJ | 0.10481 pJ | +0.37% |
-| sds_deskew_latch CK to Q, Q falling | 0.09512 pJ | 0.09558 pJ | +0.48% |
+| sds_deskew_latch CK to Q, Q rising | 0.11816 pJ | 0.11845 pJ | +0.25% |
+| sds_deskew_latch CK to Q, Q falling | 0.12527 pJ | 0.12574 pJ | +0.38% |

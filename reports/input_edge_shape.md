@@ -30,17 +30,17 @@ Each edge is normalised in the same way. The clock chain runs at the corner's VC
 |--------|---------|------|-----------------:|-------------------:|
 | tt | sds_data_delay | rise | 0.0163 | 8.58 |
 | tt | sds_data_delay | fall | 0.0148 | 8.58 |
-| tt | sds_clock_delay | rise | 0.0643 | 206.82 |
-| tt | sds_clock_delay | fall | 0.1454 | 66.11 |
+| tt | sds_clock_delay | rise | 0.0644 | 205.15 |
+| tt | sds_clock_delay | fall | 0.1454 | 65.95 |
 | ss | sds_data_delay | rise | 0.0185 | 12.08 |
 | ss | sds_data_delay | fall | 0.0054 | 3.39 |
-| ss | sds_clock_delay | rise | 0.0727 | 202.13 |
-| ss | sds_clock_delay | fall | 0.1417 | 88.98 |
+| ss | sds_clock_delay | rise | 0.0729 | 200.86 |
+| ss | sds_clock_delay | fall | 0.1417 | 88.85 |
 
-The figures come from 4 ngspice transients, which took 24.9 s of core time in all.
+The figures come from 4 ngspice transients, which took 26.4 s of core time in all.
 
 It was made with this command.
 
 ```
-python3 -m splitdelay.characterise.shape --out build/shape --write signoff/splitdelay.toml --report reports/input_edge_shape.md
+python3 -m splitdelay.characterise.shape --out build/shape/runs --write signoff/splitdelay.toml --report reports/input_edge_shape.md
 ```

@@ -52,20 +52,20 @@ The routed length of the signal nets on each layer is summed below from the path
 
 | Layer  | Segments | Length (um) |
 |--------|---------:|------------:|
-| Metal3 |      108 |     253.740 |
-| Metal4 |       59 |     515.940 |
+| Metal3 |      102 |     265.740 |
+| Metal4 |       59 |     516.780 |
 | Metal5 |       12 |     170.975 |
-| Total  |      179 |     940.655 |
+| Total  |      173 |     953.495 |
 
 OpenROAD's wire report measures each wire as its drawn box, long side less short side. A box reaches half the wire width past each end of its segment unless the DEF writes an extension there, so the report gives 0.100 um less for every end written with zero extension. It also counts the RECT patches, long side less short side, and no vias. The two totals compare as follows.
 
 | Figure                             | Length (um) |
 |------------------------------------|------------:|
-| DEF path segments                  |     940.655 |
+| DEF path segments                  |     953.495 |
 | Ends with zero extension (126)     |     -12.600 |
 | RECT patches (15)                  |      +5.605 |
-| Expected report total              |     933.660 |
-| Wire report total                  |     933.660 |
+| Expected report total              |     946.500 |
+| Wire report total                  |     946.500 |
 | Wire report less DEF path segments |      -6.995 |
 | Wire report less expected total    |      +0.000 |
 
@@ -119,6 +119,6 @@ The report was read from the inputs below.
 
 | Input       | File                         | sha256       |
 |-------------|------------------------------|--------------|
-| Routed DEF  | build/block/sampler8_pnr.def | bdac821fb092 |
-| Wire report | build/block/wire_length.rpt  | afcca1b92602 |
-| Spec        | spec/sampler.toml            | 571cd34a689d |
+| Routed DEF  | build/block/sampler8_pnr.def | 50ee71ec9c1c |
+| Wire report | build/block/wire_length.rpt  | 850a577c4ad9 |
+| Spec        | spec/sampler.toml            | e31b6d0450ec |

@@ -31,19 +31,19 @@ Each trim transient measures the arrival of every clock tap (CK_i rising through
 
 | Corner | Transient | VCTRL (V) | Δt rise (ps) | Δt fall (ps) | Mean Δt (ps) | Core time (s) |
 |--------|----------:|----------:|-------------:|-------------:|-------------:|--------------:|
-| tt     |         0 |    1.8200 |        23.35 |        23.23 |       23.289 |          26.4 |
-| tt     |         1 |    1.8459 |        20.43 |        20.32 |       20.376 |          28.6 |
-| tt     |         2 |    1.8492 |        20.07 |        19.96 |       20.016 |          24.7 |
-| ss     |         0 |    1.8400 |        24.30 |        23.83 |       24.063 |          28.0 |
-| ss     |         1 |    1.8720 |        19.99 |        19.56 |       19.771 |          26.6 |
-| ss     |         2 |    1.8703 |        20.20 |        19.77 |       19.989 |          30.0 |
+| tt     |         0 |    1.8200 |        23.35 |        23.21 |       23.279 |          27.7 |
+| tt     |         1 |    1.8458 |        20.44 |        20.32 |       20.377 |          33.8 |
+| tt     |         2 |    1.8492 |        20.06 |        19.95 |       20.007 |          36.7 |
+| ss     |         0 |    1.8400 |        24.30 |        23.81 |       24.054 |          30.2 |
+| ss     |         1 |    1.8719 |        20.00 |        19.55 |       19.776 |          31.8 |
+| ss     |         2 |    1.8702 |        20.22 |        19.77 |       19.994 |          37.8 |
 
 The trimmed VCTRL is the last transient's, and the table compares it with the corner's VCTRL.
 
 | Corner | Corner VCTRL (V) | Trimmed VCTRL (V) | Trimmed − corner (V) | Transients |
 |--------|-----------------:|------------------:|---------------------:|-----------:|
 | tt     |             1.82 |            1.8492 |              +0.0292 |          3 |
-| ss     |             1.84 |            1.8703 |              +0.0303 |          3 |
+| ss     |             1.84 |            1.8702 |              +0.0302 |          3 |
 
 ## 3 Tap arrivals
 
@@ -51,26 +51,26 @@ The table gives the trim's last transient. Data after clock is D_i's crossing le
 
 | Corner | Tap | CK_i (ps) | Rising data after clock (ps) | Falling data after clock (ps) |
 |--------|----:|----------:|-----------------------------:|------------------------------:|
-| tt     |   0 |     505.5 |                        299.9 |                         299.9 |
+| tt     |   0 |     505.5 |                        299.9 |                         300.0 |
 | tt     |   1 |     695.5 |                        280.3 |                         280.4 |
 | tt     |   2 |     886.3 |                        260.1 |                         260.3 |
-| tt     |   3 |    1077.4 |                        239.7 |                         240.0 |
+| tt     |   3 |    1077.4 |                        239.7 |                         240.1 |
 | ss     |   0 |     645.5 |                        273.4 |                         273.0 |
 | ss     |   1 |     916.6 |                        253.4 |                         253.2 |
-| ss     |   2 |    1188.3 |                        233.0 |                         233.3 |
-| ss     |   3 |    1460.2 |                        212.8 |                         213.7 |
+| ss     |   2 |    1188.4 |                        233.0 |                         233.3 |
+| ss     |   3 |    1460.2 |                        212.7 |                         213.7 |
 
 The tap-arrival Δt_i at the trimmed VCTRL are these.
 
 | Corner |  i | Rising data Δt_i (ps) | Falling data Δt_i (ps) |
 |--------|---:|----------------------:|-----------------------:|
-| tt     |  0 |                +19.63 |                 +19.55 |
-| tt     |  1 |                +20.22 |                 +20.11 |
-| tt     |  2 |                +20.36 |                 +20.23 |
-| tt     | Dc |                190.58 |                        |
-| ss     |  0 |                +20.02 |                 +19.83 |
-| ss     |  1 |                +20.34 |                 +19.87 |
-| ss     |  2 |                +20.26 |                 +19.62 |
+| tt     |  0 |                +19.63 |                 +19.54 |
+| tt     |  1 |                +20.22 |                 +20.09 |
+| tt     |  2 |                +20.35 |                 +20.22 |
+| tt     | Dc |                190.57 |                        |
+| ss     |  0 |                +20.03 |                 +19.82 |
+| ss     |  1 |                +20.36 |                 +19.86 |
+| ss     |  2 |                +20.27 |                 +19.62 |
 | ss     | Dc |                271.53 |                        |
 
 Row Dc gives the mean clock tap spacing, CK_i+1 − CK_i.
@@ -85,22 +85,22 @@ The first bracket of a boundary is centred on the data source time that brings t
 
 | Corner | Stage | Data edge | Offset (ps) | Offset from D (ps) | Latch's own offset (ps) | Flip − centre (ps) | Widenings | Steps | Transients |
 |--------|------:|-----------|------------:|-------------------:|------------------------:|-------------------:|----------:|------:|-----------:|
-| tt     |     0 | rise      |      +66.71 |             +63.98 |                  +35.79 |              +0.55 |         0 |     3 |          8 |
-| tt     |     1 | rise      |      +84.80 |             +82.07 |                  +35.33 |              -0.99 |         0 |     3 |          8 |
-| tt     |     2 | rise      |     +103.51 |            +100.78 |                  +35.40 |              -2.50 |         0 |     3 |          8 |
-| tt     |     3 | rise      |     +122.00 |            +119.26 |                  +34.98 |              -4.36 |         0 |     2 |          6 |
-| tt     |     0 | fall      |      +66.92 |             +67.96 |                  +36.14 |              +0.35 |         0 |     3 |          8 |
-| tt     |     1 | fall      |      +84.70 |             +85.75 |                  +35.78 |              -1.42 |         0 |     3 |          8 |
-| tt     |     2 | fall      |     +102.96 |            +104.01 |                  +35.86 |              -3.27 |         0 |     3 |          8 |
-| tt     |     3 | fall      |     +120.96 |            +122.01 |                  +35.39 |              -5.50 |         1 |     2 |          7 |
-| ss     |     0 | rise      |      +74.53 |             +73.09 |                  +39.17 |              +0.57 |         0 |     2 |          6 |
-| ss     |     1 | rise      |      +93.31 |             +91.86 |                  +38.86 |              -0.67 |         0 |     2 |          6 |
-| ss     |     2 | rise      |     +112.39 |            +110.95 |                  +38.94 |              -1.93 |         0 |     1 |          4 |
-| ss     |     3 | rise      |     +131.01 |            +129.56 |                  +38.27 |              -3.57 |         0 |     2 |          6 |
-| ss     |     0 | fall      |      +74.45 |             +73.72 |                  +39.50 |              -0.30 |         0 |     2 |          6 |
-| ss     |     1 | fall      |      +92.90 |             +92.18 |                  +39.51 |              -1.67 |         0 |     1 |          4 |
-| ss     |     2 | fall      |     +111.18 |            +110.46 |                  +39.52 |              -3.27 |         0 |     2 |          6 |
-| ss     |     3 | fall      |     +129.12 |            +128.40 |                  +38.93 |              -4.95 |         0 |     1 |          4 |
+| tt     |     0 | rise      |      +66.73 |             +64.00 |                  +35.82 |              +0.58 |         0 |     3 |          8 |
+| tt     |     1 | rise      |      +84.82 |             +82.10 |                  +35.38 |              -0.95 |         0 |     3 |          8 |
+| tt     |     2 | rise      |     +103.52 |            +100.79 |                  +35.43 |              -2.47 |         0 |     3 |          8 |
+| tt     |     3 | rise      |     +122.01 |            +119.27 |                  +35.03 |              -4.33 |         0 |     2 |          6 |
+| tt     |     0 | fall      |      +66.94 |             +67.98 |                  +36.17 |              +0.38 |         0 |     3 |          8 |
+| tt     |     1 | fall      |      +84.70 |             +85.75 |                  +35.78 |              -1.39 |         0 |     3 |          8 |
+| tt     |     2 | fall      |     +102.94 |            +103.99 |                  +35.86 |              -3.24 |         0 |     3 |          8 |
+| tt     |     3 | fall      |     +120.93 |            +121.98 |                  +35.40 |              -5.48 |         1 |     2 |          7 |
+| ss     |     0 | rise      |      +74.58 |             +73.13 |                  +39.23 |              +0.63 |         0 |     2 |          6 |
+| ss     |     1 | rise      |      +93.38 |             +91.93 |                  +38.92 |              -0.61 |         0 |     2 |          6 |
+| ss     |     2 | rise      |     +112.46 |            +111.02 |                  +39.00 |              -1.89 |         0 |     1 |          4 |
+| ss     |     3 | rise      |     +131.11 |            +129.66 |                  +38.34 |              -3.51 |         0 |     2 |          6 |
+| ss     |     0 | fall      |      +74.44 |             +73.71 |                  +39.50 |              -0.30 |         0 |     2 |          6 |
+| ss     |     1 | fall      |      +92.89 |             +92.16 |                  +39.51 |              -1.67 |         0 |     1 |          4 |
+| ss     |     2 | fall      |     +111.17 |            +110.44 |                  +39.52 |              -3.26 |         0 |     2 |          6 |
+| ss     |     3 | fall      |     +129.08 |            +128.36 |                  +38.93 |              -4.95 |         0 |     1 |          4 |
 
 Column Flip − centre gives the flip's data source time less the centre of its first bracket. It moves by -1.79 ps at tt and -1.47 ps at ss a stage, the mean over both edges, because the stepped Δt differs from the tap-arrival Δt on which the brackets are centred (section 5).
 
@@ -108,23 +108,23 @@ The latch's own offset, averaged over the stages, is compared below with the val
 
 | Corner | Data edge | Centred on (ps) | Found, mean (ps) |
 |--------|-----------|----------------:|-----------------:|
-| tt     | rise      |          +35.40 |           +35.38 |
-| tt     | fall      |          +35.80 |           +35.79 |
-| ss     | rise      |          +38.80 |           +38.81 |
+| tt     | rise      |          +35.40 |           +35.41 |
+| tt     | fall      |          +35.80 |           +35.81 |
+| ss     | rise      |          +38.80 |           +38.87 |
 | ss     | fall      |          +39.30 |           +39.36 |
 
 Rise − fall of each stage's offset is given below, from the crossing and from D's own crossing.
 
 | Corner | Stage | From the crossing (ps) | From D (ps) |
 |--------|------:|-----------------------:|------------:|
-| tt     |     0 |                  -0.22 |       -3.98 |
-| tt     |     1 |                  +0.09 |       -3.68 |
-| tt     |     2 |                  +0.55 |       -3.23 |
-| tt     |     3 |                  +1.04 |       -2.75 |
-| ss     |     0 |                  +0.08 |       -0.63 |
-| ss     |     1 |                  +0.41 |       -0.31 |
-| ss     |     2 |                  +1.21 |       +0.49 |
-| ss     |     3 |                  +1.89 |       +1.16 |
+| tt     |     0 |                  -0.21 |       -3.98 |
+| tt     |     1 |                  +0.12 |       -3.65 |
+| tt     |     2 |                  +0.58 |       -3.20 |
+| tt     |     3 |                  +1.08 |       -2.71 |
+| ss     |     0 |                  +0.14 |       -0.58 |
+| ss     |     1 |                  +0.49 |       -0.22 |
+| ss     |     2 |                  +1.30 |       +0.58 |
+| ss     |     3 |                  +2.02 |       +1.29 |
 
 ## 5 Spacing
 
@@ -132,18 +132,18 @@ The stepped Δt_i is offset_i+1 − offset_i for each data edge, and it is compa
 
 | Corner | i | Data edge | Stepped Δt_i (ps) | Tap-arrival Δt_i (ps) | Stepped − tap arrival (ps) | Tap arrival, latches open (ps) |
 |--------|--:|-----------|------------------:|----------------------:|---------------------------:|-------------------------------:|
-| tt     | 0 | rise      |            +18.09 |                +19.63 |                      -1.54 |                         +16.78 |
-| tt     | 1 | rise      |            +18.71 |                +20.22 |                      -1.51 |                         +16.26 |
-| tt     | 2 | rise      |            +18.49 |                +20.36 |                      -1.87 |                         +16.18 |
-| tt     | 0 | fall      |            +17.78 |                +19.55 |                      -1.77 |                         +16.97 |
-| tt     | 1 | fall      |            +18.26 |                +20.11 |                      -1.85 |                         +16.45 |
-| tt     | 2 | fall      |            +17.99 |                +20.23 |                      -2.24 |                         +16.45 |
-| ss     | 0 | rise      |            +18.78 |                +20.02 |                      -1.24 |                         +16.68 |
-| ss     | 1 | rise      |            +19.08 |                +20.34 |                      -1.25 |                         +15.93 |
-| ss     | 2 | rise      |            +18.62 |                +20.26 |                      -1.64 |                         +15.78 |
-| ss     | 0 | fall      |            +18.45 |                +19.83 |                      -1.37 |                         +16.88 |
-| ss     | 1 | fall      |            +18.28 |                +19.87 |                      -1.59 |                         +16.10 |
-| ss     | 2 | fall      |            +17.93 |                +19.62 |                      -1.69 |                         +16.04 |
+| tt     | 0 | rise      |            +18.10 |                +19.63 |                      -1.53 |                         +16.78 |
+| tt     | 1 | rise      |            +18.70 |                +20.22 |                      -1.52 |                         +16.27 |
+| tt     | 2 | rise      |            +18.48 |                +20.35 |                      -1.86 |                         +16.20 |
+| tt     | 0 | fall      |            +17.76 |                +19.54 |                      -1.78 |                         +16.95 |
+| tt     | 1 | fall      |            +18.24 |                +20.09 |                      -1.85 |                         +16.43 |
+| tt     | 2 | fall      |            +17.98 |                +20.22 |                      -2.24 |                         +16.43 |
+| ss     | 0 | rise      |            +18.80 |                +20.03 |                      -1.23 |                         +16.70 |
+| ss     | 1 | rise      |            +19.08 |                +20.36 |                      -1.27 |                         +15.96 |
+| ss     | 2 | rise      |            +18.64 |                +20.27 |                      -1.63 |                         +15.82 |
+| ss     | 0 | fall      |            +18.45 |                +19.82 |                      -1.37 |                         +16.86 |
+| ss     | 1 | fall      |            +18.28 |                +19.86 |                      -1.58 |                         +16.08 |
+| ss     | 2 | fall      |            +17.92 |                +19.62 |                      -1.70 |                         +16.02 |
 
 ## 6 Figures
 
@@ -151,24 +151,24 @@ The bench prints these figures under the names of the specification's spacing ro
 
 | Corner | Figure                 |  Value | Bound          | Against the bound |
 |--------|------------------------|-------:|----------------|-------------------|
-| tt     | spacing.dt_mean_ps     | 18.221 | 19 to 21 ps    | outside           |
-| tt     | spacing.dt_error_pct   | 11.089 | at most 10 %   | outside           |
-| tt     | spacing.dt_rf_pct      | 2.4773 | at most 5 %    | within            |
-| tt     | spacing.offset_rf_pct  | 5.2123 | at most 5 %    | outside           |
-| tt     | spacing.offset_rf_ps   | 1.0425 | no row         |                   |
-| tt     | spacing.dt_min_ps      | 17.782 | at least 0 ps  | within            |
-| tt     | spacing.dt_tap_diff_ps | 2.2373 | at most 1 ps   | outside           |
+| tt     | spacing.dt_mean_ps     | 18.211 | 19 to 21 ps    | outside           |
+| tt     | spacing.dt_error_pct   | 11.185 | at most 10 %   | outside           |
+| tt     | spacing.dt_rf_pct      |  2.517 | at most 5 %    | within            |
+| tt     | spacing.offset_rf_pct  |  5.408 | at most 5 %    | outside           |
+| tt     | spacing.offset_rf_ps   | 1.0816 | no row         |                   |
+| tt     | spacing.dt_min_ps      | 17.763 | at least 0 ps  | within            |
+| tt     | spacing.dt_tap_diff_ps | 2.2367 | at most 1 ps   | outside           |
 | tt     | spacing.vctrl_v        | 1.8492 | 1.2 to 2.5 V   | within            |
 | tt     | spacing.vctrl_offset_v | 0.0292 | at most 0.03 V | within            |
-| ss     | spacing.dt_mean_ps     | 18.524 | 19 to 21 ps    | outside           |
-| ss     | spacing.dt_error_pct   | 10.336 | at most 10 %   | outside           |
-| ss     | spacing.dt_rf_pct      |   4.01 | at most 5 %    | within            |
-| ss     | spacing.offset_rf_pct  |   9.46 | at most 5 %    | outside           |
-| ss     | spacing.offset_rf_ps   |  1.892 | no row         |                   |
-| ss     | spacing.dt_min_ps      | 17.933 | at least 0 ps  | within            |
-| ss     | spacing.dt_tap_diff_ps | 1.6922 | at most 1 ps   | outside           |
-| ss     | spacing.vctrl_v        | 1.8703 | 1.2 to 2.5 V   | within            |
-| ss     | spacing.vctrl_offset_v | 0.0303 | at most 0.03 V | outside           |
+| ss     | spacing.dt_mean_ps     | 18.529 | 19 to 21 ps    | outside           |
+| ss     | spacing.dt_error_pct   | 10.405 | at most 10 %   | outside           |
+| ss     | spacing.dt_rf_pct      | 4.0277 | at most 5 %    | within            |
+| ss     | spacing.offset_rf_pct  | 10.117 | at most 5 %    | outside           |
+| ss     | spacing.offset_rf_ps   | 2.0235 | no row         |                   |
+| ss     | spacing.dt_min_ps      | 17.919 | at least 0 ps  | within            |
+| ss     | spacing.dt_tap_diff_ps | 1.6979 | at most 1 ps   | outside           |
+| ss     | spacing.vctrl_v        | 1.8702 | 1.2 to 2.5 V   | within            |
+| ss     | spacing.vctrl_offset_v | 0.0302 | at most 0.03 V | outside           |
 
 This bench does not give spacing.dt_untrimmed_pct.
 
@@ -178,8 +178,8 @@ Stage 1 with rising data was also bisected on the bit alone, from the same first
 
 | Corner | Bisection (ps) | Secant (ps) | Bisection − secant (ps) | Transients | Result |
 |--------|---------------:|------------:|------------------------:|-----------:|--------|
-| tt     |         +84.81 |      +84.80 |                  +0.014 |          9 | agree  |
-| ss     |         +93.32 |      +93.31 |                  +0.005 |          9 | agree  |
+| tt     |         +84.80 |      +84.82 |                  -0.023 |          9 | agree  |
+| ss     |         +93.40 |      +93.38 |                  +0.021 |          9 | agree  |
 
 ## 8 Second bench
 
@@ -187,22 +187,22 @@ A second bench of six extracted stages, written apart from the project's own (de
 
 | Figure                                                 | This bench | Second bench | Difference |
 |--------------------------------------------------------|-----------:|-------------:|-----------:|
-| Δt at the corner's VCTRL, tt                           |  +23.29 ps |    +27.70 ps |      -4.41 |
+| Δt at the corner's VCTRL, tt                           |  +23.28 ps |    +27.70 ps |      -4.42 |
 | Trimmed VCTRL, tt                                      |    1.849 V |      1.890 V |     -0.041 |
-| Rise − fall offset from the crossing, stage 1, tt      |   +0.09 ps |     -0.35 ps |      +0.44 |
-| Rise − fall offset from the crossing, stage 2, tt      |   +0.55 ps |     -0.51 ps |      +1.06 |
-| Rise − fall offset from the crossing, stage 3, tt      |   +1.04 ps |     -0.67 ps |      +1.71 |
+| Rise − fall offset from the crossing, stage 1, tt      |   +0.12 ps |     -0.35 ps |      +0.47 |
+| Rise − fall offset from the crossing, stage 2, tt      |   +0.58 ps |     -0.51 ps |      +1.09 |
+| Rise − fall offset from the crossing, stage 3, tt      |   +1.08 ps |     -0.67 ps |      +1.75 |
 | Rise − fall offset from the crossing, stage 4, tt      |       none |     -0.90 ps |       none |
-| Stepped less tap-arrival Δt, latches open, mean, tt    |   +1.71 ps |     +1.50 ps |      +0.21 |
-| Stepped less tap-arrival Δt, latches holding, mean, tt |   -1.79 ps |     +1.50 ps |      -3.29 |
-| Δt at the corner's VCTRL, ss                           |  +24.06 ps |    +25.40 ps |      -1.34 |
+| Stepped less tap-arrival Δt, latches open, mean, tt    |   +1.70 ps |     +1.50 ps |      +0.20 |
+| Stepped less tap-arrival Δt, latches holding, mean, tt |   -1.80 ps |     +1.50 ps |      -3.30 |
+| Δt at the corner's VCTRL, ss                           |  +24.05 ps |    +25.40 ps |      -1.35 |
 | Stepped less tap-arrival Δt, latches open, mean, ss    |   +2.29 ps |     +1.90 ps |      +0.39 |
 | Stepped less tap-arrival Δt, latches holding, mean, ss |   -1.47 ps |     +1.90 ps |      -3.37 |
 
 Δt at the corner's VCTRL, tt: The second bench wired its six stages as the router wires blocks/sampler8_pnr, and this array is wired by the tiler, so every tap carries other wire. The second bench's netlists are not held here, so the share of each cause was not measured.
 Trimmed VCTRL, tt: The trim follows from the Δt at the corner's VCTRL, in the first row.
-Rise − fall offset from the crossing, stage 2, tt: Both benches find the rise − fall offset growing along the chain, by +0.42 ps a stage here and -0.18 ps there, which fits each data element adding its own imbalance under its tap load. The second bench wired its six stages as the router wires blocks/sampler8_pnr, and this array is wired by the tiler, so every tap carries other wire. The second bench's netlists are not held here, so the share of each cause was not measured.
-Rise − fall offset from the crossing, stage 3, tt: Both benches find the rise − fall offset growing along the chain, by +0.42 ps a stage here and -0.18 ps there, which fits each data element adding its own imbalance under its tap load. The second bench wired its six stages as the router wires blocks/sampler8_pnr, and this array is wired by the tiler, so every tap carries other wire. The second bench's netlists are not held here, so the share of each cause was not measured.
+Rise − fall offset from the crossing, stage 2, tt: Both benches find the rise − fall offset growing along the chain, by +0.43 ps a stage here and -0.18 ps there, which fits each data element adding its own imbalance under its tap load. The second bench wired its six stages as the router wires blocks/sampler8_pnr, and this array is wired by the tiler, so every tap carries other wire. The second bench's netlists are not held here, so the share of each cause was not measured.
+Rise − fall offset from the crossing, stage 3, tt: Both benches find the rise − fall offset growing along the chain, by +0.43 ps a stage here and -0.18 ps there, which fits each data element adding its own imbalance under its tap load. The second bench wired its six stages as the router wires blocks/sampler8_pnr, and this array is wired by the tiler, so every tap carries other wire. The second bench's netlists are not held here, so the share of each cause was not measured.
 Stepped less tap-arrival Δt, latches holding, mean, tt: The second bench took its tap arrivals with the latches transparent, and this row takes them with every latch holding, as the trim does.
 Δt at the corner's VCTRL, ss: The second bench ran ss at 3.3 V and 27 C, and this corner is 3.0 V and 125 C. The second bench wired its six stages as the router wires blocks/sampler8_pnr, and this array is wired by the tiler, so every tap carries other wire. The second bench's netlists are not held here, so the share of each cause was not measured.
 Stepped less tap-arrival Δt, latches holding, mean, ss: The second bench ran ss at 3.3 V and 27 C, and this corner is 3.0 V and 125 C. The second bench took its tap arrivals with the latches transparent, and this row takes them with every latch holding, as the trim does.
@@ -213,7 +213,7 @@ Every cell was taken from build/extracted. The netlists already call the kit's s
 
 | Cell            | Netlist                               | sha256       | Rewritten M lines |
 |-----------------|---------------------------------------|--------------|------------------:|
-| sds_stage4      | build/extracted/sds_stage4.spice      | 2980df975186 |                 0 |
+| sds_stage4      | build/extracted/sds_stage4.spice      | 1d17829d0791 |                 0 |
 | sds_data_delay  | build/extracted/sds_data_delay.spice  | 6a0f5fa81a10 |                 0 |
 | sds_clock_delay | build/extracted/sds_clock_delay.spice | b812d3703ead |                 0 |
 
@@ -223,13 +223,13 @@ Core time is the sum of the wall times of a part's ngspice runs, each on one cor
 
 | Corner | Part    | Transients | Core minutes |
 |--------|---------|-----------:|-------------:|
-| tt     | trim    |          3 |          1.3 |
-| tt     | open    |          1 |          0.6 |
-| tt     | spacing |         61 |         14.6 |
-| tt     | second  |          9 |          1.9 |
-| ss     | trim    |          3 |          1.4 |
-| ss     | open    |          1 |          0.8 |
-| ss     | spacing |         42 |         13.1 |
-| ss     | second  |          9 |          2.3 |
+| tt     | trim    |          3 |          1.6 |
+| tt     | open    |          1 |          0.7 |
+| tt     | spacing |         61 |         16.1 |
+| tt     | second  |          9 |          2.1 |
+| ss     | trim    |          3 |          1.7 |
+| ss     | open    |          1 |          0.7 |
+| ss     | spacing |         42 |         14.0 |
+| ss     | second  |          9 |          2.5 |
 
-One trial took 14.4 s at tt and 18.7 s at ss of core time on average. The study ran with 8 workers in 6 min 31 s of wall time, the corners side by side.
+One trial took 15.8 s at tt and 20.0 s at ss of core time on average. The study ran with 8 workers in 7 min 20 s of wall time, the corners side by side.
