@@ -116,9 +116,9 @@ A_N capacitance                        6.34    6.11    fF
 Leakage                                2.2     241     pW
 =====================================  ======  ======  =====
 
-In the chain, with a data element and a sampling-latch data pin on each tap, the element's
-delay Dd is 161.5 ps at tt and 235.9 ps at ss, and its rise − fall is 0.06 ps at both corners
-(signoff bench data_delay).
+In a chain whose taps each carry the next data element and a sampling-latch data pin modelled
+as gates (NMOS 1.0 um, PMOS 2.0 um, l = 0.45 um), the element's delay Dd is 161.5 ps at tt and
+235.9 ps at ss, and its rise − fall is 0.06 ps at both corners (signoff bench data_delay).
 
 4 sds_clock_delay
 -----------------
@@ -151,10 +151,12 @@ VCTRL capacitance                      14.38   13.82   fF
 Leakage                                3.1     321     pW
 =====================================  ======  ======  =====
 
-In the chain, with a clock element, a sampling-latch clock pin and a deskew-latch clock pin on
-each tap, Dc is 181.6 ps at tt and 255.7 ps at ss. Its delay at VCTRL = 1.2 V over that at
-2.5 V is 2.75 at tt and 2.67 at ss, and the largest rise − fall of Dc over that range is 5.6 ps
-at tt and 7.6 ps at ss (signoff bench clock_delay).
+In a chain whose taps each carry the next clock element and two latch clock pins modelled as
+gates (NMOS 0.3 um, PMOS 0.6 um, l = 0.45 um), Dc is 181.6 ps at tt and 255.7 ps at ss. Its
+delay at VCTRL = 1.2 V over that at 2.5 V is 2.75 at tt and 2.67 at ss, and the largest
+rise − fall of Dc over that range is 5.6 ps at tt and 7.6 ps at ss (signoff bench clock_delay).
+The latches' own clock pins and the tap wiring slow the falling edge further, so on the taps of
+sds_stage4 the rise − fall is larger, most at 1.2 V.
 
 5 sds_sample_latch
 ------------------
