@@ -175,8 +175,7 @@ def test_stated_high_pulse_takes_data(results, corner, load, edge):
 
 
 # The characterisation takes the minimum pulse with Q open. With 15 fF or more
-# on Q, Q comes later after that pulse than after a long one (up to +5.3% at
-# 15 fF and +10.0% at 35 fF, falling data at ss).
+# on Q, Q comes more than 1% later after that pulse than after a long one.
 PUSHED_OUT_PF = (0.015, 0.035)
 PUSH_MISS = "with {:g} fF on Q the stated pulse delays Q by more than 1% against a long pulse"
 

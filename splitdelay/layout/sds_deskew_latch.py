@@ -26,11 +26,11 @@ CKP_LANE  = 4.20
 CKN_LANE  = 2.40
 X_LANE    = 5.50
 
-# In the stage array a clock tap comes down this row on Metal4 at x = 10.08 um
-# and turns onto Metal3 at y = 4.62 um. X reaches the output inverter from
-# below the inner inverter's NMOS, along the bottom of the cell and up its
-# right side, clear of the tap, because coupling from X onto the tap slows the
-# clock chain and moves the array's trim.
+# In the stage array a clock tap comes down this row on Metal4 at the column's
+# clock_tap_x and turns onto Metal3 on the deskew_clock track. X reaches the
+# output inverter from below the inner inverter's NMOS, along the bottom of the
+# cell and up its right side, clear of the tap, because coupling from X onto
+# the tap slows the clock chain and moves the array's trim.
 X_CONTACT = 2.30
 X_LOW     = 1.00
 X_TURN    = 12.70
